@@ -11,7 +11,7 @@ COSIM := $(BUILD)/verilator/coch_seq_cosim.so
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim ac unit signoff pending test block nodeset clean
+.PHONY: all netlists cosim ac unit signoff pending test block crossings nodeset clean
 
 all: netlists cosim ac
 
@@ -62,6 +62,20 @@ block: netlists
 	cat $(NETLISTS) $(wildcard spice/*.spice) >$(BUILD)/blocks/$(BENCH)-$(CORNER)/cells.spice
 	cp benches/blocks/$(BENCH).sp $(BUILD)/blocks/$(BENCH)-$(CORNER)/
 	cd $(BUILD)/blocks/$(BENCH)-$(CORNER) && ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
+
+# CROSSINGS
+# each block's shortest bench at the corners that the supply, temperature and capacitor ranges
+# cross, then the channel's ac off the supply corners; a failed run is reported, not fatal
+CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_cap_bcs ff_hot_cap_wcs ss_cold
+CROSSING_BENCHES := bias gm lpf_step core_ac env ctl
+
+crossings: netlists cosim
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench $$corner"; \
+	  $(MAKE) --no-print-directory block BENCH=$$bench CORNER=$$corner || echo "FAILED $$bench $$corner"; \
+	done; done
+	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
+	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
 
 # OPERATING-POINT GUESSES
 # settles the channel at each corner and writes benches/lib/nodeset.spice (committed)
