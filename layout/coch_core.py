@@ -1,0 +1,467 @@
+import os
+
+import pya
+
+# RULES, um
+GRID = 0.005
+CUT = 0.19                          # Via1 to Via4
+WIRE = 0.2                          # Metal2 to Metal4
+PITCH = 0.48                        # tracks and spines
+PAD_W, PAD_H = 0.21, 0.45           # Metal1 around a Via1, at least 0.09 um2
+GAP = 2.5                           # between devices: wells and buried taps of two nets stay apart
+TAP = 1.0                           # NBL.a wants taps 1 um wide
+BAR = 0.34                          # gate bar under the strip
+BAR_SPACE = 0.25                    # gate bar to active, so its pad clears the Metal1 risers
+RISE = 0.45                         # riser of a diffusion strip above the active
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    """Boxes into one cell, in um."""
+
+    def __init__(self, layout, cell, layers):
+        self.layout, self.cell, self.layers = layout, cell, layers
+
+    def box(self, layer, x1, y1, x2, y2):
+        dbu = lambda value: int(round(snap(value) * 1000))
+        self.cell.shapes(self.layers[layer]).insert(
+            pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y, flip=False):
+        rotation = pya.DTrans.M90 if flip else pya.DTrans.R0
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
+
+
+class Row(Drawing):
+    """Devices left to right; every source and drain pad rises to the channel above, every gate
+    bar drops to the channel below."""
+
+    def __init__(self, core, name):
+        super().__init__(core.layout, core.layout.create_cell(name), core.layers)
+        self.core, self.x = core, 0.0
+        self.up, self.down = [], []
+        self.bottom, self.top = 0.0, 0.0
+        self.bridge, self.height, self.last_tap = None, 0.0, 0.0
+
+    def _pad(self, net, xc, top):
+        self.box("Metal1", xc - PAD_W / 2, top - PAD_H, xc + PAD_W / 2, top)
+        self.square("Via1", xc, top - PAD_H / 2, CUT)
+        self.up.append((net, snap(xc), snap(top - PAD_H / 2)))
+        self.top = max(self.top, top)
+
+    def _riser(self, net, x_left, w):
+        xc = x_left + 0.15
+        self.box("Metal1", xc - 0.08, 0, xc + 0.08, w + RISE)
+        self._pad(net, xc, w + RISE)
+
+    def _contacts(self, x_left, w):
+        count = int((w - 0.3) / 0.34 + 1e-6) + 1
+        for index in range(count):
+            self.square("Cont", x_left + 0.15, 0.15 + index * 0.34 if count > 1 else w / 2, 0.16)
+
+    def _gates(self, spans, w, net):
+        bar_top = -BAR_SPACE
+        for x1, x2 in spans:
+            self.box("GatPoly", x1, bar_top, x2, 0)
+        xc = (spans[0][0] + spans[-1][1]) / 2
+        self.box("GatPoly", min(spans[0][0], xc - 0.17), bar_top - BAR, max(spans[-1][1], xc + 0.17), bar_top)
+        yc = bar_top - BAR / 2
+        self.square("Cont", xc, yc, 0.16)
+        self.box("Metal1", xc - PAD_W / 2, yc - PAD_H / 2, xc + PAD_W / 2, yc + PAD_H / 2)
+        self.square("Via1", xc, yc, CUT)
+        self.down.append((net, snap(xc), snap(yc)))
+        self.bottom = min(self.bottom, yc - PAD_H / 2)
+
+    def tap(self, kind, net, height=TAP):
+        """A well or substrate tie as tall as the device beside it."""
+        height = max(TAP, height)
+        self.box("Activ", self.x, 0, self.x + TAP, height)
+        if kind == "ntap1":
+            self.box("NWell", self.x - 0.31, -0.31, self.x + TAP + 0.31, height + 0.31)
+        else:
+            self.box("pSD", self.x - 0.03, -0.03, self.x + TAP + 0.03, height + 0.03)
+        xc = self.x + TAP / 2
+        for index in range(int((height - 0.3) / 0.34 + 1e-6) + 1):
+            for dx in (-0.2, 0.2):
+                self.square("Cont", xc + dx, 0.15 + index * 0.34, 0.16)
+        self.box("Metal1", xc - 0.35, 0.0, xc + 0.35, height)
+        self.box("Metal1", xc - 0.08, height - 0.2, xc + 0.08, height + RISE)
+        self._pad(net, xc, height + RISE)
+        self.x += TAP
+        self.last_tap = self.x
+
+    def mos(self, kind, w, l, ng, drain, gate, source, bulk="vss", share=False):
+        """A kit transistor with its own tap, or in the well of the pMOS before it; even diffusions
+        are the source, odd ones the drain."""
+        pieces = next(count for count in range(1, ng + 1)
+                      if ng % count == 0 and (ng // count) * (l + 0.38) + 0.3 <= 16.0 or count == ng)
+        if kind == "pmos" and pieces > 1:
+            for piece in range(pieces):
+                self.mos(kind, w / pieces, l, ng // pieces, drain, gate, source, bulk, share or piece > 0)
+            return
+        if share:
+            self.x -= GAP - 0.8
+            self.bridge = (self.x - 0.8, self.height)
+        else:
+            self.tap("ntap1" if kind == "pmos" else "ptap1", bulk, w / ng)
+            self.x += 0.45 if kind == "pmos" else 0.35
+        self.place(self.core.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng), self.x, 0)
+        finger, spans = w / ng, []
+        # a finger narrower than a contact gets a dogbone: wider diffusions, gate further out
+        offset = 0.34 if finger >= 0.3 else 0.37
+        height = max(finger, 0.3)
+        if self.bridge:
+            self.box("NWell", self.bridge[0], -0.31, self.x, min(self.bridge[1], height) + 0.31)
+            self.bridge = None
+        self.height = height
+        for index in range(ng + 1):
+            strip = self.x + index * (l + 2 * offset - 0.3)
+            self._riser(source if index % 2 == 0 else drain, strip, height)
+            if index < ng:
+                spans.append((strip + offset, strip + offset + l))
+        self._gates(spans, height, gate)
+        self.top = max(self.top, height + 0.31)
+        self.x += ng * (l + 2 * offset - 0.3) + 0.3
+        # another tap where the well has run on past the latch-up distance of the last one
+        if kind == "pmos" and self.x - self.last_tap > 15.0:
+            self.x += 0.45
+            self.tap("ntap1", bulk, height)
+        self.x += GAP
+
+
+    def stack(self, kind, w, lengths, drain, gate, source, bulk="vss"):
+        """Devices in series on one active strip under one gate net; inner diffusions stay bare."""
+        self.tap("ntap1" if kind == "pmos" else "ptap1", bulk, w)
+        self.x += 0.45 if kind == "pmos" else 0.35
+        # a strip narrower than a contact gets a dogbone: contact heads 0.3 wide, gates further out
+        offset = 0.34 if w >= 0.3 else 0.37
+        height = max(w, 0.3)
+        length = 2 * offset + sum(lengths) + 0.24 * (len(lengths) - 1)
+        if w >= 0.3:
+            self.box("Activ", self.x, 0, self.x + length, w)
+        else:
+            self.box("Activ", self.x, (0.3 - w) / 2, self.x + length, (0.3 + w) / 2)
+            self.box("Activ", self.x, 0, self.x + 0.3, 0.3)
+            self.box("Activ", self.x + length - 0.3, 0, self.x + length, 0.3)
+        if kind == "pmos":
+            self.box("pSD", self.x - 0.18, -0.3, self.x + length + 0.18, height + 0.3)
+            self.box("NWell", self.x - 0.31, -0.31, self.x + length + 0.31, height + 0.31)
+        for x_left, net in ((self.x, drain), (self.x + length - 0.3, source)):
+            self._contacts(x_left, height)
+            self._riser(net, x_left, height)
+        spans, edge = [], self.x + offset
+        low, high = ((0, w) if w >= 0.3 else ((0.3 - w) / 2, (0.3 + w) / 2))
+        for l in lengths:
+            self.box("GatPoly", edge, low - 0.18, edge + l, high + 0.18)
+            spans.append((edge, edge + l))
+            edge += l + 0.24
+        self._gates(spans, height, gate)
+        self.top = max(self.top, height + 0.31)
+        self.x += length + GAP
+
+
+class Plan:
+    """Device calls kept in groups of shared wells, to be drawn in order or mirrored."""
+
+    def __init__(self):
+        self.groups = []
+
+    def mos(self, *args, share=False, **keywords):
+        if share:
+            self.groups[-1].append(("mos", args, keywords))
+        else:
+            self.groups.append([("mos", args, keywords)])
+
+    def stack(self, *args, **keywords):
+        self.groups.append([("stack", args, keywords)])
+
+    def draw(self, row, mirrored=False):
+        for group in (reversed(self.groups) if mirrored else self.groups):
+            for index, (method, args, keywords) in enumerate(reversed(group) if mirrored else group):
+                if method == "mos":
+                    keywords = dict(keywords, share=index > 0)
+                getattr(row, method)(*args, **keywords)
+
+
+class Core(Drawing):
+    """Rows stacked with their channels, spines on the left, the capacitor array below."""
+
+    def __init__(self, name, ports):
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        super().__init__(layout, layout.create_cell(name), layers)
+        self.ports, self.rows, self.pcells = ports, [], {}
+        self.external = []                 # (net, layer-3 wire end x, y) brought by the capacitor array
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", dict(params))
+        return self.pcells[key]
+
+    def row(self):
+        self.rows.append(Row(self, f"{self.cell.name}_row{len(self.rows)}"))
+        return self.rows[-1]
+
+    def wire(self, layer, x1, y1, x2, y2):
+        """A straight wire whose ends reach 0.05 past any cut placed on them."""
+        half, end = WIRE / 2, 0.15
+        if x1 == x2:
+            self.box(layer, x1 - half, min(y1, y2) - end, x1 + half, max(y1, y2) + end)
+        else:
+            self.box(layer, min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
+
+    def capacitors(self, pattern, x0, y0, gap=6.0):
+        """cap_cmim units in rows of the pattern, bottom plates on vdda, top plates dropped into the
+        column gap to their right; returns the top of the array."""
+        unit = self.pcell("cmim", w="29.9u", l="29.9u")
+        pitch = 29.9 + gap
+        nets = sorted({net for line in pattern for net in line})
+        size = len(pattern)
+        lines = {}
+        for row, line in enumerate(pattern):
+            y = y0 + (size - 1 - row) * pitch
+            for column, net in enumerate(line):
+                x = x0 + column * pitch
+                self.place(unit, x, y)
+                line_x = x + 30.5 + 1.0 + nets.index(net) * 0.6
+                middle = y + 29.9 / 2
+                self.box("TopMetal1", x + 29.0, middle - 0.82, line_x + 0.63, middle + 0.82)
+                self.square("TopVia1", line_x, middle, 0.42)
+                self.square("Metal5", line_x, middle, 0.8)
+                self.square("Via4", line_x, middle, CUT)
+                self.square("Metal4", line_x, middle, 0.4)
+                lines.setdefault(net, []).append((line_x, middle))
+            # bottom plates of the row joined along its top edge
+            self.box("Metal5", x0 - 2.6, y + 29.5, x0 + (size - 1) * pitch + 30.5, y + 31.5)
+        top = y0 + (size - 1) * pitch + 31.5
+        self.box("Metal5", x0 - 2.6, y0 - 0.6, x0 - 0.6, top)
+
+        # collectors under the array
+        for index, net in enumerate(nets + ["vdda"]):
+            y_wire = y0 - 2.0 - index * PITCH * 1.25
+            if net == "vdda":
+                x_end = x0 - 1.6
+                for cut, layer in (("Via4", "Metal4"), ):
+                    self.square(cut, x_end, y0 - 0.1, CUT)
+                    self.square(layer, x_end, y0 - 0.1, 0.4)
+                self.wire("Metal4", x_end, y_wire, x_end, y0 - 0.1)
+                self.square("Via3", x_end, y_wire, CUT)
+            else:
+                for line_x, middle in lines[net]:
+                    self.wire("Metal4", line_x, y_wire, line_x, middle)
+                    self.square("Via3", line_x, y_wire, CUT)
+                x_end = max(line_x for line_x, _ in lines[net])
+            self.external.append((net, x_end, y_wire))
+        return top
+
+    def finish(self, y_start):
+        """Stack the rows upwards from y_start and wire every terminal to its net."""
+        channels, y = [], y_start
+        for row in self.rows:
+            below = sorted({net for net, _, _ in row.down})
+            y += PITCH
+            tracks = {net: y + index * PITCH for index, net in enumerate(below)}
+            y += len(below) * PITCH + 0.5 - row.bottom
+            channels.append((tracks, [(net, x, y + yt) for net, x, yt in row.down]))
+            self.place(row.cell, 0, y)
+            above = sorted({net for net, _, _ in row.up})
+            base = y + row.top + 0.5
+            tracks = {net: base + index * PITCH for index, net in enumerate(above)}
+            channels.append((tracks, [(net, x, y + yt) for net, x, yt in row.up]))
+            y = base + len(above) * PITCH + 0.5
+
+        # nets that leave their channel get a spine
+        seen = {}
+        for index, (tracks, _) in enumerate(channels):
+            for net in tracks:
+                seen.setdefault(net, set()).add(index)
+        for net, _, _ in self.external:
+            seen.setdefault(net, set()).add(-1)
+        spined = sorted(net for net, where in seen.items() if len(where) > 1 or net in self.ports)
+        spine_x = {net: -1.0 - index * PITCH for index, net in enumerate(spined)}
+        ends = {}
+
+        for tracks, terminals in channels:
+            for net, track_y in tracks.items():
+                xs = [x for n, x, _ in terminals if n == net]
+                left = spine_x.get(net, min(xs))
+                self.wire("Metal3", left, track_y, max(xs), track_y)
+                if net in spine_x:
+                    self.square("Via3", left, track_y, CUT)
+                    ends.setdefault(net, []).append(track_y)
+            for net, x, y_pad in terminals:
+                self.wire("Metal2", x, y_pad, x, tracks[net])
+                self.square("Via2", x, tracks[net], CUT)
+        for net, x_end, y_wire in self.external:
+            self.wire("Metal3", spine_x[net], y_wire, x_end, y_wire)
+            self.square("Via3", spine_x[net], y_wire, CUT)
+            ends.setdefault(net, []).append(y_wire)
+
+        for net, x in spine_x.items():
+            low = min(ends[net])
+            high = max(max(ends[net]), low + 2.0)
+            self.wire("Metal4", x, low, x, high)
+            if net in self.ports:
+                self.box("Metal4.pin", x - WIRE / 2, high - 1, x + WIRE / 2, high)
+                self.cell.shapes(self.layers["Metal4.pin"]).insert(
+                    pya.Text(net, pya.Trans(pya.Point(int(round(x * 1000)), int(round((high - 0.5) * 1000))))))
+        return y
+
+
+# CAPACITOR ARRAY
+# Every half has one unit in each row and column, and the two halves of an LPF sit mirrored
+# about the vertical axis, so gradients in both directions cancel.
+ARRAY = [
+    ["g1_p", "g2_p", "g2_n", "g1_n"],
+    ["g2_p", "g1_p", "g1_n", "g2_n"],
+    ["g2_n", "g1_n", "g1_p", "g2_p"],
+    ["g1_n", "g2_n", "g2_p", "g1_p"],
+]
+
+
+
+# SIZES
+# w, l and the finger count as drawn; LVS compares the total width, so long multi-finger devices
+# are folded into fewer, wider fingers to keep the rows short
+SIZES = {
+    "lpf1": {
+        "diode": (0.5, 4, 1), "follower": (1, 8, 1), "mirror_cascode": (6, 4, 3), "replica": (40, 4, 8),
+        "split_pair": (0.5, 4, 1), "split_reference": (0.5, 4, 1), "split_follower": (1, 8, 1),
+        "cascode_w": 0.15, "sink_top": (0.3, 10, 1), "sink_w": 1.2, "foot_w": 1.0,
+    },
+    "lpf2": {
+        "diode": (8, 8, 2), "follower": (4, 8, 1), "mirror_cascode": (12, 4, 3), "replica": (80, 8, 8),
+        "split_pair": (8, 8, 2), "split_reference": (8, 8, 2), "split_follower": (4, 8, 1),
+        "cascode_w": 1.2, "sink_top": (2.4, 10, 1), "sink_w": 9.6, "foot_w": 8.0,
+    },
+}
+
+
+def half_signal(row, size, name, g, s, k, vq):
+    """Splitter diode, integrator and the k and s mirrors of one half."""
+    local = lambda net: f"{name}.{net}"
+    row.mos("pmos", *size["diode"], s, local("sg"), "vdda", "vdda")
+    row.mos("pmos", *size["follower"], local("sg"), "vbp", "vdda", "vdda", share=True)
+    row.mos("pmos", 1, 8, 1, g, "vbp", "vdda", "vdda", share=True)
+    row.mos("pmos", *size["follower"], "vss", s, local("sg"), local("sg"))
+    row.mos("pmos", 1, 8, 1, local("foot"), s, g, g)
+    row.mos("pmos", *size["mirror_cascode"], local("km"), vq, k, k)
+
+    # k and s mirrors side by side
+    row.mos("nmos", 0.3, 10, 1, local("km"), local("km"), local("kg"))
+    row.mos("nmos", 0.3, 10, 1, s, local("km"), local("sd"))
+    row.mos("nmos", 2, 5, 1, local("kg"), local("kg"), local("kc"))
+    row.mos("nmos", 2, 5, 1, local("sd"), local("kg"), local("sc"))
+    row.stack("nmos", 3.6, [0.13] * 12, local("kc"), local("kg"), local("foot"))
+    row.stack("nmos", 3.6, [0.13] * 12, local("sc"), local("kg"), local("foot"))
+    row.stack("nmos", 1.0, [0.13] * 4, local("foot"), "act", "vss")
+
+
+def half_precharge(row, size, name, g):
+    """Clamp, precharge switch and the replica of the resting level of one half."""
+    local = lambda net: f"{name}.{net}"
+    row.mos("pmos", 0.15, 8, 1, g, "act", "vdda", "vdda")
+    row.mos("pmos", 0.15, 0.5, 1, local("r"), "pre", "vdda", "vdda", share=True)
+    row.mos("pmos", *size["replica"], local("r"), local("r"), "vdda", "vdda", share=True)
+    row.mos("pmos", 0.15, 4, 1, g, "pre_b", local("r"), "vdda")
+    row.mos("nmos", 0.15, 0.13, 1, local("r"), "pre", local("rs"))
+    row.stack("nmos", 24, [0.13] * 4, local("rs"), "vbn", "vss")
+
+
+def splitter(row, size, name, sp, sn, vq, vsn, vsc):
+    """Geometric-mean pair on the two splitter nodes and its Iq reference and sink."""
+    local = lambda net: f"{name}.{net}"
+    row.mos("pmos", *size["split_pair"], local("foot"), vq, sp, sp)
+    row.mos("pmos", *size["split_pair"], local("foot"), vq, sn, sn)
+    row.mos("pmos", *size["split_reference"], local("a"), local("ag"), "vdda", "vdda")
+    row.mos("pmos", *size["split_follower"], local("ag"), "vbp", "vdda", "vdda", share=True)
+    row.mos("pmos", *size["split_follower"], "vss", local("a"), local("ag"), local("ag"))
+    row.mos("pmos", *size["split_reference"], vq, vq, local("a"), local("a"))
+    row.stack("nmos", size["cascode_w"], [0.13] * 2, vq, vsc, local("qd"))
+    row.mos("nmos", *size["sink_top"], local("qd"), vsn, local("qc"))
+    row.stack("nmos", size["sink_w"], [0.13] * 16, local("qc"), vsn, local("foot"))
+    row.stack("nmos", size["foot_w"], [0.13] * 4, local("foot"), "act", "vss")
+
+
+def sink_line(row, name, vsn, vsc):
+    local = lambda net: f"{name}.{net}"
+    row.mos("pmos", 1, 8, 1, vsc, "vbp", "vdda", "vdda")
+    row.stack("nmos", 0.15, [0.13] * 2, vsc, vsc, vsn)
+    row.mos("nmos", 0.3, 10, 1, vsn, vsn, local("lc"))
+    row.stack("nmos", 1.2, [0.13] * 16, local("lc"), vsn, "vss")
+
+
+def lpf(core, name, g, s, k):
+    """One LPF in two rows, each with its halves mirrored about the middle."""
+    size = SIZES[name]
+    vq, vsn, vsc = f"{name}.vq", f"{name}.vsn", f"{name}.vsc"
+    signal, shared = core.row(), core.row()
+    for half, mirrored in ((0, False), (1, True)):
+        side = f"{name}.{('plus', 'minus')[half]}"
+        plan = Plan()
+        half_signal(plan, size, side, g[half], s[half], k[half], vq)
+        plan.draw(signal, mirrored)
+        plan = Plan()
+        half_precharge(plan, size, side, g[half])
+        plan.draw(shared, mirrored)
+        if half == 0:
+            splitter(shared, size, name, s[0], s[1], vq, vsn, vsc)
+            sink_line(shared, name, vsn, vsc)
+
+
+def taps(core):
+    """The input, b and output taps of the core level, each pMOS with its own tap to keep every
+    drain within latch-up distance of it."""
+    first = core.row()
+    for drain, wide, narrow in (("k1_p", "g2_p", "gin_n"), ("s1_p", "g2_n", "gin_p"),
+                                ("k1_n", "g2_n", "gin_p"), ("s1_n", "g2_p", "gin_n")):
+        first.mos("pmos", 8, 8, 2, drain, wide, "vdda", "vdda")
+        first.mos("pmos", 4, 8, 1, drain, narrow, "vdda", "vdda")
+
+    second = core.row()
+    for drain, gate in (("k2_p", "gin_p"), ("s2_p", "gin_n"), ("k2_n", "gin_n"), ("s2_n", "gin_p")):
+        second.mos("pmos", 4, 8, 1, drain, gate, "vdda", "vdda")
+    for copy, output, gate in (("out_p", "iout_p", "g2_p"), ("out_n", "iout_n", "g2_n")):
+        second.mos("pmos", 8, 8, 2, copy, gate, "vdda", "vdda")
+        second.mos("pmos", 1, 0.5, 1, output, "act_b", copy, "vdda")
+
+    # b taps in four pieces each, ABCD DCBA ABCD DCBA, so the ratio holds across gradients
+    third = core.row()
+    pieces = [("k2_p", "g1_n"), ("s2_p", "g1_p"), ("k2_n", "g1_p"), ("s2_n", "g1_n")]
+    for turn in range(4):
+        for drain, gate in (pieces if turn % 2 == 0 else pieces[::-1]):
+            third.mos("pmos", 2.5, 4, 1, drain, gate, "vdda", "vdda")
+
+
+def write(core, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    core.layout.write(path)
+
+
+PORTS = ["vdda", "vss", "vbp", "vbn", "act", "act_b", "pre", "pre_b", "gin_p", "gin_n",
+         "iout_p", "iout_n", "g2_p", "g2_n"]
+
+if __name__ == "__main__":
+    core = Core("coch_core", PORTS)
+    array_top = core.capacitors(ARRAY, 3.0, 0.0)
+    lpf(core, "lpf1", ("g1_p", "g1_n"), ("s1_p", "s1_n"), ("k1_p", "k1_n"))
+    lpf(core, "lpf2", ("g2_p", "g2_n"), ("s2_p", "s2_n"), ("k2_p", "k2_n"))
+    taps(core)
+    core.finish(array_top + 4.0)
+    write(core, globals().get("out", "build/layout/coch_core.gds"))
