@@ -381,7 +381,10 @@ def half_precharge(row, size, name, g):
     row.mos("pmos", *size["replica"], local("r"), local("r"), "vdda", "vdda", share=True)
     row.mos("pmos", 0.15, 4, 1, g, "pre_b", local("r"), "vdda")
     row.mos("nmos", 0.15, 0.13, 1, local("r"), "pre", local("rs"))
-    row.stack("nmos", 24, [0.13] * 4, local("rs"), "vbn", "vss")
+    # the four wide sinks as separate transistors on 3 um fingers, so the row stays low
+    chain = [local("rs"), local("nr1"), local("nr2"), local("nr3"), "vss"]
+    for upper, lower in zip(chain, chain[1:]):
+        row.mos("nmos", 24, 0.13, 8, upper, "vbn", lower)
 
 
 def splitter(row, size, name, sp, sn, vq, vsn, vsc):
@@ -434,7 +437,7 @@ def taps(core):
         first.mos("pmos", 8, 8, 2, drain, wide, "vdda", "vdda")
         first.mos("pmos", 4, 8, 1, drain, narrow, "vdda", "vdda")
 
-    second = core.row()
+    second = first
     for drain, gate in (("k2_p", "gin_p"), ("s2_p", "gin_n"), ("k2_n", "gin_n"), ("s2_n", "gin_p")):
         second.mos("pmos", 4, 8, 1, drain, gate, "vdda", "vdda")
     for copy, output, gate in (("out_p", "iout_p", "g2_p"), ("out_n", "iout_n", "g2_n")):
