@@ -103,9 +103,14 @@ class Row(Drawing):
         self.x += TAP
         self.last_tap = self.x
 
-    def mos(self, kind, w, l, ng, drain, gate, source, bulk="vss", share=False):
+    def mos(self, kind, w, l, ng, drain, gate, source, bulk="vss", share=False, rows=1):
         """A kit transistor with its own tap, or in the well of the pMOS before it; even diffusions
-        are the source, odd ones the drain."""
+        are the source, odd ones the drain. With rows, the fingers are stacked in blocks of that
+        many rows instead, each block with its own tap."""
+        if rows > 1:
+            for block in range(ng // rows):
+                self.stack(kind, w * rows / ng, [l], drain, gate, source, bulk, fingers=rows)
+            return
         pieces = next(count for count in range(1, ng + 1)
                       if ng % count == 0 and (ng // count) * (l + 0.38) + 0.3 <= 16.0 or count == ng)
         if kind == "pmos" and pieces > 1:
@@ -142,10 +147,17 @@ class Row(Drawing):
         self.x += GAP
 
 
-    def stack(self, kind, w, lengths, drain, gate, source, bulk="vss"):
-        """Devices in series on one active strip under one gate net; inner diffusions stay bare."""
-        self.tap("ntap1" if kind == "pmos" else "ptap1", bulk, w)
+    def stack(self, kind, w, lengths, drain, gate, source, bulk="vss", fingers=1, inner=None):
+        """Devices in series under one gate net. With one finger the strip is bare between gates;
+        with several, the fingers are parallel rows whose diffusions are strapped in Metal1, and
+        inner nodes named in inner are brought out to the channel as well."""
+        finger = w / fingers
+        pitch = max(finger, 0.3) + 0.4
+        height = fingers * pitch - 0.4
+        self.tap("ntap1" if kind == "pmos" else "ptap1", bulk, height)
         self.x += 0.45 if kind == "pmos" else 0.35
+        if fingers > 1 or inner:
+            return self._strapped(kind, finger, fingers, lengths, drain, gate, source, inner)
         # a strip narrower than a contact gets a dogbone: contact heads 0.3 wide, gates further out
         offset = 0.34 if w >= 0.3 else 0.37
         height = max(w, 0.3)
@@ -156,9 +168,7 @@ class Row(Drawing):
             self.box("Activ", self.x, (0.3 - w) / 2, self.x + length, (0.3 + w) / 2)
             self.box("Activ", self.x, 0, self.x + 0.3, 0.3)
             self.box("Activ", self.x + length - 0.3, 0, self.x + length, 0.3)
-        if kind == "pmos":
-            self.box("pSD", self.x - 0.18, -0.3, self.x + length + 0.18, height + 0.3)
-            self.box("NWell", self.x - 0.31, -0.31, self.x + length + 0.31, height + 0.31)
+        self._well(kind, length, height)
         for x_left, net in ((self.x, drain), (self.x + length - 0.3, source)):
             self._contacts(x_left, height)
             self._riser(net, x_left, height)
@@ -170,8 +180,51 @@ class Row(Drawing):
             edge += l + 0.24
         self._gates(spans, height, gate)
         self.top = max(self.top, height + 0.31)
+        self.height = height
         self.x += length + GAP
 
+    def _well(self, kind, length, height):
+        if kind == "pmos":
+            self.box("pSD", self.x - 0.18, -0.3, self.x + length + 0.18, height + 0.3)
+            self.box("NWell", self.x - 0.31, -0.31, self.x + length + 0.31, height + 0.31)
+
+    def _strapped(self, kind, finger, fingers, lengths, drain, gate, source, inner):
+        # rows narrower than a contact get 0.3 um heads at every diffusion, like the kit's dogbone
+        narrow = finger < 0.3
+        row_height = max(finger, 0.3)
+        pitch = row_height + 0.4
+        height = fingers * pitch - 0.4
+        space = 0.07 if narrow else 0.04                # diffusion of a contact to the next gate
+        diffusions, gates, edge = [self.x], [], self.x
+        for l in lengths:
+            gates.append((edge + 0.3 + space, edge + 0.3 + space + l))
+            edge = gates[-1][1] + space
+            diffusions.append(edge)
+        length = edge + 0.3 - self.x
+        for index in range(fingers):
+            y = index * pitch
+            if narrow:
+                self.box("Activ", self.x, y + (0.3 - finger) / 2, self.x + length, y + (0.3 + finger) / 2)
+                for x_left in diffusions:
+                    self.box("Activ", x_left, y, x_left + 0.3, y + 0.3)
+            else:
+                self.box("Activ", self.x, y, self.x + length, y + finger)
+        self._well(kind, length, height)
+        names = [drain] + list(inner or [None] * (len(lengths) - 1)) + [source]
+        for x_left, net in zip(diffusions, names):
+            for index in range(fingers):
+                for count in range(int((row_height - 0.3) / 0.34 + 1e-6) + 1):
+                    self.square("Cont", x_left + 0.15, index * pitch + 0.15 + count * 0.34, 0.16)
+            if net is None:
+                self.box("Metal1", x_left + 0.07, 0, x_left + 0.23, height)
+            else:
+                self._riser(net, x_left, height)
+        for x1, x2 in gates:
+            self.box("GatPoly", x1, -0.18, x2, height + 0.18)
+        self._gates(gates, height, gate)
+        self.top = max(self.top, height + 0.31)
+        self.height = height
+        self.x += length + GAP
 
 class Plan:
     """Device calls kept in groups of shared wells, to be drawn in order or mirrored."""
@@ -286,24 +339,42 @@ class Core(Drawing):
             channels.append((tracks, [(net, x, y + yt) for net, x, yt in row.up]))
             y = base + len(above) * PITCH + 0.5
 
-        # nets that leave their channel get a spine
-        seen = {}
-        for index, (tracks, _) in enumerate(channels):
-            for net in tracks:
-                seen.setdefault(net, set()).add(index)
-        for net, _, _ in self.external:
-            seen.setdefault(net, set()).add(-1)
-        spined = sorted(net for net, where in seen.items() if len(where) > 1 or net in self.ports)
-        spine_x = {net: -1.0 - index * PITCH for index, net in enumerate(spined)}
-        ends = {}
+        # nets that leave their channel get a vertical spine near their own terminals; the nets
+        # of the capacitor array keep theirs left of it, clear of its drop lines
+        where, xs, ys = {}, {}, {}
+        for index, (tracks, terminals) in enumerate(channels):
+            for net, track_y in tracks.items():
+                where.setdefault(net, set()).add(index)
+                ys.setdefault(net, []).append(track_y)
+            for net, x, _ in terminals:
+                xs.setdefault(net, []).append(x)
+        for net, x_end, y_wire in self.external:
+            where.setdefault(net, set()).add(-1)
+            ys.setdefault(net, []).append(y_wire)
+        spined = [net for net in sorted(where) if len(where[net]) > 1 or net in self.ports]
+        outside = sorted(net for net in spined if -1 in where[net])
+        spine_x, placed = {}, []
+        for index, net in enumerate(outside):
+            spine_x[net] = -1.0 - index * PITCH
+        inside = sorted((sorted(xs[net])[len(xs[net]) // 2], net) for net in spined if net not in spine_x)
+        for wanted, net in inside:
+            low, high = min(ys[net]) - 1.0, max(max(ys[net]), min(ys[net]) + 2.0) + 1.0
+            for step in range(400):
+                x = snap(wanted + PITCH * ((step + 1) // 2) * (1 if step % 2 else -1))
+                if all(abs(x - other) >= PITCH or high < other_low or low > other_high
+                       for other, other_low, other_high in placed):
+                    break
+            spine_x[net] = x
+            placed.append((x, low, high))
 
+        ends = {}
         for tracks, terminals in channels:
             for net, track_y in tracks.items():
-                xs = [x for n, x, _ in terminals if n == net]
-                left = spine_x.get(net, min(xs))
-                self.wire("Metal3", left, track_y, max(xs), track_y)
+                span = [x for n, x, _ in terminals if n == net] + ([spine_x[net]] if net in spine_x else [])
+                middle, half = (min(span) + max(span)) / 2, max((max(span) - min(span)) / 2, 0.3)
+                self.wire("Metal3", middle - half, track_y, middle + half, track_y)
                 if net in spine_x:
-                    self.square("Via3", left, track_y, CUT)
+                    self.square("Via3", spine_x[net], track_y, CUT)
                     ends.setdefault(net, []).append(track_y)
             for net, x, y_pad in terminals:
                 self.wire("Metal2", x, y_pad, x, tracks[net])
@@ -337,31 +408,39 @@ ARRAY = [
 
 
 # SIZES
-# w, l and the finger count as drawn; LVS compares the total width, so long multi-finger devices
-# are folded into fewer, wider fingers to keep the rows short
+# w, l and fingers exactly as in the schematic, because the thresholds of narrow fingers differ
+# and LVS compares only the total width; the last figure is the number of rows in which the
+# fingers are stacked
 SIZES = {
     "lpf1": {
-        "diode": (0.5, 4, 1), "follower": (1, 8, 1), "mirror_cascode": (6, 4, 3), "replica": (40, 4, 8),
-        "split_pair": (0.5, 4, 1), "split_reference": (0.5, 4, 1), "split_follower": (1, 8, 1),
-        "cascode_w": 0.15, "sink_top": (0.3, 10, 1), "sink_w": 1.2, "foot_w": 1.0,
+        "diode": (0.5, 4, 1, 1), "follower": (1, 8, 1, 1), "mirror_cascode": (6, 4, 12, 6),
+        "replica": (40, 4, 80, 10), "pair": (0.5, 4, 1, 1), "reference": (0.5, 4, 1, 1),
+        "reference_follower": (1, 8, 1, 1), "sink_cascode": (0.3, 10, 1, 1),
+        "upper_cascode": (0.15, 1), "sink": (1.2, 1), "foot": (1.0, 1),
     },
     "lpf2": {
-        "diode": (8, 8, 2), "follower": (4, 8, 1), "mirror_cascode": (12, 4, 3), "replica": (80, 8, 8),
-        "split_pair": (8, 8, 2), "split_reference": (8, 8, 2), "split_follower": (4, 8, 1),
-        "cascode_w": 1.2, "sink_top": (2.4, 10, 1), "sink_w": 9.6, "foot_w": 8.0,
+        "diode": (8, 8, 8, 8), "follower": (4, 8, 4, 4), "mirror_cascode": (12, 4, 12, 6),
+        "replica": (80, 8, 80, 10), "pair": (8, 8, 8, 8), "reference": (8, 8, 8, 8),
+        "reference_follower": (4, 8, 4, 4), "sink_cascode": (2.4, 10, 8, 8),
+        "upper_cascode": (1.2, 8), "sink": (9.6, 8), "foot": (8.0, 8),
     },
 }
+
+
+def pmos(row, size, drain, gate, source, bulk, share=False):
+    w, l, ng, rows = size
+    row.mos("pmos", w, l, ng, drain, gate, source, bulk, share=share, rows=rows)
 
 
 def half_signal(row, size, name, g, s, k, vq):
     """Splitter diode, integrator and the k and s mirrors of one half."""
     local = lambda net: f"{name}.{net}"
-    row.mos("pmos", *size["diode"], s, local("sg"), "vdda", "vdda")
-    row.mos("pmos", *size["follower"], local("sg"), "vbp", "vdda", "vdda", share=True)
+    pmos(row, size["diode"], s, local("sg"), "vdda", "vdda")
+    pmos(row, size["follower"], local("sg"), "vbp", "vdda", "vdda", share=True)
     row.mos("pmos", 1, 8, 1, g, "vbp", "vdda", "vdda", share=True)
-    row.mos("pmos", *size["follower"], "vss", s, local("sg"), local("sg"))
+    pmos(row, size["follower"], "vss", s, local("sg"), local("sg"))
     row.mos("pmos", 1, 8, 1, local("foot"), s, g, g)
-    row.mos("pmos", *size["mirror_cascode"], local("km"), vq, k, k)
+    pmos(row, size["mirror_cascode"], local("km"), vq, k, k)
 
     # k and s mirrors side by side
     row.mos("nmos", 0.3, 10, 1, local("km"), local("km"), local("kg"))
@@ -378,28 +457,33 @@ def half_precharge(row, size, name, g):
     local = lambda net: f"{name}.{net}"
     row.mos("pmos", 0.15, 8, 1, g, "act", "vdda", "vdda")
     row.mos("pmos", 0.15, 0.5, 1, local("r"), "pre", "vdda", "vdda", share=True)
-    row.mos("pmos", *size["replica"], local("r"), local("r"), "vdda", "vdda", share=True)
+    pmos(row, size["replica"], local("r"), local("r"), "vdda", "vdda")
     row.mos("pmos", 0.15, 4, 1, g, "pre_b", local("r"), "vdda")
     row.mos("nmos", 0.15, 0.13, 1, local("r"), "pre", local("rs"))
-    # the four wide sinks as separate transistors on 3 um fingers, so the row stays low
-    chain = [local("rs"), local("nr1"), local("nr2"), local("nr3"), "vss"]
-    for upper, lower in zip(chain, chain[1:]):
-        row.mos("nmos", 24, 0.13, 8, upper, "vbn", lower)
+
+    # 80 nU fingers of the replica sink in eight blocks, their inner nodes joined in the channel
+    for block in range(8):
+        row.stack("nmos", 3.0, [0.13] * 4, local("rs"), "vbn", "vss", fingers=10,
+                  inner=[local("nr1"), local("nr2"), local("nr3")])
 
 
 def splitter(row, size, name, sp, sn, vq, vsn, vsc):
     """Geometric-mean pair on the two splitter nodes and its Iq reference and sink."""
     local = lambda net: f"{name}.{net}"
-    row.mos("pmos", *size["split_pair"], local("foot"), vq, sp, sp)
-    row.mos("pmos", *size["split_pair"], local("foot"), vq, sn, sn)
-    row.mos("pmos", *size["split_reference"], local("a"), local("ag"), "vdda", "vdda")
-    row.mos("pmos", *size["split_follower"], local("ag"), "vbp", "vdda", "vdda", share=True)
-    row.mos("pmos", *size["split_follower"], "vss", local("a"), local("ag"), local("ag"))
-    row.mos("pmos", *size["split_reference"], vq, vq, local("a"), local("a"))
-    row.stack("nmos", size["cascode_w"], [0.13] * 2, vq, vsc, local("qd"))
-    row.mos("nmos", *size["sink_top"], local("qd"), vsn, local("qc"))
-    row.stack("nmos", size["sink_w"], [0.13] * 16, local("qc"), vsn, local("foot"))
-    row.stack("nmos", size["foot_w"], [0.13] * 4, local("foot"), "act", "vss")
+    pmos(row, size["pair"], local("foot"), vq, sp, sp)
+    pmos(row, size["pair"], local("foot"), vq, sn, sn)
+    pmos(row, size["reference"], local("a"), local("ag"), "vdda", "vdda")
+    pmos(row, size["reference_follower"], local("ag"), "vbp", "vdda", "vdda", share=True)
+    pmos(row, size["reference_follower"], "vss", local("a"), local("ag"), local("ag"))
+    pmos(row, size["reference"], vq, vq, local("a"), local("a"))
+    w, fingers = size["upper_cascode"]
+    row.stack("nmos", w, [0.13] * 2, vq, vsc, local("qd"), fingers=fingers)
+    w, l, ng, rows = size["sink_cascode"]
+    row.mos("nmos", w, l, ng, local("qd"), vsn, local("qc"), rows=rows)
+    w, fingers = size["sink"]
+    row.stack("nmos", w, [0.13] * 16, local("qc"), vsn, local("foot"), fingers=fingers)
+    w, fingers = size["foot"]
+    row.stack("nmos", w, [0.13] * 4, local("foot"), "act", "vss", fingers=fingers)
 
 
 def sink_line(row, name, vsn, vsc):
@@ -429,27 +513,26 @@ def lpf(core, name, g, s, k):
 
 
 def taps(core):
-    """The input, b and output taps of the core level, each pMOS with its own tap to keep every
-    drain within latch-up distance of it."""
+    """The input, b and output taps of the core level."""
     first = core.row()
     for drain, wide, narrow in (("k1_p", "g2_p", "gin_n"), ("s1_p", "g2_n", "gin_p"),
                                 ("k1_n", "g2_n", "gin_p"), ("s1_n", "g2_p", "gin_n")):
-        first.mos("pmos", 8, 8, 2, drain, wide, "vdda", "vdda")
-        first.mos("pmos", 4, 8, 1, drain, narrow, "vdda", "vdda")
+        first.mos("pmos", 8, 8, 8, drain, wide, "vdda", "vdda", rows=8)
+        first.mos("pmos", 4, 8, 4, drain, narrow, "vdda", "vdda", rows=4)
 
-    second = first
+    second = core.row()
     for drain, gate in (("k2_p", "gin_p"), ("s2_p", "gin_n"), ("k2_n", "gin_n"), ("s2_n", "gin_p")):
-        second.mos("pmos", 4, 8, 1, drain, gate, "vdda", "vdda")
+        second.mos("pmos", 4, 8, 4, drain, gate, "vdda", "vdda", rows=4)
     for copy, output, gate in (("out_p", "iout_p", "g2_p"), ("out_n", "iout_n", "g2_n")):
-        second.mos("pmos", 8, 8, 2, copy, gate, "vdda", "vdda")
+        second.mos("pmos", 8, 8, 8, copy, gate, "vdda", "vdda", rows=8)
         second.mos("pmos", 1, 0.5, 1, output, "act_b", copy, "vdda")
 
-    # b taps in four pieces each, ABCD DCBA ABCD DCBA, so the ratio holds across gradients
-    third = core.row()
+    # b taps in four blocks of five fingers each, ABCD DCBA ABCD DCBA, so the ratio holds
+    # across gradients
     pieces = [("k2_p", "g1_n"), ("s2_p", "g1_p"), ("k2_n", "g1_p"), ("s2_n", "g1_n")]
     for turn in range(4):
         for drain, gate in (pieces if turn % 2 == 0 else pieces[::-1]):
-            third.mos("pmos", 2.5, 4, 1, drain, gate, "vdda", "vdda")
+            second.mos("pmos", 2.5, 4, 5, drain, gate, "vdda", "vdda", rows=5)
 
 
 def write(core, path):
