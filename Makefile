@@ -7,13 +7,15 @@ SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/verilator/coch_seq_cosim.so
+LAYOUT := $(BUILD)/layout/coch_core.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim ac unit signoff pending test block crossings nodeset clean
+.PHONY: all netlists cosim layout plots ac unit signoff pending test block crossings clean
 
-all: netlists cosim ac
+all: netlists cosim layout ac
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -35,23 +37,42 @@ $(COSIM): rtl/coch_seq_cosim.v rtl/coch_seq.sv
 	cd $(@D) && ngspice vlnggen -- -Wall coch_seq_cosim.v >vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
 	@test -s $@
 
+# CORE LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/coch_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -t -r layout/coch_core.py -rd out=$@ >$(BUILD)/layout/coch_core.log 2>&1 || { cat $(BUILD)/layout/coch_core.log; exit 1; }
+	@test -s $@
+
+# DOCUMENT PLOTS
+# the layout picture in doc/ is made from the built GDS
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT) layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
+
 # TYPICAL RESPONSE
-ac: netlists cosim
+ac: netlists cosim layout
 	signoff sim signoff/channel.toml ac --corner tt
 
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists cosim layout
+	signoff run signoff/core.toml
 	signoff run signoff/channel.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlists cosim unit
-	signoff run signoff/channel.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: netlists cosim layout unit
+	signoff run signoff/core.toml; core=$$?; \
+	signoff run signoff/channel.toml; channel=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	test $$core -eq 0 && test $$channel -eq 0
 
 # BLOCK BENCHES
 # make block BENCH=bias CORNER=ff_hot runs benches/blocks/bias.sp in its own folder
