@@ -34,6 +34,15 @@ xbias_off vdda_off 0 iref_off act_off act_b_off vbp_off vbn_off coch_bias
 .control
 set num_threads=1
 save celsius vdda vbp vbn i(vsup) i(vpu) i(vnu) i(vsup_off)
+
+* DC OPERATING POINT WITHOUT GUESSES
+* The transient fallback is cut to 2 ps, so only Newton, gmin and source stepping can converge here.
+optran 1 1 1 1p 2p 0
+op
+let op_vbp = v(vbp)
+let op_vbn = v(vbn)
+optran 1 1 1 100n 10u 0
+
 tran 2u 1m
 
 * MEANS OVER THE LAST 100 POINTS
@@ -51,5 +60,9 @@ let vgs_ndiode_ut = mean(v(vbn)[first,last]) / ut
 let supply_na = -mean(i(vsup)[first,last]) * 1e9
 let powerdown_na = -mean(i(vsup_off)[first,last]) * 1e9
 print ratio_vbp ratio_vbn vsg_ref_ut vgs_ndiode_ut supply_na powerdown_na
+
+* op against the settled transient
+let op_error_mv = 1e3 * vecmax(abs(op1.op_vbp - v(vbp)[last]) + abs(op1.op_vbn - v(vbn)[last]))
+print op_error_mv
 .endc
 .end

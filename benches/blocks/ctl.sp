@@ -1,4 +1,4 @@
-coch_ctl bench: power-down leakage, output levels and edges into 50 fF
+coch_ctl bench: power-down leakage, active current with the channel's footer gates, output levels and edges
 .include corner.spice
 .include cells.spice
 .option method=gear reltol=1e-4 abstol=1e-13
@@ -23,6 +23,12 @@ cact act vss 50f
 cactb act_b vss 50f
 cpre pre vss 50f
 cpreb pre_b vss 50f
+
+* CHANNEL GATES ON ACT
+* act holds the gates of the channel's power-down footers at the full supply while active, and their
+* gate current reaches vdda through MAP: 52 of W = 1 um in the core and 4 of W = 0.15 um in the envelope.
+xfoot_core vss act vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=52
+xfoot_env vss act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
-coch_env bench: pedestal, tone response, common-mode rejection, ripple, supply and power-down current
+coch_env bench: pedestal, tone response, common-mode rejection, ripple, line currents, supply and power-down current
 .include corner.spice
 .include cells.spice
 * Tolerances are tightened for nanoamp branches. With the defaults the run stops with a timestep too
-* small where the rectifier hands over from one half to the other.
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* small where the rectifier hands over from one half to the other, and without trtol=1 it stopped
+* when the bias came on at ff_hot.
+.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e15 trtol=1
 
 .param iref=10n iq=4n ftone=2k
 .param twake=0.5m tpre=0.62m ton=1.5m tcm=5.5m tstep=9.5m toff=13.5m
@@ -16,9 +17,10 @@ vss vss 0 0
 
 * WINDOWS
 * The tone ends before power-down. Cutting the bias with 20 nA on the lines stopped the run with a
-* timestep too small at ss_cold.
-vwin win vss pwl(0 0 {twake} 0 {twake + 1u} 1 {toff} 1 {toff + 1u} 0)
-vamp amp vss pwl(0 0 {ton} 0 {ton + 1u} 10n {tstep} 10n {tstep + 1u} 20n {toff - 0.2m} 20n {toff - 0.1m} 0)
+* timestep too small at ss_cold, and so did 1 us edges of the windows and controls, so those edges take
+* 20 us.
+vwin win vss pwl(0 0 {twake} 0 {twake + 20u} 1 {toff} 1 {toff + 20u} 0)
+vamp amp vss pwl(0 0 {ton} 0 {ton + 1u} 1n {tstep} 1n {tstep + 1u} 10n {toff - 0.2m} 10n {toff - 0.1m} 0)
 vcm cm vss pwl(0 0 {tcm} 0 {tcm + 0.5m} 11n {tstep - 0.5m} 11n {tstep} 0)
 
 * BIAS LINES
@@ -32,18 +34,19 @@ xbiasn4 bn3 vbn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=20
 bbiasn vbench vbn i = {iref} * (temper + 273.15) / 300.15 * v(win)
 
 * CONTROLS
-vact act_s vss pwl(0 0 {twake} 0 {twake + 1u} {vdd} {toff} {vdd} {toff + 1u} 0)
-vactb act_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 1u} 0 {toff} 0 {toff + 1u} {vdd})
-vpre pre_s vss pwl(0 0 {twake} 0 {twake + 1u} {vdd} {tpre} {vdd} {tpre + 1u} 0)
-vpreb pre_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 1u} 0 {tpre} 0 {tpre + 1u} {vdd})
+vact act_s vss pwl(0 0 {twake} 0 {twake + 20u} {vdd} {toff} {vdd} {toff + 20u} 0)
+vactb act_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 20u} 0 {toff} 0 {toff + 20u} {vdd})
+vpre pre_s vss pwl(0 0 {twake} 0 {twake + 20u} {vdd} {tpre} {vdd} {tpre + 1u} 0)
+vpreb pre_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 20u} 0 {tpre} 0 {tpre + 1u} {vdd})
 ract act_s act 10k
 ractb act_bs act_b 10k
 rpre pre_s pre 10k
 rpreb pre_bs pre_b 10k
 
 * LPF2 LINES
-* Class AB pair with Io+ Io- = Iq2^2 and Io+ - Io- a tone of 10 nA, then 20 nA, peak. While the
-* 10 nA tone runs, both halves are raised together by cmx, as the LPF2 halves rise at 4 CF.
+* Class AB pair with Io+ Io- = Iq2^2 and Io+ - Io- a tone of 1 nA, near what the test tone gives, then
+* 10 nA, peak. While the 1 nA tone runs, both halves are raised together by cm, as the LPF2 halves rise
+* at 4 CF.
 bdiff diff vss v = v(amp) * sin(2 * pi * {ftone} * (time - {ton}))
 bqui qui vss v = {iq} * (temper + 273.15) / 300.15 * v(win)
 xg2p g2_p g2_p vbench vbench sg13_lv_pmos w=1u l=8u ng=1 m=8
@@ -61,6 +64,7 @@ set num_threads=1
 save i(vdda) i(vload) celsius vdda g2_p xenv.com xenv.in_p xenv.s xenv.p xenv.c
 save xenv.e_p xenv.a_e xenv.vq_e
 save @n.xenv.xmcc.nsg13_lv_pmos[ids] @n.xenv.xmps.nsg13_lv_pmos[ids]
+save @n.xenv.xmrq1.nsg13_lv_nmos[ids] @n.xenv.xmic1.nsg13_lv_pmos[ids] @n.xenv.xmis1.nsg13_lv_pmos[ids]
 tran 1u 15m 0 2u
 
 * FIGURES
@@ -70,19 +74,30 @@ if time[length(time) - 1] > 14.99m
   let ienv = i(vload)
   let idd = -i(vdda)
   let pedestal = mean(ienv[1200,1500])
-  let mean_a10 = mean(ienv[4500,5500])
+  let mean_a1 = mean(ienv[4500,5500])
   let mean_cm = mean(ienv[8500,9500])
-  let mean_a20 = mean(ienv[12300,13300])
+  let mean_a10 = mean(ienv[12300,13300])
   let ripple = vecmax(ienv[12800,13300]) - vecmin(ienv[12800,13300])
 
   let pedestal_na = pedestal * 1e9
+  let mean_a1_na = mean_a1 * 1e9
+  let rise_ratio_a1 = (mean_a1 - pedestal) / pedestal
   let mean_a10_na = mean_a10 * 1e9
-  let mean_a20_na = mean_a20 * 1e9
-  let cm_leak_pct = 100 * (mean_cm - mean_a10) / 11n
-  let ripple_pct = 100 * ripple / mean_a20
+  let cm_leak_pct = 100 * (mean_cm - mean_a1) / 11n
+  let ripple_pct = 100 * ripple / mean_a10
   let supply_na = mean(idd[1200,1500]) * 1e9
   let powerdown_na = mean(idd[14500,15000]) * 1e9
-  print pedestal_na mean_a10_na cm_leak_pct mean_a20_na ripple_pct supply_na powerdown_na
+  print pedestal_na mean_a1_na rise_ratio_a1 cm_leak_pct mean_a10_na ripple_pct supply_na powerdown_na
+
+  * quiescent line currents over their PTAT values: Qe sink (Iu), smoother Itau_s and shift source (Iu/2)
+  let iu_half = 0.25e-9 * (v(celsius)[1500] + 273.15) / 300.15
+  let line_qe = abs(@n.xenv.xmrq1.nsg13_lv_nmos[ids])
+  let line_itau_s = abs(@n.xenv.xmic1.nsg13_lv_pmos[ids])
+  let line_shift = abs(@n.xenv.xmis1.nsg13_lv_pmos[ids])
+  let ratio_qe = mean(line_qe[1200,1500]) / (2 * iu_half)
+  let ratio_itau_s = mean(line_itau_s[1200,1500]) / iu_half
+  let ratio_shift = mean(line_shift[1200,1500]) / iu_half
+  print ratio_qe ratio_itau_s ratio_shift
 
   * clamp and precharge switch leakage onto c, and the smallest translinear Vgs, at rest
   let leak = abs(@n.xenv.xmcc.nsg13_lv_pmos[ids]) + abs(@n.xenv.xmps.nsg13_lv_pmos[ids])
@@ -108,9 +123,9 @@ if time[length(time) - 1] > 14.99m
   let vgs_min_ut = vmin / ut
   print leak_c_pa vgs_min_ut
 
-  * 10 % to 90 % of the step from the pedestal to the mean at 10 nA
-  let level10 = pedestal + 0.1 * (mean_a10 - pedestal)
-  let level90 = pedestal + 0.9 * (mean_a10 - pedestal)
+  * 10 % to 90 % of the step from the pedestal to the mean at 1 nA
+  let level10 = pedestal + 0.1 * (mean_a1 - pedestal)
+  let level90 = pedestal + 0.9 * (mean_a1 - pedestal)
   let k = 1500
   while ienv[k] < level10 and k < 4500
     let k = k + 1

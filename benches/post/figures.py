@@ -22,14 +22,42 @@ def step(folder):
 
 
 def wake(folder):
-    time, enable, ready, supply, envelope = measure.load(os.path.join(folder, "wake.dat"), 5)
-    level = 0.5 * np.max(supply)
-    enable_time = measure.crossing_time(time, enable, level, time[0] - 1)
-    ready_time = measure.crossing_time(time, ready, level, enable_time)
-    return {
+    time, enable, ready, supply, envelope, current, reference = measure.load(os.path.join(folder, "wake.dat"), 7)
+    quiet_time, quiet = measure.load(os.path.join(folder, "wake_quiet.dat"), 2)
+    rail = np.max(supply)
+    enable_time = measure.crossing_time(time, enable, 0.5 * rail, time[0] - 1)
+    ready_time = measure.crossing_time(time, ready, 0.5 * rail, enable_time)
+    settle, rise, pedestal = measure.envelope_rise(time, envelope, quiet_time, quiet, enable_time)
+    figures = powerdown_state(os.path.join(folder, "wake_op.dat"), rail)
+    figures.update({
         "t_ready_us": 1e6 * (ready_time - enable_time),
-        "t_env_ms": 1e3 * measure.settle_time(time, envelope, enable_time),
-    }
+        "t_env_ms": 1e3 * settle,
+        "env_rise_ratio": rise / pedestal,
+        "env_rise_na": 1e9 * rise,
+        "env_pedestal_na": 1e9 * pedestal,
+        "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, enable_time - 100e-6, enable_time - 10e-6),
+        "iref_off_v": measure.window_mean(time, reference, enable_time - 100e-6, enable_time - 10e-6),
+    })
+    return figures
+
+
+def powerdown_state(path, rail, tolerance=0.01):
+    """Lowest and highest value of the operating point written by wrdata, which must lie between the rails.
+
+    The first column of an operating point record is its scale, and branch currents sit among the
+    node voltages, far inside the rails.
+    """
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if row.shape[0] != 1 or row.shape[1] < 3:
+        raise measure.MeasureError(f"{path}: expected one row of an operating point, got {row.shape}")
+    values = row[0, 1:]
+    excursion = measure.rail_excursion(values, 0.0, rail)
+    if excursion > tolerance:
+        raise measure.MeasureError(f"a node of the power-down state lies {excursion:.3g} V outside the rails")
+    return {"pd_node_min_v": float(np.min(values)), "pd_node_max_v": float(np.max(values))}
 
 
 def tone(folder):
@@ -46,11 +74,15 @@ def power(folder):
 
 
 def powerdown(folder):
-    time, enable, supply, current, logic = measure.load(os.path.join(folder, "pd.dat"), 5)
+    time, enable, supply, current, logic, reference_on, reference = measure.load(os.path.join(folder, "pd.dat"), 7)
     off = measure.crossing_time(time, enable, 0.5 * np.max(supply), time[0] - 1, rising=False)
+    back_on = measure.crossing_time(time, reference_on, 0.5, off)
     return {
         "i_pd_na": -1e9 * measure.window_mean(time, current, off + 1e-3, off + 2e-3),
         "i_pd_seq_na": -1e9 * measure.window_mean(time, logic, off + 1e-3, off + 2e-3),
+        "iref_pd_v": measure.window_mean(time, reference, off + 1e-3, off + 2e-3),
+        "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, back_on + 0.5e-3, back_on + 1e-3),
+        "iref_pd_ref_on_v": measure.window_mean(time, reference, back_on + 0.5e-3, back_on + 1e-3),
     }
 
 

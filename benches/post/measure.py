@@ -232,3 +232,36 @@ def start_time(time, signals, tolerance=0.1, final_window=1e-3):
         if np.any(outside):
             latest = max(latest, float(time[np.nonzero(outside)[0][-1] + 1]))
     return latest
+
+
+# ENVELOPE RISE
+
+def envelope_rise(time, envelope, quiet_time, quiet, start, final_window=1e-3, minimum_record=6e-3):
+    """Settling time of the envelope's rise over its no-tone record, with the final rise and pedestal.
+
+    The rise is the tone record less the no-tone record of the same run, taken on the tone record's
+    time points. Its final value is the mean of the last final_window, and the time is the last one
+    at which the rise leaves 1 dB of that value, counted from start. The pedestal is the no-tone
+    record's mean over the same window.
+    """
+    if quiet_time[0] > time[0] or quiet_time[-1] < time[-1]:
+        raise MeasureError("the no-tone record does not cover the tone record")
+    rise = envelope - np.interp(time, quiet_time, quiet)
+    pedestal = window_mean(quiet_time, quiet, time[-1] - final_window, time[-1])
+    if pedestal <= 0:
+        raise MeasureError(f"the no-tone pedestal is not positive ({pedestal})")
+    final = window_mean(time, rise, time[-1] - final_window, time[-1])
+    if final <= 0:
+        raise MeasureError(f"the envelope does not rise with the tone ({final})")
+    settle = settle_time(time, rise, start, final_window=final_window, minimum_record=minimum_record)
+    return settle, final, pedestal
+
+
+# POWER-DOWN STATE
+
+def rail_excursion(values, low, high):
+    """Largest distance by which any value lies below low or above high (0 if none does)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no operating point, or values that are not finite")
+    return float(max(0.0, low - np.min(values), np.max(values) - high))

@@ -1,0 +1,162 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+
+import figures  # noqa: E402
+import measure  # noqa: E402
+
+ENABLE = 0.2e-3
+TAU = 0.5e-3
+PEDESTAL = 0.3e-9
+RISE = 0.45e-9
+VDD = 1.2
+
+# 1 dB below the final value of an exponential rise
+T_ENV = TAU * math.log(1 / (1 - 10 ** (-1 / 20)))
+
+
+def records(stop=6.8e-3, ripple=0.02):
+    time = np.linspace(0, stop, 34001)
+    after = np.clip(time - ENABLE, 0, None)
+    quiet = PEDESTAL * (1 - np.exp(-after / 0.1e-3)) * (time >= ENABLE)
+    ramp = RISE * (1 - np.exp(-after / TAU)) * (time >= ENABLE)
+    tone = quiet + ramp * (1 + ripple * np.sin(2 * np.pi * 4e3 * time))
+    return time, tone, quiet
+
+
+def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD)):
+    time, tone, silent = records()
+    enable = np.where(time >= ENABLE, VDD, 0.0)
+    ready = np.where(time >= ENABLE + 227e-6, VDD, 0.0)
+    supply = np.full_like(time, VDD)
+    current = np.where(time < ENABLE, -1.5e-9, -200e-9)
+    reference = np.where(time < ENABLE, 0.02, 0.8)
+    np.savetxt(folder / "wake.dat", np.column_stack([time, enable, ready, supply, tone, current, reference]))
+    if quiet:
+        np.savetxt(folder / "wake_quiet.dat", np.column_stack([time, silent]))
+    np.savetxt(folder / "wake_op.dat", np.array([[1.0, *op_values]]))
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# RISE OVER THE NO-TONE RECORD
+
+def test_envelope_rise_of_a_known_record():
+    time, tone, quiet = records()
+    settle, rise, pedestal = measure.envelope_rise(time, tone, time, quiet, ENABLE)
+    assert settle == pytest.approx(T_ENV, abs=0.06e-3)
+    assert rise == pytest.approx(RISE, rel=0.01)
+    assert pedestal == pytest.approx(PEDESTAL, rel=0.01)
+
+
+def test_envelope_rise_fails_with_the_records_swapped():
+    time, tone, quiet = records()
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_rise(time, quiet, time, tone, ENABLE)
+
+
+def test_envelope_rise_fails_on_a_short_no_tone_record():
+    time, tone, quiet = records()
+    half = len(time) // 2
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_rise(time, tone, time[:half], quiet[:half], ENABLE)
+
+
+def test_envelope_rise_needs_6_ms_after_enable():
+    time, tone, quiet = records(stop=5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_rise(time, tone, time, quiet, ENABLE)
+
+
+def test_envelope_rise_fails_on_a_dead_pedestal():
+    time, tone, _ = records()
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_rise(time, tone, time, np.zeros_like(time), ENABLE)
+
+
+def test_envelope_rise_ignores_a_pedestal_that_settles_late():
+    # the no-tone level creeps for 2 ms, which a band on the total would count, and the rise does not
+    time, tone, quiet = records()
+    creep = 0.2e-9 * np.exp(-np.clip(time - ENABLE, 0, None) / 1e-3) * (time >= ENABLE)
+    settle, _, _ = measure.envelope_rise(time, tone + creep, time, quiet + creep, ENABLE)
+    assert settle == pytest.approx(T_ENV, abs=0.06e-3)
+
+
+# POWER-DOWN STATE
+
+def test_rail_excursion_in_both_directions():
+    assert measure.rail_excursion([0.0, 0.5, 1.2], 0.0, 1.2) == 0.0
+    assert measure.rail_excursion([-0.73, 0.5, 1.2], 0.0, 1.2) == pytest.approx(0.73)
+    assert measure.rail_excursion([0.0, 1.5, 1.2], 0.0, 1.2) == pytest.approx(0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_excursion([], 0.0, 1.2)
+
+
+# WAKE FIGURES
+
+def test_wake_figures_of_known_records(tmp_path, capsys):
+    write_wake(tmp_path)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert result["t_ready_us"] == pytest.approx(227, abs=1)
+    assert result["t_env_ms"] == pytest.approx(1e3 * T_ENV, abs=0.06)
+    assert result["env_rise_ratio"] == pytest.approx(RISE / PEDESTAL, rel=0.02)
+    assert result["i_pd_ref_on_na"] == pytest.approx(1.5, rel=0.01)
+    assert result["iref_off_v"] == pytest.approx(0.02, abs=1e-3)
+    assert result["pd_node_min_v"] == 0.0
+    assert result["pd_node_max_v"] == VDD
+
+
+def test_wake_fails_without_the_no_tone_record(tmp_path, capsys):
+    write_wake(tmp_path, quiet=False)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "wake_quiet.dat" in capsys.readouterr().err
+
+
+def test_wake_fails_on_a_node_below_vss(tmp_path, capsys):
+    write_wake(tmp_path, op_values=(-0.73, 0.4, VDD))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "rails" in capsys.readouterr().err
+
+
+def test_wake_fails_on_a_garbled_operating_point(tmp_path):
+    write_wake(tmp_path)
+    (tmp_path / "wake_op.dat").write_text("1 0 nonsense\n")
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+
+
+# POWER-DOWN FIGURES
+
+def test_powerdown_figures_take_each_window(tmp_path, capsys):
+    time = np.linspace(0, 4.2e-3, 4201)
+    enable = np.where((time > 0.1e-3) & (time < 1.1e-3), VDD, 0.0)
+    reference_on = np.where((time < 1.1e-3) | (time > 3.1e-3), 1.0, 0.0)
+    current = np.select([time < 1.1e-3, time < 3.1e-3], [-200e-9, -4e-9], -6e-9)
+    logic = np.full_like(time, -0.5e-9)
+    reference = np.where(reference_on > 0.5, 0.05, 1.1)
+    supply = np.full_like(time, VDD)
+    np.savetxt(tmp_path / "pd.dat", np.column_stack([time, enable, supply, current, logic, reference_on, reference]))
+    assert figures.main(["pd", "--folder", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert result["i_pd_na"] == pytest.approx(4, rel=0.01)
+    assert result["i_pd_ref_on_na"] == pytest.approx(6, rel=0.01)
+    assert result["i_pd_seq_na"] == pytest.approx(0.5, rel=0.01)
+    assert result["iref_pd_v"] == pytest.approx(1.1, abs=1e-3)
+    assert result["iref_pd_ref_on_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_powerdown_fails_when_the_reference_never_returns(tmp_path):
+    time = np.linspace(0, 4.2e-3, 4201)
+    enable = np.where((time > 0.1e-3) & (time < 1.1e-3), VDD, 0.0)
+    reference_on = np.where(time < 1.1e-3, 1.0, 0.0)
+    columns = [time, enable, np.full_like(time, VDD), np.full_like(time, -4e-9), np.zeros_like(time), reference_on,
+               np.zeros_like(time)]
+    np.savetxt(tmp_path / "pd.dat", np.column_stack(columns))
+    assert figures.main(["pd", "--folder", str(tmp_path)]) == 1
