@@ -60,15 +60,44 @@ The halves of LPF2 carry a common mode that follows the magnitude of LPF2's inpu
 envelope detector therefore first rebuilds a class AB pair from the difference Io+ - Io- alone, with
 a geometric-mean splitter of the same form as the core's, and so never sees that common mode. A
 two-cell current-mode maximum picks the larger half of the rebuilt pair, and a class A log-domain
-smoother of the same form as a filter half, with I-tau/2 and 3.75 pF, averages it near 300 Hz. At
-rest ienv sits at a pedestal near Iq2, and it rises with the signal.
+smoother of the same form as a filter half, with I-tau/2 and 3.75 pF, averages it near 300 Hz.
+
+The rebuilt pair rests at Qe^0.5 = Iu/4 (0.125 nA at 27 C), far below the taps' Io/2 of 2 nA, so
+that the rectified signal dominates the output. The maximum cell copies twice the larger half to the
+smoother, and ienv rests at a pedestal of Iu/2. At the test tone Io+ - Io- peaks near 1.1 nA at tt,
+and the mean of the larger half then exceeds its rest value by more than its own rest value. The wake
+bench prints that ratio of the rise to the no-tone pedestal (2.02 at tt, 1.74 at ss_cold and 1.46 at
+ff_hot, schematic), which must be at least 1 at every corner.
+
+- Qe comes from a 1 nU sink (a copy of the vbn diode's stack under a long cascode whose gate hold_e
+  sits one pMOS drop above vbn) through two pMOS diodes of W/L 1/16, MRA and MRB. The splitter
+  devices and the rectifier taps are W/L 1/64, so that at 0.14 nA they keep 4 UT at ff_hot.
+- The k and e mirrors are twelve 1.2 um / 0.13 um devices in series under 0.15 um / 10 um cascodes.
+  Narrower stacks sit at a higher Vgs, so their drains keep 4 UT at ff_hot and the mirror gain stays
+  within 1% of unity. Any gain error appears as a common mode of both halves and raises the pedestal.
+- The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv is
+  therefore zero during PRECHARGE and the steps of the smoother node never reach it.
+
+The pedestal is a small difference of mirror currents, so it is sensitive to mismatch of the k and e
+stacks (sigma Vt near 2.8 mV each). No row bounds it, and no mismatch run of the envelope was made.
+
+## Bias and control
+
+The mirror bank and the envelope have no self-biased loop with a zero-current state: every loop in
+them is fed by iref, vbp or vbn, so their DC operating point converges from a cold start without
+guesses. The env_op block bench (bias bank and envelope together) checks that at tt, ss_cold, ff_hot
+and the crossings ss, 0 C, 1.32 V and ff, 70 C, 1.08 V, and compares the point with a transient
+started from it.
+
+While active, act holds the gates of every power-down footer at the full supply. Their gate current
+passes through the driver MAP and is the control block's largest draw at ff_hot.
 
 ## Power states
 
 | State | bias_en | pre_en | What happens |
 |---|---|---|---|
 | OFF | 0 | 0 | vbp at vdda, vbn at vss, every filter and smoother capacitor clamped to vdda, output copies cut off |
-| PRECHARGE | 1 | 1 | bias on, every capacitor tied to a replica of its resting voltage, replicas draw current |
+| PRECHARGE | 1 | 1 | bias on, every capacitor tied to a replica of its resting voltage, replicas draw current, ienv held off |
 | SETTLE | 1 | 0 | replicas off, filters run from the precharged state |
 | READY | 1 | 0 | ready high |
 
