@@ -18,3 +18,7 @@
 ## Results
 
 The starting point now spans -1.1 mV to 1.2004 V at tt and -0.8 mV to 1.08 V at ss_cold.
+
+## Power bench
+
+The power bench also starts from power-down with the 10 fA tolerance of the configuration's header. With the resized envelope it stopped at tt with a timestep too small at 183 us, as bias_en rose. Any one of three changes to the envelope let it run at 10 fA (no MOE, the first cut's foot switch, the first cut's mirrors), so the stop is numerical rather than a fault of one device. A copy of its deck with abstol=1e-15 ran to the end and read 213.4 nW at tt (schematic), against 233 nW for the first cut. The bench itself was not changed here.
