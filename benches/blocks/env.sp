@@ -18,8 +18,8 @@ vss vss 0 0
 * WINDOWS
 * The tone ends before power-down. Cutting the bias with 20 nA on the lines stopped the run with a
 * timestep too small at ss_cold, and so did 1 us edges of the windows and controls, so those edges take
-* 20 us.
-vwin win vss pwl(0 0 {twake} 0 {twake + 20u} 1 {toff} 1 {toff + 20u} 0)
+* 20 us into operation and 50 us into power-down.
+vwin win vss pwl(0 0 {twake} 0 {twake + 20u} 1 {toff} 1 {toff + 50u} 0)
 vamp amp vss pwl(0 0 {ton} 0 {ton + 1u} 1n {tstep} 1n {tstep + 1u} 10n {toff - 0.2m} 10n {toff - 0.1m} 0)
 vcm cm vss pwl(0 0 {tcm} 0 {tcm + 0.5m} 11n {tstep - 0.5m} 11n {tstep} 0)
 
@@ -34,8 +34,8 @@ xbiasn4 bn3 vbn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=20
 bbiasn vbench vbn i = {iref} * (temper + 273.15) / 300.15 * v(win)
 
 * CONTROLS
-vact act_s vss pwl(0 0 {twake} 0 {twake + 20u} {vdd} {toff} {vdd} {toff + 20u} 0)
-vactb act_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 20u} 0 {toff} 0 {toff + 20u} {vdd})
+vact act_s vss pwl(0 0 {twake} 0 {twake + 20u} {vdd} {toff} {vdd} {toff + 50u} 0)
+vactb act_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 20u} 0 {toff} 0 {toff + 50u} {vdd})
 vpre pre_s vss pwl(0 0 {twake} 0 {twake + 20u} {vdd} {tpre} {vdd} {tpre + 1u} 0)
 vpreb pre_bs vss pwl(0 {vdd} {twake} {vdd} {twake + 20u} 0 {tpre} 0 {tpre + 1u} {vdd})
 ract act_s act 10k

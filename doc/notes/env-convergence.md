@@ -11,7 +11,9 @@ The internal nodes of long series stacks of subthreshold devices carry currents 
 
 ## Fix
 
-- The W/L 1/64 and 1/32 devices are now two devices in series (0.5 um wide, 16 um or 8 um long) instead of eight or four.
+- The W/L 1/64, 1/32 and 1/16 devices are now two devices in series (0.5 um wide, 16 um, 8 um or 4 um long) instead of eight or four.
+- The maximum cell keeps four-high 1 nU stacks. Eight-high stacks (for 4 UT of gate at ff_hot) converged at the five points below but stopped the power and startup benches, and dropping the Qe sink's cascode stopped the operating point at ss_cold.
+- MFU ties the splitter's foot to vdda in power-down (see the note on the wake bench's starting point). Without it the operating point at ss, 0 C, 1.32 V failed.
 - The env bench takes 20 us for the edges of its windows and controls, uses the node shunt of the channel benches (1 POhm) and trtol=1.
 - The env_op block bench (bias bank and envelope, active, quiet input) runs the operating point with ngspice's transient fallback cut to 2 ps, then a 4 ms transient from it, and prints the summed change of eight nodes as op_error_mv. The bias bench does the same for vbp and vbn.
 
@@ -19,7 +21,7 @@ The internal nodes of long series stacks of subthreshold devices carry currents 
 
 | Schematic | tt | ss_cold | ff_hot | ss, 0 C, 1.32 V | ff, 70 C, 1.08 V |
 |---|---|---|---|---|---|
-| env_op op_error_mv | 0.0013 | 0.0024 | 0.0059 | 0.0061 | 0.0044 |
+| env_op op_error_mv | 0.0025 | 0.0039 | 0.0052 | 0.0035 | 0.0041 |
 | bias op_error_mv | 0.00007 | 0.0001 | 0.0002 | 0.00004 | 0.00002 |
 
 Every point converged by Newton iteration, most of them after ngspice's dynamic gmin stepping, without source stepping, the transient fallback or a guess. Neither block has a loop with a zero-current state (every loop is fed from iref, vbp or vbn), so no start-up path was added.

@@ -14,4 +14,4 @@ MOUT now reaches ienv through MOE, a 0.15 um / 0.5 um pMOS whose gate is pre. It
 
 ## Results
 
-In the wake bench at tt (schematic) ienv is zero through PRECHARGE. At the bias_en edge it swings by up to 7 nA for well under a microsecond, a negative charge of 0.01 fC, and when MOE turns on at the end of precharge the charge of its source node (2.9 fC) enters the load within nanoseconds. It never stays below zero afterwards.
+In the wake bench at tt (schematic) ienv is zero through PRECHARGE. At the bias_en edge it swings by up to 7 nA for well under a microsecond, a negative charge of 0.012 fC, and when MOE turns on at the end of precharge the charge of its source node (5.5 fC) enters the load within nanoseconds, with 0.046 fC of negative overshoot. Over the whole run ienv spends under 5 ns below -10 pA.

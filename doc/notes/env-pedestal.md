@@ -28,4 +28,4 @@ Wake bench, schematic, two transients in one deck with the test tone of 2.3 mV a
 | t_env on the rise (ms) | 2.48 | 2.29 | 1.70 |
 | t_ready (us) | 227 | 227 | 227 |
 
-The first cut's envelope, run in the same new bench at tt, read 0.36 nA over 4.27 nA (ratio 0.083) and t_env of 2.24 ms on the rise. The rise now settles within 1 dB at 2.5 ms at tt, against 3 ms, because the smoother (523 us) follows the resonator's ring-up and the rise starts only when precharge ends. In the env block bench with a 1 nA peak tone the ratio is 2.00 at tt, 1.92 at ss_cold and 1.18 at ff_hot (a pedestal window 0.6 ms after precharge, before the smoother has settled).
+The first cut's envelope, run in the same new bench at tt, read 0.36 nA over 4.27 nA (ratio 0.083) and t_env of 2.24 ms on the rise. The rise now settles within 1 dB at 2.5 ms at tt, against 3 ms, because the smoother (523 us) follows the resonator's ring-up and the rise starts only when precharge ends. In the env block bench with a 1 nA peak tone the ratio is 1.58 at tt, 1.92 at ss_cold and 1.20 at ff_hot (its pedestal window starts 0.6 ms after precharge, before the smoother has settled, so these read low).

@@ -12,13 +12,16 @@
 
 ## Fix
 
+- MFU, a 0.15 um / 1 um pMOS gated by act, ties the envelope's foot to vdda in power-down, so the splitter, its mirrors and the Qe reference rest at vdda with every device at zero drain voltage, where their conductance is that of their leakage over UT rather than of their saturated output. It adds a few picoamps through the off foot switch while active.
 - The wake deck resolves 1 fA (abstol=1e-15). Its post script reads every node and branch of the starting point and fails if any lies more than 10 mV outside the rails.
 - The no-tone run keeps the tone 80 dB down, which moves the envelope by under 0.1 pA.
 
+Before MFU, the deck at 1 fA still started from a point 0.27 V outside the rails once the maximum cell went back to four-high stacks, and the floating nodes included LPF1's splitter nodes in the core, so the tolerance alone does not define a floating node.
+
 ## Results
 
-The starting point now spans -1.1 mV to 1.2004 V at tt and -0.8 mV to 1.08 V at ss_cold.
+With MFU an operating point of the wake deck at tt had no node outside the rails at 10 fA.
 
-## Power bench
+## Power and startup benches
 
-The power bench also starts from power-down with the 10 fA tolerance of the configuration's header. With the resized envelope it stopped at tt with a timestep too small at 183 us, as bias_en rose. Any one of three changes to the envelope let it run at 10 fA (no MOE, the first cut's foot switch, the first cut's mirrors), so the stop is numerical rather than a fault of one device. A copy of its deck with abstol=1e-15 ran to the end and read 213.4 nW at tt (schematic), against 233 nW for the first cut. The bench itself was not changed here.
+Before MFU the power bench (10 fA, from power-down) stopped at tt with a timestep too small at 183 us, as bias_en rose, and the startup bench stopped at ss_cold at 194 us, where the two rectifier cells tie (no input) while the filters start from vss. Any one of several changes to the envelope let either run, so the stops were numerical rather than the fault of one device. With MFU and the four-high maximum cell, the first 0.4 ms of the power deck at tt and the first 1 ms of the startup deck at ss_cold ran at 10 fA.
