@@ -66,7 +66,7 @@ The rebuilt pair rests at Qe^0.5 = Iu/4 (0.125 nA at 27 C), far below the taps' 
 that the rectified signal dominates the output. The maximum cell copies twice the larger half to the
 smoother, and ienv rests at a pedestal of Iu/2. At the test tone Io+ - Io- peaks near 1.1 nA at tt,
 and the mean of the larger half then exceeds its rest value by more than its own rest value. The wake
-bench prints that ratio of the rise to the no-tone pedestal (2.02 at tt, 1.74 at ss_cold and 1.46 at
+bench prints that ratio of the rise to the no-tone pedestal (2.00 at tt, 1.74 at ss_cold and 1.48 at
 ff_hot, schematic), which must be at least 1 at every corner.
 
 - Qe comes from a 1 nU sink (a copy of the vbn diode's stack under a long cascode whose gate hold_e

@@ -25,8 +25,8 @@ The wake bench prints the power-down state's lowest and highest node voltage (ev
 | Figure, wake bench, schematic | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | iref before enable | 0.13 mV | 0.04 mV | 2.9 mV |
-| vdda current with the reference on, channel off (nA) | 0.99 | 0.34 | 6.55 |
-| lowest node of the power-down state | -1.1 mV | -0.8 mV | 0.0 mV |
+| vdda current with the reference on, channel off (nA) | 1.02 | 0.34 | 6.00 |
+| lowest node of the power-down state | -1.4 mV | -0.9 mV | 0.0 mV |
 | highest node of the power-down state | vdda + 0.4 mV | vdda | vdda |
 
-The pd bench at ff_hot (schematic) prints 6.01 nA with the reference off, 1 to 2 ms after en falls, and 6.56 nA once the reference is back on with the channel still off. With the reference off, iref rises to 1.28 V, where the leakage of the bench mirror meets that of the channel's reference diode.
+The pd bench at ff_hot (schematic) prints 5.45 nA with the reference off, 1 to 2 ms after en falls, and 6.00 nA once the reference is back on with the channel still off. With the reference off, iref rises to 1.28 V, where the leakage of the bench mirror meets that of the channel's reference diode.

@@ -22,9 +22,9 @@ Wake bench, schematic, two transients in one deck with the test tone of 2.3 mV a
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| no-tone pedestal (nA) | 0.254 | 0.188 | 0.314 |
-| final rise (nA) | 0.513 | 0.328 | 0.458 |
-| env_rise_ratio | 2.02 | 1.74 | 1.46 |
+| no-tone pedestal (nA) | 0.263 | 0.189 | 0.317 |
+| final rise (nA) | 0.526 | 0.329 | 0.469 |
+| env_rise_ratio | 2.00 | 1.74 | 1.48 |
 | t_env on the rise (ms) | 2.48 | 2.29 | 1.70 |
 | t_ready (us) | 227 | 227 | 227 |
 
