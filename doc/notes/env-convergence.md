@@ -24,4 +24,4 @@ The internal nodes of long series stacks of subthreshold devices carry currents 
 | env_op op_error_mv | 0.0025 | 0.0039 | 0.0052 | 0.0035 | 0.0041 |
 | bias op_error_mv | 0.00007 | 0.0001 | 0.0002 | 0.00004 | 0.00002 |
 
-Every point converged by Newton iteration, most of them after ngspice's dynamic gmin stepping, without source stepping, the transient fallback or a guess. Neither block has a loop with a zero-current state (every loop is fed from iref, vbp or vbn), so no start-up path was added.
+The crossings were run by hand with the block bench and a corner file for each (process library, temperature and vdd), since `make block` knows only the three corners. Every point converged by Newton iteration, most of them after ngspice's dynamic gmin stepping, without source stepping, the transient fallback or a guess. Neither block has a loop with a zero-current state (every loop is fed from iref, vbp or vbn), so no start-up path was added.
