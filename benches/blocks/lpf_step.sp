@@ -1,8 +1,7 @@
-LPF step response and precharge level, one coch_lpf with Iq = Iu on LPF1 fingers
+LPF step response and precharge level, one coch_lpf1
 .include corner.spice
 .include cells.spice
 .option method=gear reltol=1e-4
-.param units=1 wt=0.5u lt=4u
 
 * SUPPLIES AND CONTROLS
 * Precharge is held for the first 200 us, then the step arrives once the halves rest.
@@ -18,7 +17,7 @@ rreference iref 0 10G
 xbias vdda 0 iref act act_b vbp vbn coch_bias
 
 * DEVICE UNDER TEST
-xlpf vdda 0 vbp vbn act act_b pre pre_b gp gn sp sn kp kn coch_lpf units={units} wt={wt} lt={lt}
+xlpf vdda 0 vbp vbn act act_b pre pre_b gp gn sp sn kp kn coch_lpf1
 
 * DIFFERENTIAL INPUT STEP
 * Each splitter node takes the whole differential current, sunk at sp and sourced at sn.
@@ -26,8 +25,8 @@ istep_p sp 0 pwl(0 0 1.5m 0 1.501m 1n)
 istep_n 0 sn pwl(0 0 1.5m 0 1.501m 1n)
 
 * OUTPUT TAPS INTO THE NEXT STAGE
-xmop op gp vdda vdda sg13_lv_pmos w={wt} l={lt}
-xmon on gn vdda vdda sg13_lv_pmos w={wt} l={lt}
+xmop op gp vdda vdda sg13_lv_pmos w=0.5u l=4u
+xmon on gn vdda vdda sg13_lv_pmos w=0.5u l=4u
 vop op 0 0.5
 von on 0 0.5
 hdiff diff 0 vop 1e9

@@ -1,13 +1,11 @@
-.subckt coch_lpf vdda vss vbp vbn act act_b pre pre_b gp gn sp sn kp kn units=1 wt=1u lt=8u
+.subckt coch_lpf2 vdda vss vbp vbn act act_b pre pre_b gp gn sp sn kp kn
 
 * PUSH-PULL HALVES
-* wt and lt set the translinear fingers (Da, Mq, the Iq reference and the replicas) in both cells.
-xplus vdda vss vbp vbn vsn act pre pre_b gp sp kp coch_lpf_half
-xminus vdda vss vbp vbn vsn act pre pre_b gn sn kn coch_lpf_half
+xplus vdda vss vbp vbn vsn act pre pre_b gp sp kp coch_lpf2_half
+xminus vdda vss vbp vbn vsn act pre pre_b gn sn kn coch_lpf2_half
 
 * SPLITTER AND COMMON-MODE REFERENCE
-* Instance multiple scales Da, Mq and the Iq reference together, so units=8 gives Iq = 8 Iu.
-xsplit vdda vss vbn act sp sn coch_lpf_split m={units}
+xsplit vdda vss vbn act sp sn coch_lpf2_split
 
 * LEVEL-SHIFT SINK LINE
 * The sinks copy a pU through a cascoded diode, so their current follows the push and not vbn.
@@ -22,4 +20,4 @@ xmloff2 lo act_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcvsn vsn vss cparasitic C=10f
 xclc lc vss cparasitic C=2f
 
-.ends coch_lpf
+.ends coch_lpf2

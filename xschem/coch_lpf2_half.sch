@@ -265,12 +265,12 @@ C {devices/lab_pin.sym} 1660 -350 0 0 {name=l180 lab=r}
 C {devices/lab_pin.sym} 1620 -320 0 0 {name=l181 lab=pre_b}
 C {devices/lab_pin.sym} 1660 -320 0 0 {name=l182 lab=vdda}
 T {precharge switch, 8 pA off at ff_hot} 1680 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -460 0 0 {name=M11 l=\{lt\} w=\{80*wt\} ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -460 0 0 {name=M11 l=8u w=80u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -430 0 0 {name=l183 lab=r}
 C {devices/lab_pin.sym} 1920 -490 0 0 {name=l184 lab=vdda}
 C {devices/lab_pin.sym} 1880 -460 0 0 {name=l185 lab=r}
 C {devices/lab_pin.sym} 1920 -460 0 0 {name=l186 lab=vdda}
-T {replica, 80 fingers of the translinear unit at 40 nA} 1940 -500 0 0 0.2 0.2 {}
+T {replica, 80 fingers of the LPF2 tap (1u/8u) at 40 nA} 1940 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -320 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -350 0 0 {name=l187 lab=r}
 C {devices/lab_pin.sym} 1920 -290 0 0 {name=l188 lab=rs}
