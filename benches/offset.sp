@@ -10,6 +10,7 @@ von iref_on 0 1
 vbias bias_en 0 {vddd}
 vpre pre_en 0 pwl(0 {vddd} 122u {vddd} 122.02u 0)
 vd vd 0 0
+bkelvin kelvin 0 v = temper + 273.15
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
@@ -20,8 +21,8 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 .control
 set num_threads=1
 set wr_singlescale
-save i(vload_p) i(vload_n)
+save i(vload_p) i(vload_n) v(kelvin)
 tran 2u 4m 0 2u
-wrdata offset.dat i(vload_p) i(vload_n)
+wrdata offset.dat i(vload_p) i(vload_n) v(kelvin)
 .endc
 .end

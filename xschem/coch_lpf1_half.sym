@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 130 80 130 {}
-L 4 -80 -10 -80 130 {}
-L 4 80 -10 80 130 {}
+L 4 -80 230 80 230 {}
+L 4 -80 -10 -80 230 {}
+L 4 80 -10 80 230 {}
 B 5 97.5 7.5 102.5 12.5 {name=vdda dir=inout}
 L 4 80 10 100 10 {}
 T {@#0:pinname} 75 4 0 1 0.2 0.2 {}
@@ -23,7 +23,7 @@ T {@#2:pinname} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=vbn dir=in}
 L 4 -100 30 -80 30 {}
 T {@#3:pinname} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vsn dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=vq dir=in}
 L 4 -100 50 -80 50 {}
 T {@#4:pinname} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=act dir=in}

@@ -18,8 +18,12 @@ vrefon iref_on 0 1
 bunit ut 0 v = 8.617333e-5*(temper+273.15)
 
 * BIAS
-breference iref 0 i = {10n/300.15} * (temper + 273.15) * v(iref_on)
-rreference iref 0 10G
+* The PTAT reference sinks iref through a kit nMOS cascode, so iref cannot be pulled below vss
+* while Newton iterates. An ideal sink on iref kept the operating point from converging at ss, 0 C
+* and 1.32 V.
+breference refx 0 i = {10n/300.15} * (temper + 273.15) * v(iref_on)
+xmrefc iref refg refx 0 sg13_lv_nmos w=2u l=1u
+vrefg refg 0 0.6
 xbias vdda 0 iref act act_b vbp vbn coch_bias
 
 * INPUT LINES
@@ -39,17 +43,17 @@ cgn gin_n vdda 0.2p
 xcore vddc 0 vbp vbn act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
 
 * NEXT STAGE
+* The output is read as the difference of the load currents. Current-controlled sources with a
+* gain of 1e9 kept Newton from converging.
 vlp iout_p 0 0.5
 vln iout_n 0 0.5
-hp outp 0 vlp 1e9
-hn outn 0 vln 1e9
-eout out 0 outp outn 1
 
 .control
 set num_threads=1
-save v(out) v(vdda) i(vcore) v(act) v(ut) v(xcore.k1_p) v(xcore.k1_n) v(xcore.k2_p) v(xcore.k2_n)
+save v(vdda) i(vcore) v(act) v(ut) i(vlp) i(vln) v(xcore.s1_p) v(xcore.s1_n) v(xcore.s2_p) v(xcore.s2_n)
 
 * QUIESCENT STATE
+* Plain Newton from no guess, so a dead or wrong state shows as a missing or low figure.
 op
 let supply = v(vdda)
 set supply = $&supply
@@ -57,24 +61,27 @@ let i_active_na = -i(vcore)*1e9
 if i_active_na > 0
   echo "i_active_na = $&i_active_na"
 end
-let vk = v(xcore.k1_p)
-if v(xcore.k1_n) < vk
-  let vk = v(xcore.k1_n)
+let iq_out_na = 1e9*sqrt(abs(i(vlp)*i(vln)))
+echo "iq_out_na = $&iq_out_na"
+let vs = v(xcore.s1_p)
+if v(xcore.s1_n) > vs
+  let vs = v(xcore.s1_n)
 end
-if v(xcore.k2_p) < vk
-  let vk = v(xcore.k2_p)
+if v(xcore.s2_p) > vs
+  let vs = v(xcore.s2_p)
 end
-if v(xcore.k2_n) < vk
-  let vk = v(xcore.k2_n)
+if v(xcore.s2_n) > vs
+  let vs = v(xcore.s2_n)
 end
-let vgs_mirror_ut = vk/v(ut)
-if vgs_mirror_ut > 0
-  echo "vgs_mirror_ut = $&vgs_mirror_ut"
-end
+let splitter_headroom_ut = (v(vdda) - vs)/v(ut)
+echo "splitter_headroom_ut = $&splitter_headroom_ut"
 
 * RESPONSE
+* Each analysis starts from a reset circuit, because a second DC solution in the same run did not
+* converge where the first had.
+reset
 ac dec 100 100 20k
-let gain = mag(v(out))
+let gain = mag(i(vlp) - i(vln))/1n
 let freq = real(frequency)
 let gain_low = gain[0]
 let peak = gain[0]
@@ -95,6 +102,7 @@ if cf_hz > 0
 end
 
 * POWER-DOWN
+reset
 alter vactoff dc=-$supply
 alter vactboff dc=$supply
 alter vrefon dc=0

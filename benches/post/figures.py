@@ -54,14 +54,30 @@ def powerdown(folder):
     }
 
 
+# The design Iq at the outputs is Iq2 = 8 Iu with Iu = Iref / 20, and the bench reference is PTAT,
+# 10 nA at 300.15 K. Offset and spread are taken against this value at the run's temperature, never
+# against a sample's own current, which would hide a spread of Iq.
+REFERENCE_A = 10e-9
+REFERENCE_KELVIN = 300.15
+IQ_OVER_REFERENCE = 8 / 20
+
+
+def design_iq(kelvin):
+    if not np.isfinite(kelvin) or kelvin <= 0:
+        raise measure.MeasureError(f"temperature of {kelvin} K")
+    return IQ_OVER_REFERENCE * REFERENCE_A * kelvin / REFERENCE_KELVIN
+
+
 def offset(folder):
-    time, positive, negative = measure.load(os.path.join(folder, "offset.dat"), 3)
+    time, positive, negative, kelvin = measure.load(os.path.join(folder, "offset.dat"), 4)
     start = time[-1] - 1e-3
     plus = measure.window_mean(time, positive, start, time[-1])
     minus = measure.window_mean(time, negative, start, time[-1])
     if plus <= 0 or minus <= 0:
         raise measure.MeasureError("an output current is not positive")
-    return {"offset_pct": 100 * (plus - minus) / np.sqrt(plus * minus)}
+    iq = design_iq(float(np.mean(kelvin)))
+    ratio = np.sqrt(plus * minus) / iq
+    return {"offset_pct": 100 * (plus - minus) / iq, "iq_ratio": ratio, "iq_log": float(np.log(ratio))}
 
 
 def startup(folder):
