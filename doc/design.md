@@ -16,11 +16,13 @@ two currents. A block that reads a line builds its own taps and loads the line o
 The unit pU is one sg13_lv_pmos of W = 1 um and L = 8 um. A pU on vbp sources Iu = Iref/20, and an
 nU (four sg13_lv_nmos of W = 0.3 um and L = 0.13 um in series) on vbn sinks Iu. Every bias current
 scales with the PTAT reference, so CF, set by I-tau over C n UT, holds over temperature.
-Sub-nanoamp sources are pMOS. The few sub-nanoamp sinks (the level shifts and the common-mode
-references) are series stacks of short nMOS, whose threshold is high enough that a diode of them
-keeps 4.5 UT at 0.5 nA at ff_hot, and their drains are held near the voltage of the diode that
-defines them, because short devices change their current with drain voltage. Multiples of a unit
-are always built from fingers of the unit's own width and length.
+Sub-nanoamp sources are pMOS. The few sub-nanoamp sinks are series stacks of short nMOS, whose
+threshold is high enough that a diode of them keeps 4.5 UT at 0.5 nA at ff_hot, and their drains
+are held near the voltage of the diode that defines them, because short devices change their
+current with drain voltage. The sinks that set Iq in the core are 16 devices of 1.2 um by 0.13 um
+in series (the W/L of an nU at 16 times its area), copied from a local diode of the same stack.
+Multiples of a unit are built from fingers of the unit's own width and length, never from an
+instance multiplier.
 
 ## Resonator
 
@@ -39,12 +41,17 @@ pair loads its own common node with every input device, and the alternative need
 mirrors, which leak when hot and match poorly in this kit. We therefore put the geometric-mean law
 on the input of each LPF and run each half as a class A log-domain integrator.
 
-- The splitter node s of a half carries a diode-connected pMOS with current x and a common-mode pMOS
-  in its own well that draws Iq^2/x. With J the net current sunk out of s and exactly -J out of the
-  other half's node, x - Iq^2/x = J, so x+ x- = Iq^2 and x+ - x- = J.
-- A pMOS in its own well from the capacitor node g to vss, with its gate two diode drops below vdda
-  (Vsg(x) + Vsg(I-tau)), pulls I-tau x / I from the capacitor, and a pMOS source pushes I-tau into
-  it. With V = vdda - g and I the full-scale tap current, tau dI/dt = x - I with tau = C n UT / I-tau.
+- The splitter node s of a half carries the drain of a pMOS Da with current x and a common-mode
+  pMOS in its own well that draws Iq^2/x. With J the net current sunk out of s and exactly -J out of
+  the other half's node, x - Iq^2/x = J, so x+ x- = Iq^2 and x+ - x- = J.
+- Da is a fingered copy of the tap that reads g, but its gate is driven by a pMOS follower on s
+  (own well, fed with I-tau for each of its fingers), so s sits one follower drop below a plain
+  diode: about 9 UT below vdda at ff_hot instead of 4.8 UT. The taps into s then run saturated,
+  and Da runs at the tap's current density, so the loop below holds over the whole signal range.
+- The pull device (a pMOS in its own well from g to vss) takes its gate from s. The follower drop
+  stands in the loop where a level-shift diode would, so the pull carries I-tau x / I with the push
+  of I-tau into g. With V = vdda - g and I the full-scale tap current, tau dI/dt = x - I with
+  tau = C n UT / I-tau.
 - Differentially, tau d(I+ - I-)/dt = J - (I+ - I-), the first law of Section 4.3 exactly. At DC,
   I+ I- = x+ x- = Iq^2, which is the second law's steady state; its dynamics differ.
 
@@ -52,6 +59,18 @@ Every input current reaches a splitter node twice, once sourced by a tap into on
 through an nMOS mirror out of the other, so the two halves see exactly opposite net currents and the
 input's common mode never reaches the capacitors. LPF1 takes J1 = Io - Iin and LPF2 takes
 J2 = Iin - b Is, with the b taps 20 times the full-scale tap of g1.
+
+Because LPF1 runs at Iq1 = 0.5 nA under about 6 nA of common tap current, a mismatch of 0.3% between
+what reaches k and what reaches s already moves LPF1's gain by 2%. Three details keep the two paths
+equal:
+
+- The k taps reach the mirror through a pMOS cascode on vq, which holds them at about the voltage of
+  s, so both tap groups see the same drain voltage and junction leakage.
+- The mirror stacks (12 devices of 3.6 um by 0.13 um) sit under two cascodes on each side. The
+  upper pair is gated by the mirror input, so the output side's lower cascode sees the drain of the
+  input side's, and both stacks see the same drain.
+- The Iq sink copies a local line (a pU into a 16-device diode under the same two cascodes), so Iq
+  follows the pU and the sink's drain sits at the diode's whatever vq does.
 
 ## Envelope
 

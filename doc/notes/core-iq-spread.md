@@ -1,0 +1,21 @@
+# Resonator core: spread of the quiescent output current
+
+## Failure
+
+Over the 30 fixed-seed samples of the offset bench at ss_cold, the geometric mean of iout_p and iout_n ran from 1.43 to 24.0 nA (0.40 to 6.7 times the nominal), a sigma of 0.55 in its natural logarithm. The offset figure divided each sample by its own current, which hid the spread: 15.1% that way against 17.9% against the nominal Iq.
+
+## Cause
+
+Iq at the outputs was set through short nMOS stacks of 0.3 um by 0.13 um: the level-shift sink of each half (which set each half's gain against its pU push) and the Iq sinks. Such a stack has about 10 mV of threshold sigma, near 0.3 in the logarithm of its current at 0 C.
+
+## Fix
+
+- The level-shift sinks are gone (see the note on splitter headroom). The gain of a half is now the ratio of two pU (the follower feed and the push) and of two pMOS of 8 um2 (the follower and the pull).
+- The Iq sinks and their line diode are 16 devices of 1.2 um by 0.13 um in series, the W/L of an nU at 16 times its area, and the LPF2 sink is 8 of them in fingers.
+- offset_pct is taken against the design Iq, 0.4 Iref at the run's temperature (3.64 nA at 0 C), and the bench also prints iq_ratio (the geometric mean over the design Iq) and iq_log, its natural logarithm. The project row iq_spread holds the sigma of iq_log at 0.15.
+
+| run (schematic, ss_cold, 30 samples, `signoff sim signoff/channel.toml offset --corner ss_cold --samples 30`) | sigma | range |
+|---|---|---|
+| offset_pct | 9.69% | -21.9 to 24.8% |
+| iq_log | 0.130 | -0.276 to 0.310 |
+| iq_ratio | 0.134 | 0.759 to 1.363 |
