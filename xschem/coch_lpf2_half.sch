@@ -44,30 +44,30 @@ C {devices/lab_pin.sym} -80 -360 0 0 {name=l12 lab=sg}
 C {devices/lab_pin.sym} -40 -330 0 0 {name=l13 lab=s}
 C {devices/lab_pin.sym} -40 -360 0 0 {name=l14 lab=vdda}
 T {Da, the LPF2 tap (8 x 1u/8u)} -10 -405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=M3 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -260 0 0 {name=M3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -290 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} -80 -260 0 0 {name=l16 lab=vbp}
 C {devices/lab_pin.sym} -40 -230 0 0 {name=l17 lab=sg}
 C {devices/lab_pin.sym} -40 -260 0 0 {name=l18 lab=vdda}
-T {follower feed, 4 pU, fast enough for the gate of Da} -10 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -160 0 0 {name=MF l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower feed, 8 pU, fast enough for the gate of Da} -10 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -160 0 0 {name=MF l=4u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -190 0 0 {name=l19 lab=sg}
 C {devices/lab_pin.sym} -80 -160 0 0 {name=l20 lab=s}
 C {devices/lab_pin.sym} -40 -130 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} -40 -160 0 0 {name=l22 lab=sg}
-T {follower, own well, 4 x M2} -10 -205 0 0 0.2 0.2 {}
+T {follower, own well, 8 x M2} -10 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -60 0 0 {name=M1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -90 0 0 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} -80 -60 0 0 {name=l24 lab=vbp}
 C {devices/lab_pin.sym} -40 -30 0 0 {name=l25 lab=g}
 C {devices/lab_pin.sym} -40 -60 0 0 {name=l26 lab=vdda}
 T {push Itau, 1 pU} -10 -105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 40 0 0 {name=M2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 40 0 0 {name=M2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 10 0 0 {name=l27 lab=g}
 C {devices/lab_pin.sym} -80 40 0 0 {name=l28 lab=s}
 C {devices/lab_pin.sym} -40 70 0 0 {name=l29 lab=foot}
 C {devices/lab_pin.sym} -40 40 0 0 {name=l30 lab=g}
-T {pull Itau x / I, own well} -10 -5 0 0 0.2 0.2 {}
+T {pull Itau x / I, own well, small gate so that s stays fast} -10 -5 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -60 140 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} -60 110 0 0 {name=l31 lab=sg}
 C {devices/lab_pin.sym} -60 170 0 0 {name=l32 lab=vss}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 2460 -270 0 0 {name=l189 lab=vdda}
 C {devices/lab_pin.sym} 2420 -240 0 0 {name=l190 lab=r}
 C {devices/lab_pin.sym} 2460 -210 0 0 {name=l191 lab=r}
 C {devices/lab_pin.sym} 2460 -240 0 0 {name=l192 lab=vdda}
-T {replica, 80 fingers of the LPF2 tap unit at 40 nA} 2490 -285 0 0 0.2 0.2 {}
+T {replica, 80 fingers of the LPF2 tap unit at 40 nA, the current density of g at rest} 2490 -285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -140 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -170 0 0 {name=l193 lab=r}
 C {devices/lab_pin.sym} 2420 -140 0 0 {name=l194 lab=pre}

@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} -80 -400 0 0 {name=l10 lab=ag}
 C {devices/lab_pin.sym} -40 -370 0 0 {name=l11 lab=a}
 C {devices/lab_pin.sym} -40 -400 0 0 {name=l12 lab=vdda}
 T {as Da, the LPF2 tap} -10 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MR3 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=MR3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -330 0 0 {name=l13 lab=vdda}
 C {devices/lab_pin.sym} -80 -300 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} -40 -270 0 0 {name=l15 lab=ag}
 C {devices/lab_pin.sym} -40 -300 0 0 {name=l16 lab=vdda}
 T {as the half's M3} -10 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 0 {name=MRF l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 0 {name=MRF l=4u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -230 0 0 {name=l17 lab=ag}
 C {devices/lab_pin.sym} -80 -200 0 0 {name=l18 lab=a}
 C {devices/lab_pin.sym} -40 -170 0 0 {name=l19 lab=vss}

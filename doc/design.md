@@ -48,7 +48,8 @@ on the input of each LPF and run each half as a class A log-domain integrator.
   (own well, fed with I-tau for each of its fingers), so s sits one follower drop below a plain
   diode: about 9 UT below vdda at ff_hot instead of 4.8 UT. The taps into s then run saturated,
   and Da runs at the tap's current density, so the loop below holds over the whole signal range.
-- The pull device (a pMOS in its own well from g to vss) takes its gate from s. The follower drop
+- The pull device (a pMOS in its own well from g to vss) takes its gate from s. It and the
+  follower use small fingers (0.5u/4u), because gate area on s delays the b loop. The follower drop
   stands in the loop where a level-shift diode would, so the pull carries I-tau x / I with the push
   of I-tau into g. With V = vdda - g and I the full-scale tap current, tau dI/dt = x - I with
   tau = C n UT / I-tau.

@@ -6,21 +6,22 @@ The core_ac block bench, which has no Newton guesses, fell through gmin and sour
 
 ## Cause
 
-Cutting the bench down showed three bench causes, none of them in the core:
+Cutting the bench down showed three bench causes:
 
 - The current-controlled sources that scaled the output currents by 1e9 stopped Newton. A single LPF with coch_bias converged once they were removed.
-- The ideal PTAT sink on iref has no compliance, and at ss, 0 C and 1.32 V Newton did not converge with it. The core with ideal vbp and vbn lines converged at that crossing.
+- The ideal PTAT sink on iref has no compliance, and at ss, 0 C and 1.32 V Newton did not converge with it, while the core with ideal vbp and vbn lines did.
 - A second DC solution in the same ngspice run (the one before the ac sweep) failed where the first had converged.
 
 ## Fix
 
-The core_ac bench reads the output as the difference of the load currents, sinks iref through a kit nMOS cascode with its gate at 0.6 V, and resets the circuit before each analysis. Plain Newton with dynamic gmin stepping now reaches the live state at tt, ss_cold, ff_hot and ff at 70 C and 1.08 V (core_ac, schematic).
+The core_ac bench reads the output as the difference of the load currents, sinks iref through a kit nMOS cascode with its gate at 0.6 V, and resets the circuit before each analysis. With the final core, plain Newton with dynamic gmin stepping reaches the live state at these points (core_ac, schematic):
 
-| corner | cf_hz | peak_gain_db | iq_out_na |
-|---|---|---|---|
-| tt | 1908 | 7.30 | 4.00 |
-| ss_cold | 1740 | 7.84 | 3.52 |
-| ff_hot | 2092 | 7.05 | 4.73 |
-| ff, 70 C, 1.08 V | 2092 | 7.01 | 4.60 |
+| corner | cf_hz | peak_gain_db | iq_out_na | splitter_headroom_ut |
+|---|---|---|---|---|
+| tt | 1952 | 7.68 | 4.00 | 17.7 |
+| ff_hot | 2092 | 7.48 | 4.72 | 8.82 |
+| ff, 70 C, 1.08 V | 2092 | 7.44 | 4.60 | 8.78 |
 
-At ss, 0 C and 1.32 V the bench still does not converge: Newton fails with the cascoded reference and lands in a dead state (outputs near 0). It converged there with a plain nMOS mirror as the reference, whose current was 1.8 times too high at tt, so the failure follows how the bias block meets the reference at that crossing rather than a loop of the core. The power-down operating point still reaches its solution through the transient fallback.
+## Open
+
+At ss_cold and at ss, 0 C and 1.32 V the final core does not converge and the bench lands on a dead state (outputs near 0). The intermediate sizes (1u/8u pull and follower) converged at ss_cold. With ideal vbp and vbn lines at ss_cold, each LPF alone converges and the coupled core does not, so the missing piece is a start-up path for the b loop of the core, not the bias bank. The power-down operating point still reaches its solution through the transient fallback. The channel benches converge at the three corners with the regenerated guesses of benches/lib/nodeset.spice.

@@ -12,10 +12,10 @@ Headroom at s is the source-gate voltage of the diode that defines s. For a tap-
 
 ## Fix
 
-Da keeps the tap's fingers and current density, and its gate is driven by a pMOS follower on s, fed by I-tau (1 pU in LPF1, 4 pU into 4 fingers in LPF2 so that the gate of Da is fast). The pull device reads s directly, and the follower drop takes the place of the former level-shift diode in the loop. The common-mode reference carries the same follower, so vq still sets x+ x- = Iq^2. The level-shift diode and its nMOS sink are gone.
+Da keeps the tap's fingers and current density, and its gate is driven by a pMOS follower on s, fed by I-tau for each of its fingers (1 pU in LPF1, 8 pU into 8 fingers in LPF2, so that the large gate of Da is fast). The pull device reads s directly, and the follower drop takes the place of the former level-shift diode in the loop. The common-mode reference carries the same follower, so vq still sets x+ x- = Iq^2. The level-shift diode and its nMOS sink are gone.
 
 | run (schematic) | ff_hot | ff, 70 C, 1.08 V |
 |---|---|---|
-| core_ac, splitter_headroom_ut | 9.03 | 9.0 |
+| core_ac, splitter_headroom_ut | 8.82 | 8.78 |
 
-The lpf_step bench with 7 nA of common tap current now settles to 0.989 nA at ff_hot, 0.998 nA at tt and 0.979 nA at ss_cold for the 1 nA step.
+The lpf_step bench with 7 nA of common tap current now settles to 0.988 nA at ff_hot, 0.998 nA at tt and 0.979 nA at ss_cold for the 1 nA step.
