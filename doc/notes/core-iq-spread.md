@@ -10,12 +10,12 @@ Iq at the outputs was set through short nMOS stacks of 0.3 um by 0.13 um: the le
 
 ## Fix
 
-- The level-shift sinks are gone (see the note on splitter headroom). The gain of a half is now the ratio of two pU (the follower feed and the push) and of two pMOS of 8 um2 (the follower and the pull).
+- The level-shift sinks are gone (see the note on splitter headroom). The gain of a half is now the ratio of two pU (the follower feed and the push) and of two pMOS fingers of 0.5u/4u (the follower and the pull).
 - The Iq sinks and their line diode are 16 devices of 1.2 um by 0.13 um in series, the W/L of an nU at 16 times its area, and the LPF2 sink is 8 of them in fingers.
 - offset_pct is taken against the design Iq, 0.4 Iref at the run's temperature (3.64 nA at 0 C), and the bench also prints iq_ratio (the geometric mean over the design Iq) and iq_log, its natural logarithm. The project row iq_spread holds the sigma of iq_log at 0.15.
 
 | run (schematic, ss_cold, 30 samples, `signoff sim signoff/channel.toml offset --corner ss_cold --samples 30`) | sigma | range |
 |---|---|---|
-| offset_pct | 9.69% | -21.9 to 24.8% |
-| iq_log | 0.130 | -0.276 to 0.310 |
-| iq_ratio | 0.134 | 0.759 to 1.363 |
+| offset_pct | 9.60% | -21.7 to 24.1% |
+| iq_log | 0.132 | -0.248 to 0.305 |
+| iq_ratio | 0.136 | 0.780 to 1.357 |
