@@ -24,4 +24,4 @@ The core_ac bench reads the output as the difference of the load currents, sinks
 
 ## Open
 
-At ss_cold and at ss, 0 C and 1.32 V the final core does not converge and the bench lands on a dead state (outputs near 0). The intermediate sizes (1u/8u pull and follower) converged at ss_cold. With ideal vbp and vbn lines at ss_cold, each LPF alone converges and the coupled core does not, so the missing piece is a start-up path for the b loop of the core, not the bias bank. The power-down operating point still reaches its solution through the transient fallback. The channel benches converge at the three corners with the regenerated guesses of benches/lib/nodeset.spice.
+At ss_cold and at ss, 0 C and 1.32 V the final core does not converge and the bench lands on a dead state (outputs near 0). The intermediate sizes (1u/8u pull and follower) converged at ss_cold. With ideal vbp and vbn lines at ss_cold, each LPF alone converges, and so does the core with either the g2 taps into LPF1 or the b taps into LPF2 removed, so it is the closed b loop (a DC loop gain of 20) that Newton does not get through, not the bias bank. A start-up path for that loop is not built yet. The power-down operating point still reaches its solution through the transient fallback. The channel benches converge at the three corners with the regenerated guesses of benches/lib/nodeset.spice.
