@@ -413,15 +413,15 @@ ARRAY = [
 # fingers are stacked
 SIZES = {
     "lpf1": {
-        "diode": (0.5, 4, 1, 1), "follower": (1, 8, 1, 1), "mirror_cascode": (6, 4, 12, 6),
-        "replica": (40, 4, 80, 10), "pair": (0.5, 4, 1, 1), "reference": (0.5, 4, 1, 1),
-        "reference_follower": (1, 8, 1, 1), "sink_cascode": (0.3, 10, 1, 1),
+        "diode": (0.5, 4, 1, 1), "feed": (1, 8, 1, 1), "follower": (0.5, 4, 1, 1),
+        "mirror_cascode": (6, 4, 12, 6), "replica": (40, 4, 80, 10), "pair": (0.5, 4, 1, 1),
+        "reference": (0.5, 4, 1, 1), "sink_cascode": (0.3, 10, 1, 1),
         "upper_cascode": (0.15, 1), "sink": (1.2, 1), "foot": (1.0, 1),
     },
     "lpf2": {
-        "diode": (8, 8, 8, 8), "follower": (4, 8, 4, 4), "mirror_cascode": (12, 4, 12, 6),
-        "replica": (80, 8, 80, 10), "pair": (8, 8, 8, 8), "reference": (8, 8, 8, 8),
-        "reference_follower": (4, 8, 4, 4), "sink_cascode": (2.4, 10, 8, 8),
+        "diode": (8, 8, 8, 8), "feed": (8, 8, 8, 8), "follower": (4, 4, 8, 8),
+        "mirror_cascode": (12, 4, 12, 6), "replica": (80, 8, 80, 10), "pair": (8, 8, 8, 8),
+        "reference": (8, 8, 8, 8), "sink_cascode": (2.4, 10, 8, 8),
         "upper_cascode": (1.2, 8), "sink": (9.6, 8), "foot": (8.0, 8),
     },
 }
@@ -436,10 +436,10 @@ def half_signal(row, size, name, g, s, k, vq):
     """Splitter diode, integrator and the k and s mirrors of one half."""
     local = lambda net: f"{name}.{net}"
     pmos(row, size["diode"], s, local("sg"), "vdda", "vdda")
-    pmos(row, size["follower"], local("sg"), "vbp", "vdda", "vdda", share=True)
+    pmos(row, size["feed"], local("sg"), "vbp", "vdda", "vdda", share=True)
     row.mos("pmos", 1, 8, 1, g, "vbp", "vdda", "vdda", share=True)
     pmos(row, size["follower"], "vss", s, local("sg"), local("sg"))
-    row.mos("pmos", 1, 8, 1, local("foot"), s, g, g)
+    row.mos("pmos", 0.5, 4, 1, local("foot"), s, g, g)
     pmos(row, size["mirror_cascode"], local("km"), vq, k, k)
 
     # k and s mirrors side by side
@@ -473,8 +473,8 @@ def splitter(row, size, name, sp, sn, vq, vsn, vsc):
     pmos(row, size["pair"], local("foot"), vq, sp, sp)
     pmos(row, size["pair"], local("foot"), vq, sn, sn)
     pmos(row, size["reference"], local("a"), local("ag"), "vdda", "vdda")
-    pmos(row, size["reference_follower"], local("ag"), "vbp", "vdda", "vdda", share=True)
-    pmos(row, size["reference_follower"], "vss", local("a"), local("ag"), local("ag"))
+    pmos(row, size["feed"], local("ag"), "vbp", "vdda", "vdda", share=True)
+    pmos(row, size["follower"], "vss", local("a"), local("ag"), local("ag"))
     pmos(row, size["reference"], vq, vq, local("a"), local("a"))
     w, fingers = size["upper_cascode"]
     row.stack("nmos", w, [0.13] * 2, vq, vsc, local("qd"), fingers=fingers)

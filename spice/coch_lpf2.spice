@@ -33,7 +33,5 @@ xml13 ln12 vsn ln13 vss sg13_lv_nmos w=1.2u l=0.13u
 xml14 ln13 vsn ln14 vss sg13_lv_nmos w=1.2u l=0.13u
 xml15 ln14 vsn ln15 vss sg13_lv_nmos w=1.2u l=0.13u
 xml16 ln15 vsn vss vss sg13_lv_nmos w=1.2u l=0.13u
-xcvsn vsn vss cparasitic C=10f
-xclc lc vss cparasitic C=2f
 
 .ends coch_lpf2

@@ -30,9 +30,6 @@ C {devices/lab_pin.sym} -560 -170 0 0 {name=l6 lab=vdda}
 C {sg13g2_pr/cap_cmim.sym} -560 -100 0 0 {name=C4 model=cap_cmim w=29.9e-6 l=29.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -130 0 0 {name=l7 lab=g}
 C {devices/lab_pin.sym} -560 -70 0 0 {name=l8 lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} -560 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -560 -30 0 0 {name=l9 lab=g}
-C {devices/lab_pin.sym} -560 30 0 0 {name=l10 lab=vss}
 T {SPLITTER DIODE AND LEVEL SHIFT} -100 -560 0 0 0.3 0.3 {}
 T {Da takes its gate from a follower on s, so s sits a follower drop} -100 -530 0 0 0.2 0.2 {}
 T {below a plain diode and the taps into s keep their headroom.} -100 -510 0 0 0.2 0.2 {}
@@ -68,12 +65,6 @@ C {devices/lab_pin.sym} -80 40 0 0 {name=l28 lab=s}
 C {devices/lab_pin.sym} -40 70 0 0 {name=l29 lab=foot}
 C {devices/lab_pin.sym} -40 40 0 0 {name=l30 lab=g}
 T {pull Itau x / I, own well, small gate so that s stays fast} -10 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -60 140 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -60 110 0 0 {name=l31 lab=sg}
-C {devices/lab_pin.sym} -60 170 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -60 240 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -60 210 0 0 {name=l33 lab=s}
-C {devices/lab_pin.sym} -60 270 0 0 {name=l34 lab=vss}
 T {SIGNAL MIRROR} 400 -560 0 0 0.3 0.3 {}
 T {12 x 3.6u/0.13u in series under two cascodes on each side} 400 -530 0 0 0.2 0.2 {}
 T {the upper cascodes on km hold sd at kg, so both stacks see the same drain} 400 -510 0 0 0.2 0.2 {}
@@ -108,24 +99,6 @@ C {devices/lab_pin.sym} 420 20 0 0 {name=l52 lab=kg}
 C {devices/lab_pin.sym} 460 50 0 0 {name=l53 lab=sc}
 C {devices/lab_pin.sym} 460 20 0 0 {name=l54 lab=vss}
 T {as M60} 490 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 440 120 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 440 90 0 0 {name=l55 lab=k}
-C {devices/lab_pin.sym} 440 150 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 220 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 440 190 0 0 {name=l57 lab=kc}
-C {devices/lab_pin.sym} 440 250 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 320 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 440 290 0 0 {name=l59 lab=sc}
-C {devices/lab_pin.sym} 440 350 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 420 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 440 390 0 0 {name=l61 lab=kg}
-C {devices/lab_pin.sym} 440 450 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 520 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 440 490 0 0 {name=l63 lab=sd}
-C {devices/lab_pin.sym} 440 550 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 620 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 440 590 0 0 {name=l65 lab=km}
-C {devices/lab_pin.sym} 440 650 0 0 {name=l66 lab=vss}
 T {INPUT STACK} 900 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -440 0 0 {name=M61 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -470 0 0 {name=l67 lab=kc}
@@ -270,9 +243,6 @@ C {devices/lab_pin.sym} 1960 -150 0 0 {name=l175 lab=nf3}
 C {devices/lab_pin.sym} 1920 -120 0 0 {name=l176 lab=act}
 C {devices/lab_pin.sym} 1960 -90 0 0 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 1960 -120 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1940 -20 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1940 -50 0 0 {name=l179 lab=foot}
-C {devices/lab_pin.sym} 1940 10 0 0 {name=l180 lab=vss}
 T {CLAMP AND PRECHARGE} 2400 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -440 0 0 {name=M9 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -470 0 0 {name=l181 lab=vdda}
@@ -304,9 +274,6 @@ C {devices/lab_pin.sym} 2420 -40 0 0 {name=l198 lab=pre}
 C {devices/lab_pin.sym} 2460 -10 0 0 {name=l199 lab=r}
 C {devices/lab_pin.sym} 2460 -40 0 0 {name=l200 lab=vdda}
 T {holds r at vdda outside precharge, so the idle diode has a DC path} 2490 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2440 60 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2440 30 0 0 {name=l201 lab=r}
-C {devices/lab_pin.sym} 2440 90 0 0 {name=l202 lab=vss}
 T {REPLICA SINK} 2900 -560 0 0 0.3 0.3 {}
 T {80 nU in 0.3 um fingers, 40 nA} 2900 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -420 0 0 {name=M131 l=0.13u w=24u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -71,18 +71,6 @@ C {devices/lab_pin.sym} -80 200 0 0 {name=l34 lab=vsn}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l35 lab=qc}
 C {devices/lab_pin.sym} -40 200 0 0 {name=l36 lab=vss}
 T {lower cascode, holds qc at the line's lc} -10 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -60 300 0 0 {name=C1 model=cparasitic C=16f spiceprefix=X}
-C {devices/lab_pin.sym} -60 270 0 0 {name=l37 lab=a}
-C {devices/lab_pin.sym} -60 330 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -60 400 0 0 {name=C2 model=cparasitic C=16f spiceprefix=X}
-C {devices/lab_pin.sym} -60 370 0 0 {name=l39 lab=vq}
-C {devices/lab_pin.sym} -60 430 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -60 500 0 0 {name=C4 model=cparasitic C=16f spiceprefix=X}
-C {devices/lab_pin.sym} -60 470 0 0 {name=l41 lab=qc}
-C {devices/lab_pin.sym} -60 530 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 -400 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 -430 0 0 {name=l43 lab=ag}
-C {devices/lab_pin.sym} 240 -370 0 0 {name=l44 lab=vss}
 T {IQ SINK} 700 -560 0 0 0.3 0.3 {}
 T {8 big nU on the local line} 700 -530 0 0 0.2 0.2 {}
 T {16 x 9.6u/0.13u in series, W/L of 8 nU} 700 -510 0 0 0.2 0.2 {}
@@ -187,6 +175,3 @@ C {devices/lab_pin.sym} 1560 -170 0 0 {name=l121 lab=nf3}
 C {devices/lab_pin.sym} 1520 -140 0 0 {name=l122 lab=act}
 C {devices/lab_pin.sym} 1560 -110 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1560 -140 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 -40 0 0 {name=C3 model=cparasitic C=16f spiceprefix=X}
-C {devices/lab_pin.sym} 1540 -70 0 0 {name=l125 lab=foot}
-C {devices/lab_pin.sym} 1540 -10 0 0 {name=l126 lab=vss}
