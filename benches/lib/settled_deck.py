@@ -1,0 +1,72 @@
+"""Copy the deck that ngspice is running, without its control block, for a later pass of the same run.
+
+    python3 settled_deck.py OUTPUT [--state FILE] [NAME=VALUE ...]
+
+The copy takes the node voltages that `wrnodev` wrote to FILE as .nodeset lines and the
+NAME=VALUE pairs as .param lines, which override the deck's own because they come last.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+
+def running_deck():
+    """Path of the deck given to the nearest ngspice process above this one."""
+    pid = os.getppid()
+    while pid > 1:
+        with open(f"/proc/{pid}/cmdline", "rb") as file:
+            arguments = [word.decode() for word in file.read().split(b"\0") if word]
+        if arguments and os.path.basename(arguments[0]) == "ngspice":
+            return os.path.join(os.readlink(f"/proc/{pid}/cwd"), arguments[-1])
+        with open(f"/proc/{pid}/stat") as file:
+            pid = int(file.read().rsplit(")", 1)[1].split()[1])
+    raise SystemExit("settled_deck: no ngspice process above this one")
+
+
+def circuit_lines(path):
+    """The deck's lines without its control blocks and its .end line."""
+    lines, inside = [], False
+    for line in open(path).read().splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and word != ".end":
+            lines.append(line)
+    if inside:
+        raise SystemExit(f"settled_deck: {path} has an unclosed .control block")
+    return lines
+
+
+def state_lines(path):
+    """The .ic lines of a wrnodev file as .nodeset lines."""
+    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in open(path).read().splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise SystemExit(f"settled_deck: {path} holds no node voltages")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output")
+    parser.add_argument("--state")
+    parser.add_argument("parameters", nargs="*")
+    arguments = parser.parse_args(argv)
+    lines = circuit_lines(running_deck())
+    if arguments.state:
+        lines += ["* SETTLED STATE"] + state_lines(arguments.state)
+    for pair in arguments.parameters:
+        name, _, value = pair.partition("=")
+        if not name or not value:
+            raise SystemExit(f"settled_deck: {pair} is not NAME=VALUE")
+        lines.append(f".param {name}={value}")
+    with open(arguments.output, "w") as file:
+        file.write("\n".join(lines + [".end", ""]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
