@@ -3,24 +3,13 @@ Dynamic range: output noise and compression at CF
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/inputs.spice
 .include $ROOT/benches/lib/reference.spice
+.include $ROOT/benches/lib/loads.spice
+.include $ROOT/benches/lib/active.spice
+.param power_on = 1
 
-* LOADS
-* noiseless 100 kOhm loads to 0.45 V turn the output currents into voltages, so the noise is the channel's own
-rload_p iout_p load 100k noisy=0
-rload_n iout_n load 100k noisy=0
-rload_e ienv load 100k noisy=0
-vload load 0 0.45
-
-* CONTROLS HELD ACTIVE
-von iref_on 0 1
-vbias bias_en 0 {vddd}
-vpre pre_en 0 0
-vd vd 0 dc 0 ac 1 sin(0 1m 2k)
-
+* The tone stays off until the compression pass, so that each settling pass ends at rest.
+vd vd 0 dc 0 ac 1 sin(0 0 2k)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
-
-* Newton starts from the settled active state, because it stalls from a cold guess
-.include $ROOT/benches/lib/nodeset.spice
 
 .option method=gear reltol=1e-4 sparse
 .control
@@ -28,33 +17,51 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* gain and CF
+* SETTLING PASSES
+* Newton finds the active state only from a good guess, so each load set gets the state at the
+* end of its own power-on transient through precharge in the same run.
+save v(vdda)
+tran 5u 1.5m 0 20u
+wrnodev stage_settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py stage_loads.cir --state stage_settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py noise_settling.cir noise_loads=1
+source noise_settling.cir
+save v(vdda)
+tran 5u 1.5m 0 20u
+wrnodev noise_settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py noise_loads.cir --state noise_settled.ic noise_loads=1
+
+* GAIN AND NOISE
+source noise_loads.cir
 ac dec 40 10 20k
 let gain = mag(v(iout_p) - v(iout_n))
 wrdata gain.dat gain
-let peak = vecmax(gain)
-let index = 0
-let centre = frequency[0]
-while index < length(gain)
-  if gain[index] >= peak
-    let centre = frequency[index]
-  end
-  let index = index + 1
-end
-set centre = "$&centre"
-
-* output noise
 noise v(iout_p, iout_n) vd dec 40 50 20k
-setplot noise1
+setplot previous
 wrdata noise.dat onoise_spectrum
 
-* tones at CF, peak differential amplitudes in V
+* COMPRESSION
+* tones at the CF of a fine sweep (0.6% steps) into the next-stage loads, peak differential
+* amplitudes in V
+source stage_loads.cir
+ac dec 400 500 8k
+let gain = mag(i(vload_p) - i(vload_n))
+let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
+set centre = "$&centre"
+echo "centre frequency of the tones: $centre Hz"
+* a peak at the edge of the sweep leaves no tone records, so the figures fail
+let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
+if inside = 0
+  set amplitudes = ( )
+else
+  set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m 64m 80m )
+end
 set tone = 0
-foreach amplitude 2m 8m 16m 24m 32m 40m 48m 56m 64m 80m
+foreach amplitude $amplitudes
   alter @vd[sin] = [ 0 $amplitude $centre ]
-  save v(vd) v(iout_p) v(iout_n)
+  save v(vd) i(vload_p) i(vload_n)
   tran 2u 4m 0 2u
-  let output = v(iout_p) - v(iout_n)
+  let output = i(vload_p) - i(vload_n)
   set file = tone{$tone}.dat
   wrdata $file v(vd) output
   let next = $tone + 1

@@ -1,36 +1,49 @@
-Start-up of the class AB loops from capacitors at either rail, precharge skipped
+Start-up of the class AB loops from capacitors at the rails, precharge skipped
 .include $ROOT/spice/coch_channel.spice
 .include $ROOT/benches/lib/supplies.spice
 .include $ROOT/benches/lib/inputs.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/loads.spice
+.include $ROOT/benches/lib/active.spice
+.param power_on = 1
 
-* CONTROLS
-von iref_on 0 1
-vbias bias_en 0 {vddd}
-vpre pre_en 0 0
 vd vd 0 0
-
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
-* Newton starts from the settled active state, because it stalls from a cold guess
-.include $ROOT/benches/lib/nodeset.spice
-
-* every filter and smoother capacitor starts at vss (start_level 0), then at vdda (start_level 1)
-.param start_level = 0
-.ic v(xdut.xcore.g1_p) = {start_level*vdd} v(xdut.xcore.g1_n) = {start_level*vdd}
-.ic v(xdut.g2_p) = {start_level*vdd} v(xdut.g2_n) = {start_level*vdd} v(xdut.xenv.c) = {start_level*vdd}
+* CAPACITOR START LEVELS
+* the p side of both LPFs starts at start_p and the n side and the smoother at start_n (0 vss, 1 vdda)
+.param start_p = 0 start_n = 0
+.ic v(xdut.xcore.g1_p) = {start_p*vdd} v(xdut.g2_p) = {start_p*vdd}
+.ic v(xdut.xcore.g1_n) = {start_n*vdd} v(xdut.g2_n) = {start_n*vdd} v(xdut.xenv.c) = {start_n*vdd}
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
+option noinit
+
+* SETTLING PASS
+* The start-up cases begin from an operating point with the capacitors held at the rails, and
+* Newton reaches it only from a good guess for the rest of the channel, so the guess is the state
+* at the end of a power-on transient through precharge.
+save v(vdda)
+tran 5u 1.5m 0 20u
+wrnodev settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state settled.ic power_on=0 precharge=0
+
+* START-UP CASES
+source held.cir
 save i(vload_p) i(vload_n) i(vload_e)
 tran 10u 32m 0 50u
 wrdata startup_vss.dat i(vload_p) i(vload_n) i(vload_e)
-alterparam start_level = 1
+alterparam start_p = 1
+alterparam start_n = 1
 reset
 tran 10u 32m 0 50u
 wrdata startup_vdda.dat i(vload_p) i(vload_n) i(vload_e)
+alterparam start_p = 0
+reset
+tran 10u 32m 0 50u
+wrdata startup_split.dat i(vload_p) i(vload_n) i(vload_e)
 .endc
 .end

@@ -4,18 +4,13 @@ Resonator ringing after a small input step
 .include $ROOT/benches/lib/inputs.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/loads.spice
+.include $ROOT/benches/lib/active.spice
+.param power_on = 1
 
-* CONTROLS AND STEP
-* precharge for four clock periods, then a 2 mV differential step once the channel has settled
-von iref_on 0 1
-vbias bias_en 0 {vddd}
-vpre pre_en 0 pwl(0 {vddd} 122u {vddd} 122.02u 0)
+* STEP
+* a 2 mV differential step once the channel has settled from power-on and precharge
 vd vd 0 pwl(0 0 3m 0 3.00002m 2m)
-
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
-
-* Newton starts from the settled active state, because it stalls from a cold guess
-.include $ROOT/benches/lib/nodeset.spice
 
 .option method=gear reltol=1e-4
 .control

@@ -1,4 +1,4 @@
-Selectivity: silence, then the same tone at CF and at 4 CF
+Selectivity: the same tone at 4 CF and at CF, each after its own silence
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/coch_channel.spice
 .include $ROOT/benches/lib/supplies.spice
@@ -8,26 +8,52 @@ Selectivity: silence, then the same tone at CF and at 4 CF
 .include $ROOT/benches/lib/clock.spice
 .include $ROOT/benches/lib/sequencer.spice
 .include $ROOT/benches/lib/tone_level.spice
+.param power_on = 1 bench_hold = 1
 
 * SEGMENTS
-* marker codes: 0 silence, 1 tone at CF, 2 tone at 4 CF
-.param t_centre = 4m t_off = 7m
-vmarker marker 0 pwl(0 0 {t_centre} 0 {t_centre + 10n} 1 {t_off} 1 {t_off + 10n} 2)
-bvd vd 0 v = {tone_select} * (time >= {t_centre} ? (time < {t_off} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : sin(8*pi*{tone_hz}*(time - {t_off}))) : 0)
+* marker codes: 0 silence, 1 tone at 4 CF, 2 silence, 3 tone at CF
+* The tone at 4 CF comes first because the envelope barely moves under it, so the short silence
+* after it is already back at the pedestal when the tone at CF starts.
+.param t_off = 4.5m t_quiet = 7m t_centre = 8.5m
+vmarker marker 0 pwl(0 0 {t_off} 0 {t_off + 10n} 1 {t_quiet} 1 {t_quiet + 10n} 2 {t_centre} 2 {t_centre + 10n} 3)
+bvd tone 0 v = {tone_select} * (time >= {t_off} && time < {t_quiet} ? sin(8*pi*{tone_hz}*(time - {t_off})) : (time >= {t_centre} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : 0))
+vd vd tone dc 0 ac 1
 
-von iref_on 0 1
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
-
-.include $ROOT/benches/lib/powerdown_guess.spice
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
-save v(marker) i(vload_e)
-tran 2u 10m 0 2.5u
-wrdata tone.dat v(marker) i(vload_e)
+option noinit
+
+* CENTRE FREQUENCY
+* The bench holds the channel active through a power-on settling transient, whose end state is
+* Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
+* A peak at the edge of the sweep leaves no record, so the figures fail.
+save v(vdda)
+tran 5u 1.5m 0 20u
+wrnodev held.ic
+shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
+source held.cir
+save i(vload_p) i(vload_n)
+ac dec 400 500 8k
+let gain = mag(i(vload_p) - i(vload_n))
+let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
+let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
+set centre = "$&centre"
+echo "tone at $centre Hz"
+
+* SEQUENCED RUN
+if inside = 1
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
+  source sequenced.cir
+  save v(marker) i(vload_e)
+  tran 2u 11m 0 2.5u
+  wrdata tone.dat v(marker) i(vload_e)
+end
 .endc
 .end

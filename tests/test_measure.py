@@ -106,20 +106,23 @@ def test_settle_time_needs_a_long_record():
 
 # TONES
 
-def test_segment_rises_and_selectivity_in_both_orders():
-    time = np.linspace(0, 9e-3, 9001)
-    marker = np.select([time < 3e-3, time < 6e-3], [0, 1], 2)
-    envelope = 4e-9 + np.select([time < 3e-3, time < 6e-3], [0, 10e-9], 1e-9)
-    centre, off = measure.segment_rises(time, envelope, marker)
-    assert centre == pytest.approx(10e-9, rel=1e-3)
-    assert off == pytest.approx(1e-9, rel=1e-3)
-    assert measure.selectivity_db(centre, off) == pytest.approx(20.0, abs=0.01)
-    assert measure.selectivity_db(off, centre) == pytest.approx(-20.0, abs=0.01)
+def tone_segments(time):
+    return np.select([time < 3e-3, time < 6e-3, time < 9e-3], [0, 1, 2], 3)
+
+
+def test_segment_rises_take_each_tone_against_its_own_silence():
+    time = np.linspace(0, 12e-3, 12001)
+    envelope = 1e-9 * np.select([time < 3e-3, time < 6e-3, time < 9e-3], [4.0, 4.1, 4.3], 6.3)
+    off, centre = measure.segment_rises(time, envelope, tone_segments(time))
+    assert off == pytest.approx(0.1e-9, rel=1e-3)
+    assert centre == pytest.approx(2.0e-9, rel=1e-3)
+    assert measure.selectivity_db(centre, off) == pytest.approx(26.02, abs=0.01)
+    assert measure.selectivity_db(off, centre) == pytest.approx(-26.02, abs=0.01)
 
 
 def test_segment_rises_fail_on_a_missing_segment():
-    time = np.linspace(0, 6e-3, 601)
-    marker = np.where(time < 3e-3, 0, 1)
+    time = np.linspace(0, 9e-3, 901)
+    marker = np.select([time < 3e-3, time < 6e-3], [0, 1], 2)
     with pytest.raises(measure.MeasureError):
         measure.segment_rises(time, np.ones_like(time), marker)
 
@@ -209,11 +212,6 @@ def test_load_rejects_missing_and_garbled_files(tmp_path):
         measure.load(str(short), 2)
 
 
-def test_figures_fail_on_a_missing_record(tmp_path, capsys):
-    assert figures.main(["ac", "--folder", str(tmp_path)]) == 1
-    assert "ac" in capsys.readouterr().err
-
-
 def test_figures_print_the_ac_figures(tmp_path, capsys):
     frequency = np.geomspace(10, 20e3, 400)
     np.savetxt(tmp_path / "ac.dat", np.column_stack([frequency, resonator(frequency)]))
@@ -221,3 +219,151 @@ def test_figures_print_the_ac_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["cf_hz"]) == pytest.approx(2000, rel=0.01)
     assert float(printed["peak_gain_db"]) == pytest.approx(7.6, abs=0.1)
+
+
+# FIGURES OF EACH BENCH
+
+def write_record(path, *columns):
+    np.savetxt(path, np.column_stack(columns))
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def write_step(folder, sign=1.0):
+    time = np.linspace(0, 7e-3, 7001)
+    drive = np.where(time >= 3e-3, 2e-3, 0.0)
+    output = 4e-9 + 1e-9 * second_order_step(time - 3e-3, 0.218, sign=sign)
+    write_record(folder / "step.dat", time, drive, output)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_figures_of_the_step_bench(tmp_path, capsys, sign):
+    write_step(tmp_path, sign)
+    assert figures.main(["step", "--folder", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["ring_ratio"] == pytest.approx(0.246, abs=0.005)
+
+
+def write_power(folder):
+    time = np.linspace(0, 2.5e-3, 2501)
+    ready = np.where(time >= 0.33e-3, 1.2, 0.0)
+    supply = np.full_like(time, 1.2)
+    current = np.where(time >= 0.33e-3, -250e-9, -1e-6)
+    write_record(folder / "power.dat", time, ready, supply, current)
+
+
+def test_figures_of_the_power_bench_start_at_ready(tmp_path, capsys):
+    write_power(tmp_path)
+    assert figures.main(["power", "--folder", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["p_active_nw"] == pytest.approx(300.0, rel=0.01)
+
+
+def write_tone(folder):
+    time = np.linspace(0, 12e-3, 12001)
+    envelope = 1e-9 * np.select([time < 3e-3, time < 6e-3, time < 9e-3], [4.0, 4.1, 4.3], 6.3)
+    write_record(folder / "tone.dat", time, tone_segments(time), envelope)
+
+
+def test_figures_of_the_tone_bench(tmp_path, capsys):
+    write_tone(tmp_path)
+    assert figures.main(["tone", "--folder", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["sel_db"] == pytest.approx(26.02, abs=0.01)
+    assert printed["rise_cf_na"] == pytest.approx(2.0, rel=1e-3)
+    assert printed["rise_4cf_na"] == pytest.approx(0.1, rel=1e-3)
+
+
+STARTUP_RAILS = ("vss", "vdda", "split")
+
+
+def write_startup(folder, slow_rail):
+    time = np.linspace(0, 32e-3, 32001)
+    for rail in STARTUP_RAILS:
+        tau = 3e-3 if rail == slow_rail else 1e-3
+        current = 4e-9 * (1 + 9 * np.exp(-time / tau))
+        write_record(folder / f"startup_{rail}.dat", time, current, current, current)
+
+
+@pytest.mark.parametrize("slow_rail", STARTUP_RAILS)
+def test_figures_of_the_startup_bench_take_the_latest_case(tmp_path, capsys, slow_rail):
+    write_startup(tmp_path, slow_rail)
+    assert figures.main(["startup", "--folder", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["t_start_ms"] == pytest.approx(3 * math.log(9 / 0.1), rel=0.01)
+
+
+DR_SCALE = 42e-3
+DR_DENSITY = 1e-6
+DR_AMPLITUDES = (2e-3, 8e-3, 16e-3, 24e-3, 32e-3, 40e-3, 48e-3, 56e-3, 64e-3, 80e-3)
+
+
+def write_dynamic_range(folder):
+    frequency = np.geomspace(10, 20e3, 161)
+    write_record(folder / "gain.dat", frequency, 2 * resonator(frequency))
+    noise_frequency = np.geomspace(50, 20e3, 105)
+    write_record(folder / "noise.dat", noise_frequency, np.full_like(noise_frequency, DR_DENSITY))
+    time = np.arange(0, 4e-3 + 1e-9, 2e-6)
+    for index, amplitude in enumerate(DR_AMPLITUDES):
+        phase = 2 * np.pi * 2e3 * time
+        output = 1e-7 * DR_SCALE * math.tanh(amplitude / DR_SCALE) * np.sin(phase - 0.7)
+        write_record(folder / f"tone{index}.dat", time, amplitude * np.sin(phase), output)
+
+
+def test_figures_of_the_dynamic_range_bench(tmp_path, capsys):
+    write_dynamic_range(tmp_path)
+    assert figures.main(["dr", "--folder", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    compression = DR_SCALE * tanh_compression_point()
+    dense = np.geomspace(1e3, 4e3, 20001)
+    gain_at_cf = 2 * np.max(resonator(dense))
+    noise_in = DR_DENSITY * math.sqrt(9900) / gain_at_cf
+    assert printed["compression_mv"] == pytest.approx(1e3 * compression, rel=0.03)
+    assert printed["noise_in_uv"] == pytest.approx(1e6 * noise_in, rel=0.01)
+    assert printed["dr_db"] == pytest.approx(20 * math.log10(compression / math.sqrt(2) / noise_in), abs=0.3)
+
+
+def test_figures_of_the_dynamic_range_bench_fail_on_a_gap_in_the_tones(tmp_path):
+    write_dynamic_range(tmp_path)
+    (tmp_path / "tone4.dat").unlink()
+    assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
+
+
+def test_figures_of_the_dynamic_range_bench_need_three_tones(tmp_path):
+    write_dynamic_range(tmp_path)
+    for index in range(2, len(DR_AMPLITUDES)):
+        (tmp_path / f"tone{index}.dat").unlink()
+    assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
+
+
+def write_ac(folder):
+    frequency = np.geomspace(10, 20e3, 400)
+    write_record(folder / "ac.dat", frequency, resonator(frequency))
+
+
+WRITERS = {
+    "ac": (write_ac, ["ac.dat"]),
+    "step": (write_step, ["step.dat"]),
+    "power": (write_power, ["power.dat"]),
+    "tone": (write_tone, ["tone.dat"]),
+    "startup": (lambda folder: write_startup(folder, "split"), [f"startup_{rail}.dat" for rail in STARTUP_RAILS]),
+    "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat"]),
+}
+CASES = [(bench, name) for bench, (_, names) in WRITERS.items() for name in names]
+
+
+@pytest.mark.parametrize("bench, name", CASES)
+def test_figures_fail_on_a_missing_record(tmp_path, capsys, bench, name):
+    WRITERS[bench][0](tmp_path)
+    (tmp_path / name).unlink()
+    assert figures.main([bench, "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("bench, name", CASES)
+def test_figures_fail_on_a_garbled_record(tmp_path, capsys, bench, name):
+    WRITERS[bench][0](tmp_path)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[len(lines) // 2] = "Error: no such vector"
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    assert figures.main([bench, "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

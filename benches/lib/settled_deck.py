@@ -2,8 +2,10 @@
 
     python3 settled_deck.py OUTPUT [--state FILE] [NAME=VALUE ...]
 
-The copy takes the node voltages that `wrnodev` wrote to FILE as .nodeset lines and the
-NAME=VALUE pairs as .param lines, which override the deck's own because they come last.
+The copy takes the voltages that `wrnodev` wrote to FILE for the nodes inside the instance xdut
+as .nodeset lines, and the NAME=VALUE pairs as .param lines, which override the deck's own because
+they come last. Guesses on the bench's own nodes, which sources and loads already fix, stalled
+Newton in the dynamic range bench, so they are left out.
 """
 
 import argparse
@@ -41,9 +43,13 @@ def circuit_lines(path):
     return lines
 
 
-def state_lines(path):
-    """The .ic lines of a wrnodev file as .nodeset lines."""
-    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in open(path).read().splitlines() if line.startswith(".ic ")]
+def state_lines(path, instance="xdut"):
+    """The .ic lines of a wrnodev file for the nodes inside instance, as .nodeset lines."""
+    lines = [
+        re.sub(r"^\.ic\b", ".nodeset", line)
+        for line in open(path).read().splitlines()
+        if line.lower().startswith(f".ic v({instance}.")
+    ]
     if not lines:
         raise SystemExit(f"settled_deck: {path} holds no node voltages")
     return lines
@@ -54,7 +60,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--state")
     parser.add_argument("parameters", nargs="*")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_intermixed_args(argv)
     lines = circuit_lines(running_deck())
     if arguments.state:
         lines += ["* SETTLED STATE"] + state_lines(arguments.state)

@@ -1,6 +1,7 @@
 """Print the figures of one channel bench from the files that its deck wrote."""
 
 import argparse
+import glob
 import os
 import sys
 
@@ -34,7 +35,7 @@ def wake(folder):
 
 def tone(folder):
     time, marker, envelope = measure.load(os.path.join(folder, "tone.dat"), 3)
-    centre, off = measure.segment_rises(time, envelope, marker)
+    off, centre = measure.segment_rises(time, envelope, marker, pairs=((0, 1), (2, 3)))
     return {"sel_db": measure.selectivity_db(centre, off), "rise_cf_na": 1e9 * centre, "rise_4cf_na": 1e9 * off}
 
 
@@ -66,7 +67,7 @@ def offset(folder):
 
 def startup(folder):
     latest = 0.0
-    for rail in ("vss", "vdda"):
+    for rail in ("vss", "vdda", "split"):
         time, *signals = measure.load(os.path.join(folder, f"startup_{rail}.dat"), 4)
         latest = max(latest, measure.start_time(time, signals))
     return {"t_start_ms": 1e3 * latest}
@@ -88,6 +89,8 @@ def dynamic_range(folder):
         index += 1
     if index < 3:
         raise measure.MeasureError(f"found {index} tone records, need 3 or more")
+    if len(glob.glob(os.path.join(folder, "tone[0-9]*.dat"))) != index:
+        raise measure.MeasureError(f"the tone records after tone{index}.dat are not numbered in sequence")
     peak = measure.compression_point(amplitudes, outputs)
     return {
         "dr_db": measure.dynamic_range_db(peak, noise, gain_at_cf),

@@ -130,15 +130,15 @@ def settle_time(time, value, start, band_db=1.0, final_window=1e-3, minimum_reco
 
 # TONES
 
-def segment_rises(time, envelope, marker, quiet=0, tones=(1, 2), settle_share=0.5):
-    """Mean envelope over the settled part of each tone segment, less that over the quiet segment.
+def segment_rises(time, envelope, marker, pairs=((0, 1), (2, 3)), settle_share=0.5):
+    """Mean envelope over the settled part of each tone segment, less that over its own silence.
 
-    marker is a bench waveform that holds an integer code for each segment; each segment's mean
-    is taken over its last settle_share.
+    marker is a bench waveform that holds an integer code for each segment, and pairs lists
+    (silence, tone) codes; each segment's mean is taken over its last settle_share.
     """
     codes = np.rint(marker).astype(int)
     means = {}
-    for code in (quiet,) + tuple(tones):
+    for code in sorted({code for pair in pairs for code in pair}):
         where = np.nonzero(codes == code)[0]
         if len(where) < 2:
             raise MeasureError(f"segment {code} is missing from the record")
@@ -146,7 +146,7 @@ def segment_rises(time, envelope, marker, quiet=0, tones=(1, 2), settle_share=0.
             raise MeasureError(f"segment {code} is not contiguous")
         start, stop = time[where[0]], time[where[-1]]
         means[code] = window_mean(time, envelope, stop - settle_share * (stop - start), stop)
-    return [means[code] - means[quiet] for code in tones]
+    return [means[tone] - means[quiet] for quiet, tone in pairs]
 
 
 def selectivity_db(rise_centre, rise_off):
