@@ -11,7 +11,7 @@ COSIM := $(BUILD)/verilator/coch_seq_cosim.so
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim ac unit signoff pending test block nodeset clean
+.PHONY: all netlists cosim ac unit signoff pending test block clean
 
 all: netlists cosim ac
 
@@ -62,12 +62,6 @@ block: netlists
 	cat $(NETLISTS) $(wildcard spice/*.spice) >$(BUILD)/blocks/$(BENCH)-$(CORNER)/cells.spice
 	cp benches/blocks/$(BENCH).sp $(BUILD)/blocks/$(BENCH)-$(CORNER)/
 	cd $(BUILD)/blocks/$(BENCH)-$(CORNER) && ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
-
-# OPERATING-POINT GUESSES
-# settles the channel at each corner and writes benches/lib/nodeset.spice (committed)
-nodeset: netlists
-	for corner in ss_cold tt ff_hot; do $(MAKE) --no-print-directory block BENCH=settle CORNER=$$corner || exit 1; done
-	$(PYTHON) benches/lib/nodeset.py $(BUILD)/blocks/settle-ss_cold $(BUILD)/blocks/settle-tt $(BUILD)/blocks/settle-ff_hot >benches/lib/nodeset.spice
 
 clean:
 	rm -rf $(BUILD)

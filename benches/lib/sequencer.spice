@@ -1,13 +1,13 @@
 * SEQUENCER UNDER VERILATOR
 * clk, rst_n and en are bench nodes; the sequencer outputs reach the channel through kit buffers on vddd.
 * With bench_hold = 1 bench sources stand in for the sequencer and hold the channel active, with
-* precharge for four clock periods once the supplies have ramped, so that an operating point and
-* an ac analysis of the active channel can run in the same deck.
+* the timing of active.spice, so that an operating point and an ac analysis of the active channel
+* can run in the same deck.
 .param bench_hold = 0
 .if (bench_hold == 1)
-vhold_bias seq_bias_en 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 20u {vddd})
-vhold_pre seq_pre_en 0 dc 0 pwl(0 0 20u 0 20.02u {vddd} 142u {vddd} 142.02u 0)
-vhold_ready ready 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 20u {vddd})
+vhold_bias seq_bias_en 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 30u {vddd*(1 - power_on)} 30.02u {vddd})
+vhold_pre seq_pre_en 0 dc 0 pwl(0 0 30u 0 30.02u {vddd} 152u {vddd} 152.02u 0)
+vhold_ready ready 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 30u {vddd*(1 - power_on)} 30.02u {vddd})
 .else
 .model seq_adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=20n t_fall=20n)

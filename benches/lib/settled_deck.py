@@ -1,11 +1,9 @@
-"""Copy the deck that ngspice is running, without its control block, for a later pass of the same run.
+"""Copy the deck that ngspice is running, without its control section, for a later pass of the same run.
 
-    python3 settled_deck.py OUTPUT [--state FILE] [NAME=VALUE ...]
-
-The copy takes the voltages that `wrnodev` wrote to FILE for the nodes inside the instance xdut
-as .nodeset lines, and the NAME=VALUE pairs as .param lines, which override the deck's own because
-they come last. Guesses on the bench's own nodes, which sources and loads already fix, stalled
-Newton in the dynamic range bench, so they are left out.
+Usage: settled_deck.py OUTPUT [--state FILE] [NAME=VALUE ...]. The voltages that `wrnodev` wrote
+to FILE become .nodeset lines for the nodes inside xdut only, because guesses on the bench's own
+nodes sent Newton to a dead state. The NAME=VALUE pairs become .param lines at the end, which
+override the deck's own.
 """
 
 import argparse

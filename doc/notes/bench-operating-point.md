@@ -6,23 +6,33 @@
   operating point had failed through gmin and source stepping, and ngspice's transient fallback
   left the bias lines off (vbp 0.97 V at 1.08 V).
 - After the envelope gained its splitter, the ac bench failed the same way at tt and ss_cold.
-- A 10 TOhm node shunt (rshunt = 1e13), the sparse solver, and 1 MOhm output loads each made
-  the failure come back in runs that had converged without them.
+- Guesses fitted through the three corners as a quadratic in vdd then sent ss at 0 C and 1.2 to
+  1.32 V to ff_hot's state, and the ac bench landed in a dead state there. The benches that start
+  in power-down reached their first point only through the transient fallback.
 
 ## Cause
 
 The channel has several self-biased translinear references (the common-mode references of the
-splitters) whose zero-current state traps Newton from a cold guess, and the solution is badly
-conditioned with high-impedance output loads.
+splitters) whose zero-current state traps Newton from a cold guess. A plain `op` after a
+transient does not start from the transient's last point either: with the channel settled at
+4 ms at tt, the following `op` failed through gmin and source stepping as from cold.
 
 ## Fix
 
-- `make nodeset` settles the channel in a transient at each corner (the settle block bench) and
-  writes every internal node's settled voltage, as a quadratic in vdd through the three corners,
-  into benches/lib/nodeset.spice. The ac, dr, offset, step and startup benches include it.
-- The dr bench uses noiseless 100 kOhm loads to 0.45 V, which converge, and the node shunt is
-  1 POhm.
+Every bench now finds its own guess in the same run, and no guess is committed.
 
-The file must be regenerated when the circuit changes. The benches that start in power-down
-(wake, power, pd, tone) still reach their first point through the transient fallback, which
-signoff notes; their circuit then starts from power-down as it would on silicon.
+- Supplies, input common mode, reference enable and bias enable start at 0 V and ramp in 20 us
+  (power_on = 1), so the first point of a transient is the trivial all-zero one. The operating
+  point always takes the sources' dc values.
+- Where a bench needs an operating point of the active channel (ac, dr, startup, and the CF pass
+  of the sequenced benches), a transient runs from power-on through four clock periods of
+  precharge to 1.5 ms. `wrnodev` writes its last point, benches/lib/settled_deck.py copies the
+  running deck without its control section, with those node voltages as .nodeset lines and any
+  parameter overrides, and the control section `source`s the copy for the small-signal analyses.
+- Only nodes inside xdut get guesses. With guesses on the bench's own nodes too, the dr bench's
+  operating point went to vbp = -0.10 V at tt.
+- The step bench is a transient from power-on and needs no operating point of the active channel.
+
+With this, `signoff sim signoff/channel.toml ac` gives the live response at tt, ss_cold, ff_hot,
+ss_cold at 1.32 V, ff_hot at 1.08 V and at tt from 1.08 to 1.32 V (schematic; see the results
+of that run in the README).

@@ -16,3 +16,15 @@ settled pedestal under the later 4 CF tone.
 The silent segment runs to 4 ms, so its measured half starts 1.6 ms after ready. The precharge
 overshoot itself came from replicas 60 mV off their targets, which the core's second pass mended
 (see the note on the precharge replica), and the rise at 4 CF now reads 0.11 nA at tt.
+
+## Second failure: the 4 CF tone against the silence after CF
+
+With the 4 CF segment measured against a silence of its own, placed after the CF segment (silence
+0 to 4 ms, CF 4 to 6.5 ms, silence 6.5 to 9 ms, 4 CF 9 to 11.5 ms), the run at tt again printed no
+figure: the rise at 4 CF read -0.13 nA against 1.91 nA at CF. The envelope falls back from the CF
+tone with a time constant of about 0.7 ms, so the second silence still sat 0.1 nA above the
+pedestal over its measured half, five times the rise under the 4 CF tone (about 0.02 nA).
+
+The 4 CF tone now comes first (silence 0 to 4.5 ms, 4 CF 4.5 to 7 ms, silence 7 to 8.5 ms, CF 8.5
+to 11 ms). Each tone is measured against the silence just before it, and the envelope barely moves
+under the 4 CF tone, so the short silence before CF is at its pedestal.
