@@ -28,8 +28,10 @@ option noinit
 * The bench holds the channel active through a power-on settling transient, whose end state is
 * Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
 * A peak at the edge of the sweep leaves no record, so the figures fail.
+* Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
+* the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
 save v(vdda)
-tran 5u 1.5m 0 20u
+tran 5u 1.5m 0 1u
 wrnodev held.ic
 shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
 source held.cir

@@ -16,7 +16,10 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 .ic v(xdut.xcore.g1_p) = {start_p*vdd} v(xdut.g2_p) = {start_p*vdd}
 .ic v(xdut.xcore.g1_n) = {start_n*vdd} v(xdut.g2_n) = {start_n*vdd} v(xdut.xenv.c) = {start_n*vdd}
 
-.option method=gear reltol=1e-4
+* First-order Gear (backward Euler), because the second-order method stalled with a NaN solution
+* at 0.885 ms at tt in the split case, when the two outputs cross and the envelope rectifier hands
+* over from one half to the other.
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +30,7 @@ option noinit
 * Newton reaches it only from a good guess for the rest of the channel, so the guess is the state
 * at the end of a power-on transient through precharge.
 save v(vdda)
-tran 5u 1.5m 0 20u
+tran 5u 1.5m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state settled.ic power_on=0 precharge=0
 

@@ -8,16 +8,31 @@ Resonator ringing after a small input step
 .param power_on = 1
 
 * STEP
-* a 2 mV differential step once the channel has settled from power-on and precharge
-vd vd 0 pwl(0 0 3m 0 3.00002m 2m)
+* a 2 mV differential step at step_at, which lies beyond the settling pass
+.param step_at = 2m
+vd vd 0 pwl(0 0 {step_at} 0 {step_at + 20n} 2m)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
+option noinit
+
+* SETTLING PASS
+* The step starts from the operating point of the active channel, which Newton finds only from a
+* good guess, so the guess is the state at the end of a power-on transient through precharge.
+* Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
+* the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
+save v(vdda)
+tran 5u 1.5m 0 1u
+wrnodev settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic power_on=0 precharge=0 step_at=0.5m
+
+* STEP RESPONSE
+source at_rest.cir
 save v(vd) i(vload_p) i(vload_n)
-tran 2u 7m 0 5u
+tran 2u 4.5m 0 5u
 let output = i(vload_p) - i(vload_n)
 wrdata step.dat v(vd) output
 .endc

@@ -10,7 +10,7 @@ vload_e ienv load_e 0
 rload_p load_p load 100k noisy=0
 rload_n load_n load 100k noisy=0
 rload_e load_e load 100k noisy=0
-vload load 0 0.45
+vload load 0 dc 0.45 pwl(0 {0.45*(1 - power_on)} 20u 0.45)
 .else
 xload_p load_p load_p 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload_n load_n load_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
