@@ -22,7 +22,7 @@ option noinit
 * Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
 * the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
 save v(vdda)
-tran 5u 1.5m 0 1u
+tran 5u 4m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
 

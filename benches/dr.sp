@@ -23,13 +23,13 @@ option noinit
 * Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
 * the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
 save v(vdda)
-tran 5u 1.5m 0 1u
+tran 5u 4m 0 1u
 wrnodev stage_settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py stage_loads.cir --state stage_settled.ic power_on=0 precharge=0
 shell python3 $ROOT/benches/lib/settled_deck.py noise_settling.cir noise_loads=1
 source noise_settling.cir
 save v(vdda)
-tran 5u 1.5m 0 1u
+tran 5u 4m 0 1u
 wrnodev noise_settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py noise_loads.cir --state noise_settled.ic noise_loads=1 power_on=0 precharge=0
 

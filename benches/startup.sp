@@ -28,9 +28,9 @@ option noinit
 * SETTLING PASS
 * The start-up cases begin from an operating point with the capacitors held at the rails, and
 * Newton reaches it only from a good guess for the rest of the channel, so the guess is the state
-* at the end of a power-on transient through precharge.
+* at the end of a power-on transient through precharge, in steps of at most 1 us (see ac.sp).
 save v(vdda)
-tran 5u 1.5m 0 1u
+tran 5u 4m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state settled.ic power_on=0 precharge=0
 

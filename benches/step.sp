@@ -9,7 +9,7 @@ Resonator ringing after a small input step
 
 * STEP
 * a 2 mV differential step at step_at, which lies beyond the settling pass
-.param step_at = 2m
+.param step_at = 5m
 vd vd 0 pwl(0 0 {step_at} 0 {step_at + 20n} 2m)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
@@ -25,7 +25,7 @@ option noinit
 * Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
 * the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
 save v(vdda)
-tran 5u 1.5m 0 1u
+tran 5u 4m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic power_on=0 precharge=0 step_at=0.5m
 

@@ -1,4 +1,4 @@
-# Benches: NaN stalls at large swings
+# Benches: NaN stalls in transients
 
 ## Failure
 
@@ -8,21 +8,28 @@
   vdda, n at vss) stopped at the same time. A maximum step of 1 us, trapezoidal integration,
   abstol = 1e-13 with vntol = 1e-7, and itl4 = 100 each left the failure in place (0.885 to
   0.897 ms).
-- With the next-stage loads, the dr bench stopped the same way 140 us into its 24 mV tone at
-  ss_cold, while the other nine tones ran.
+- The power-on settling passes stopped the same way: the ac bench at ss_cold and 1.32 V at 2.7 us
+  in the supply ramp, the dr bench at ss_cold at the enable edge (30 us), and 6 of 30 mismatch
+  samples of the offset bench at tt (with the settling pass's controls) at the enable edge. Which
+  runs failed changed with the integration order and the step limit, and none failed with a
+  maximum step of 1 us.
 
 ## Cause
 
-At 0.885 ms g2_p and g2_n cross near 0.47 V while both outputs carry about 6.7 uA. The nodes that
-move fastest just before it are the envelope's in_n (23 to 33 mV) and the m2n stack, so the
+The last good point before each stop is smooth, and the step that fails is the first long one
+after a run of growing steps. Newton then leaves the region where the device models are finite,
+and the NaN stays in the solution while the step is cut down to about 1e-17 s. In the split case
+the step fails where g2_p and g2_n cross near 0.47 V with both outputs at about 6.7 uA, and the
+fastest nodes just before it are the envelope's in_n (23 to 33 mV) and its m2n stack, so the
 rectifier hands over from one half to the other with one half almost cut off, as in the env
-bench's handover failure. The NaN appears once the step has collapsed to about 1e-17 s. The
-device evaluation that produces it was not found.
+bench's handover failure. The device evaluation that first gives NaN was not found.
 
 ## Fix
 
-Both benches integrate with first-order Gear (maxord = 1), which runs the split case through.
-Start-up at tt (schematic, `signoff sim signoff/channel.toml startup --corner tt`) then reads
-9.72 ms from vss, 1.23 ms from vdda and 7.74 ms split, against 9.6 ms for the worse of the first
-two with second-order Gear before. The handover itself is not mended, and the other benches still
-use second-order Gear.
+- Every settling pass takes steps of at most 1 us.
+- The start-up bench integrates with first-order Gear (maxord = 1), which runs the split case
+  through. Start-up at tt (schematic) then reads 9.75 ms from vss, 1.22 ms from vdda and 7.75 ms
+  split, against 9.6 ms for the worse of the first two with second-order Gear before.
+
+The stall itself is not mended, so a transient with long steps across a fast edge or a handover
+can still stop this way.

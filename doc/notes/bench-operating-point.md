@@ -21,18 +21,19 @@ transient does not start from the transient's last point either: with the channe
 
 Every bench now finds its own guess in the same run, and no guess is committed.
 
-- Supplies, input common mode, reference enable and bias enable start at 0 V and ramp in 20 us
-  (power_on = 1), so the first point of a transient is the trivial all-zero one. The operating
-  point always takes the sources' dc values.
-- Where a bench needs an operating point of the active channel (ac, dr, startup, and the CF pass
-  of the sequenced benches), a transient runs from power-on through four clock periods of
-  precharge to 1.5 ms. `wrnodev` writes its last point, benches/lib/settled_deck.py copies the
+- With power_on = 1 the supplies and the input common mode start at 0 V and ramp in 20 us, and
+  the reference and the bias come on at 30 us, so the first point of a transient is the trivial
+  all-zero one. The operating point always takes the sources' dc values.
+- Where a bench needs an operating point of the active channel (ac, dr, step, startup, and the
+  CF pass of the sequenced benches), a transient runs from power-on through four clock periods of
+  precharge to 4 ms. `wrnodev` writes its last point, benches/lib/settled_deck.py copies the
   running deck without its control section, with those node voltages as .nodeset lines and any
   parameter overrides, and the control section `source`s the copy for the small-signal analyses.
+- The pass must reach rest. With 1.5 ms the dr bench's operating point at ss_cold failed through
+  gmin and source stepping again, because off stack nodes in coch_ctl and the envelope (mpbn,
+  mrs) were still climbing from -19 mV after the enable edge and xenv.rep sat at 0.979 V against
+  1.000 V. From the state at 3 ms Newton converged at once (vbp 0.777 V, 3.58 nA per output).
 - Only nodes inside xdut get guesses. With guesses on the bench's own nodes too, the dr bench's
   operating point went to vbp = -0.10 V at tt.
-- The step bench is a transient from power-on and needs no operating point of the active channel.
 
-With this, `signoff sim signoff/channel.toml ac` gives the live response at tt, ss_cold, ff_hot,
-ss_cold at 1.32 V, ff_hot at 1.08 V and at tt from 1.08 to 1.32 V (schematic; see the results
-of that run in the README).
+RESULTS
