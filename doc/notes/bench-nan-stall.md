@@ -28,7 +28,7 @@ bench's handover failure. The device evaluation that first gives NaN was not fou
 
 - Every settling pass takes steps of at most 1 us.
 - The start-up bench integrates with first-order Gear (maxord = 1), which runs the split case
-  through. Start-up at tt (schematic) then reads 9.75 ms from vss, 1.22 ms from vdda and 7.75 ms
+  through. Start-up at tt (schematic) then reads 9.73 ms from vss, 1.22 ms from vdda and 7.77 ms
   split, against 9.6 ms for the worse of the first two with second-order Gear before.
 
 The stall itself is not mended, so a transient with long steps across a fast edge or a handover

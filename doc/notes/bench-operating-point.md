@@ -36,4 +36,16 @@ Every bench now finds its own guess in the same run, and no guess is committed.
 - Only nodes inside xdut get guesses. With guesses on the bench's own nodes too, the dr bench's
   operating point went to vbp = -0.10 V at tt.
 
-RESULTS
+With this the ac bench (`signoff sim signoff/channel.toml ac`, schematic) lands in the live state
+everywhere it was run:
+
+| Corner | CF (Hz) | Peak over DC (dB) |
+|---|---|---|
+| tt | 2056 | 8.86 |
+| ss_cold | 1831 | 8.52 |
+| ff_hot | 2236 | 8.99 |
+| ss_cold at 1.32 V | 1854 | 8.62 |
+| ff_hot at 1.08 V | 2149 | 8.47 |
+| tt at 1.08, 1.14, 1.26, 1.32 V | 2034, 2045, 2064, 2072 | 8.80, 8.83, 8.93, 8.97 |
+
+The price is the settling pass, about 35 s of CPU in each bench that has one.
