@@ -98,11 +98,5 @@ crossings: netlists cosim
 	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
 	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
 
-# OPERATING-POINT GUESSES
-# settles the channel at each corner and writes benches/lib/nodeset.spice (committed)
-nodeset: netlists
-	for corner in ss_cold tt ff_hot; do $(MAKE) --no-print-directory block BENCH=settle CORNER=$$corner || exit 1; done
-	$(PYTHON) benches/lib/nodeset.py $(BUILD)/blocks/settle-ss_cold $(BUILD)/blocks/settle-tt $(BUILD)/blocks/settle-ff_hot >benches/lib/nodeset.spice
-
 clean:
 	rm -rf $(BUILD)

@@ -6,23 +6,46 @@
   operating point had failed through gmin and source stepping, and ngspice's transient fallback
   left the bias lines off (vbp 0.97 V at 1.08 V).
 - After the envelope gained its splitter, the ac bench failed the same way at tt and ss_cold.
-- A 10 TOhm node shunt (rshunt = 1e13), the sparse solver, and 1 MOhm output loads each made
-  the failure come back in runs that had converged without them.
+- Guesses fitted through the three corners as a quadratic in vdd then sent ss at 0 C and 1.2 to
+  1.32 V to ff_hot's state, and the ac bench landed in a dead state there. The benches that start
+  in power-down reached their first point only through the transient fallback.
 
 ## Cause
 
 The channel has several self-biased translinear references (the common-mode references of the
-splitters) whose zero-current state traps Newton from a cold guess, and the solution is badly
-conditioned with high-impedance output loads.
+splitters) whose zero-current state traps Newton from a cold guess. A plain `op` after a
+transient does not start from the transient's last point either: with the channel settled at
+4 ms at tt, the following `op` failed through gmin and source stepping as from cold.
 
 ## Fix
 
-- `make nodeset` settles the channel in a transient at each corner (the settle block bench) and
-  writes every internal node's settled voltage, as a quadratic in vdd through the three corners,
-  into benches/lib/nodeset.spice. The ac, dr, offset, step and startup benches include it.
-- The dr bench uses noiseless 100 kOhm loads to 0.45 V, which converge, and the node shunt is
-  1 POhm.
+Every bench now finds its own guess in the same run, and no guess is committed.
 
-The file must be regenerated when the circuit changes. The benches that start in power-down
-(wake, power, pd, tone) still reach their first point through the transient fallback, which
-signoff notes; their circuit then starts from power-down as it would on silicon.
+- With power_on = 1 the supplies and the input common mode start at 0 V and ramp in 20 us, and
+  the reference and the bias come on at 30 us, so the first point of a transient is the trivial
+  all-zero one. The operating point always takes the sources' dc values.
+- Where a bench needs an operating point of the active channel (ac, dr, step, startup, and the
+  CF pass of the sequenced benches), a transient runs from power-on through four clock periods of
+  precharge to 4 ms. `wrnodev` writes its last point, benches/lib/settled_deck.py copies the
+  running deck without its control section, with those node voltages as .nodeset lines and any
+  parameter overrides, and the control section `source`s the copy for the small-signal analyses.
+- The pass must reach rest. With 1.5 ms the dr bench's operating point at ss_cold failed through
+  gmin and source stepping again, because off stack nodes in coch_ctl and the envelope (mpbn,
+  mrs) were still climbing from -19 mV after the enable edge and xenv.rep sat at 0.979 V against
+  1.000 V. From the state at 3 ms Newton converged at once (vbp 0.777 V, 3.58 nA per output).
+- Only nodes inside xdut get guesses. With guesses on the bench's own nodes too, the dr bench's
+  operating point went to vbp = -0.10 V at tt.
+
+With this the ac bench (`signoff sim signoff/channel.toml ac`, schematic) lands in the live state
+everywhere it was run:
+
+| Corner | CF (Hz) | Peak over DC (dB) |
+|---|---|---|
+| tt | 2056 | 8.86 |
+| ss_cold | 1831 | 8.52 |
+| ff_hot | 2236 | 8.99 |
+| ss_cold at 1.32 V | 1854 | 8.62 |
+| ff_hot at 1.08 V | 2149 | 8.47 |
+| tt at 1.08, 1.14, 1.26, 1.32 V | 2034, 2045, 2064, 2072 | 8.80, 8.83, 8.93, 8.97 |
+
+The price is the settling pass, about 35 s of CPU in each bench that has one.
