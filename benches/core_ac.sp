@@ -1,17 +1,21 @@
 Resonator core alone, driven by bench taps
 .include $ROOT/benches/lib/supplies.spice
+.param power_on = 1
 
 * CONTROLS HELD ACTIVE
-vact act 0 {vdd}
+* The bench currents come on 10 us after the supply ramp and the capacitors are precharged for
+* four clock periods, as in the channel; the operating point sees the dc values.
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
+bact act 0 v = v(vdda)
 vactb act_b 0 0
-vpre pre 0 0
-vpreb pre_b 0 {vdd}
+vpre pre 0 dc 0 pwl(0 0 30u 0 30.02u {vdd*power_on} 152u {vdd*power_on} 152.02u 0)
+bpreb pre_b 0 v = v(vdda) - v(pre)
 
 * BIAS LINES
 * A pU diode and an nU diode, each fed one unit of the PTAT reference, stand in for coch_bias.
-bunit_p vbp 0 i = {0.5n/300.15} * (temper + 273.15)
+bunit_p vbp 0 i = {0.5n/300.15} * (temper + 273.15) * v(iref_on)
 xdiode_p vbp vbp vdda vdda sg13_lv_pmos w=1u l=8u
-bunit_n 0 vbn_feed i = {0.5n/300.15} * (temper + 273.15)
+bunit_n 0 vbn_feed i = {0.5n/300.15} * (temper + 273.15) * v(iref_on)
 vbn_read vbn_feed vbn 0
 xdiode_n1 vbn vbn dn1 0 sg13_lv_nmos w=0.3u l=0.13u
 xdiode_n2 dn1 vbn dn2 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -20,8 +24,8 @@ xdiode_n4 dn3 vbn 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * INPUT LINES
 * 4 pU splitter diodes at Iqs = 4 Iu, with a differential AC current of 1 nA
-bgin_p gin_p 0 i = {2n/300.15} * (temper + 273.15)
-bgin_n gin_n 0 i = {2n/300.15} * (temper + 273.15)
+bgin_p gin_p 0 i = {2n/300.15} * (temper + 273.15) * v(iref_on)
+bgin_n gin_n 0 i = {2n/300.15} * (temper + 273.15) * v(iref_on)
 iac_p gin_p 0 dc 0 ac 0.5n
 iac_n gin_n 0 dc 0 ac 0.5n 180
 xgin_p gin_p gin_p vdda vdda sg13_lv_pmos w=4u l=8u ng=4
@@ -33,8 +37,8 @@ xdut vdda 0 vbp vbn act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch
 * the envelope's four taps on each g2 line, and diode loads on the output copies
 xenv_p env_p g2_p vdda vdda sg13_lv_pmos w=4u l=8u ng=4
 xenv_n env_n g2_n vdda vdda sg13_lv_pmos w=4u l=8u ng=4
-venv_p env_p 0 0.6
-venv_n env_n 0 0.6
+benv_p env_p 0 v = 0.5 * v(vdda)
+benv_n env_n 0 v = 0.5 * v(vdda)
 vload_p iout_p load_p 0
 vload_n iout_n load_n 0
 xload_p load_p load_p 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -45,6 +49,17 @@ xload_n load_n load_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
 set num_threads=1
 set wr_singlescale
 option noinit
+
+* SETTLING PASS
+* Newton finds the live state only from a good guess, so the guess is the state at the end of a
+* power-on transient through precharge in the same run.
+save v(vdda)
+tran 5u 4m 0 1u
+wrnodev settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
+
+* SMALL-SIGNAL PASS
+source small_signal.cir
 save i(vload_p) i(vload_n)
 ac dec 40 10 20k
 let response = mag(i(vload_p) - i(vload_n))

@@ -8,24 +8,50 @@ Power-down current after an active period with the tone
 .include $ROOT/benches/lib/clock.spice
 .include $ROOT/benches/lib/sequencer.spice
 .include $ROOT/benches/lib/tone_level.spice
+.param power_on = 1 bench_hold = 1
 
 * STIMULUS
 * en is high for 1 ms and the reference goes off as en falls. The reference comes back on 2 ms later
 * with the channel still off, for the current that a running reference leaves.
-von iref_on 0 pwl(0 1 1.1m 1 1.10002m 0 3.1m 0 3.10002m 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1 1.1m 1 1.10002m {power_on} 3.1m {power_on} 3.10002m 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd} 1.1m {vddd} 1.10002m 0)
-vd vd 0 sin(0 {tone_wake} {tone_hz})
+vd vd 0 dc 0 ac 1 sin(0 {tone_wake * (1 - bench_hold)} {tone_hz})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
+.if (bench_hold == 0)
 .include $ROOT/benches/lib/powerdown_guess.spice
+.endif
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
-save v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
-tran 2u 4.2m 0 5u
-wrdata pd.dat v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
+option noinit
+* CENTRE FREQUENCY
+* The bench holds the channel active through a power-on settling transient, whose end state is
+* Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
+* A peak at the edge of the sweep leaves no record, so the figures fail.
+save v(vdda)
+tran 5u 4m 0 1u
+wrnodev held.ic
+shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
+source held.cir
+save i(vload_p) i(vload_n)
+ac dec 400 500 8k
+let gain = mag(i(vload_p) - i(vload_n))
+let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
+let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
+set centre = "$&centre"
+echo "tone at $centre Hz"
+
+* SEQUENCED RUN
+if inside = 1
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  source sequenced.cir
+  save v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
+  tran 2u 4.2m 0 5u
+  wrdata pd.dat v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
+end
 .endc
 .end

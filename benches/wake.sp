@@ -8,17 +8,21 @@ Wake from power-down, with the test tone applied before enable and without it
 .include $ROOT/benches/lib/clock.spice
 .include $ROOT/benches/lib/sequencer.spice
 .include $ROOT/benches/lib/tone_level.spice
+.param power_on = 1 bench_hold = 1
 
 * STIMULUS
 * The reference is on from the start, and node tone_on scales the tone for each of the two runs.
-von iref_on 0 1
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
 ven en 0 pwl(0 0 200u 0 200.02u {vddd})
 vtone tone_on 0 1
-btone vd 0 v = {tone_wake} * sin(2 * pi * {tone_hz} * time) * v(tone_on)
+btone tone 0 v = {tone_wake * (1 - bench_hold)} * sin(2 * pi * {tone_hz} * time) * v(tone_on)
+vac vd tone dc 0 ac 1
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
+.if (bench_hold == 0)
 .include $ROOT/benches/lib/powerdown_guess.spice
+.endif
 
 * The off splitter of the envelope floats in power-down. With an absolute tolerance of 10 fA the starting
 * point left such nodes 0.4 V outside the rails, so this bench resolves 1 fA.
@@ -27,21 +31,44 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 set num_threads=1
 set wr_singlescale
 
-* POWER-DOWN STATE
-* every node and branch of the starting point, checked against the rails afterwards
-op
-wrdata wake_op.dat all
+* CENTRE FREQUENCY
+* The bench holds the channel active through a power-on settling transient, whose end state is
+* Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
+* A peak at the edge of the sweep leaves no record, so the figures fail.
+save v(vdda)
+tran 5u 4m 0 1u
+wrnodev held.ic
+shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
+source held.cir
+save i(vload_p) i(vload_n)
+ac dec 400 500 8k
+let gain = mag(i(vload_p) - i(vload_n))
+let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
+let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
+set centre = "$&centre"
+echo "tone at $centre Hz"
 
-* WITH THE TONE
-save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
-tran 2u 6.8m 0 5u
-wrdata wake.dat v(en) v(ready_out) v(vddd) i(vload_e) i(vdda) v(iref)
+* SEQUENCED RUNS
+if inside = 1
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  source sequenced.cir
 
-* WITHOUT THE TONE
-* The tone stays 80 dB down, which moves the envelope by under 0.1 pA. With the input exactly at rest the
-* two rectifier cells tie and the run stopped with a timestep too small as the bias came on.
-alter vtone dc = 1e-4
-tran 2u 6.8m 0 5u
-wrdata wake_quiet.dat i(vload_e)
+  * POWER-DOWN STATE
+  * every node and branch of the starting point, checked against the rails afterwards
+  op
+  wrdata wake_op.dat all
+
+  * WITH THE TONE
+  save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
+  tran 2u 6.8m 0 5u
+  wrdata wake.dat v(en) v(ready_out) v(vddd) i(vload_e) i(vdda) v(iref)
+
+  * WITHOUT THE TONE
+  * The tone stays 80 dB down, which moves the envelope by under 0.1 pA. With the input exactly at rest the
+  * two rectifier cells tie and the run stopped with a timestep too small as the bias came on.
+  alter vtone dc = 1e-4
+  tran 2u 6.8m 0 5u
+  wrdata wake_quiet.dat i(vload_e)
+end
 .endc
 .end

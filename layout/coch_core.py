@@ -10,6 +10,7 @@ PITCH = 0.48                        # tracks and spines
 PAD_W, PAD_H = 0.21, 0.45           # Metal1 around a Via1, at least 0.09 um2
 GAP = 2.5                           # between devices: wells and buried taps of two nets stay apart
 TAP = 1.0                           # NBL.a wants taps 1 um wide
+UNIT = 28.1                         # side of a capacitor unit, as in the schematic
 BAR = 0.34                          # gate bar under the strip
 BAR_SPACE = 0.25                    # gate bar to active, so its pad clears the Metal1 risers
 RISE = 0.45                         # riser of a diffusion strip above the active
@@ -282,8 +283,8 @@ class Core(Drawing):
     def capacitors(self, pattern, x0, y0, gap=6.0):
         """cap_cmim units in rows of the pattern, bottom plates on vdda, top plates dropped into the
         column gap to their right; returns the top of the array."""
-        unit = self.pcell("cmim", w="29.9u", l="29.9u")
-        pitch = 29.9 + gap
+        unit = self.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+        pitch = UNIT + gap
         nets = sorted({net for line in pattern for net in line})
         size = len(pattern)
         lines = {}
@@ -292,17 +293,17 @@ class Core(Drawing):
             for column, net in enumerate(line):
                 x = x0 + column * pitch
                 self.place(unit, x, y)
-                line_x = x + 30.5 + 1.0 + nets.index(net) * 0.6
-                middle = y + 29.9 / 2
-                self.box("TopMetal1", x + 29.0, middle - 0.82, line_x + 0.63, middle + 0.82)
+                line_x = x + UNIT + 0.6 + 1.0 + nets.index(net) * 0.6
+                middle = y + UNIT / 2
+                self.box("TopMetal1", x + UNIT - 0.9, middle - 0.82, line_x + 0.63, middle + 0.82)
                 self.square("TopVia1", line_x, middle, 0.42)
                 self.square("Metal5", line_x, middle, 0.8)
                 self.square("Via4", line_x, middle, CUT)
                 self.square("Metal4", line_x, middle, 0.4)
                 lines.setdefault(net, []).append((line_x, middle))
             # bottom plates of the row joined along its top edge
-            self.box("Metal5", x0 - 2.6, y + 29.5, x0 + (size - 1) * pitch + 30.5, y + 31.5)
-        top = y0 + (size - 1) * pitch + 31.5
+            self.box("Metal5", x0 - 2.6, y + UNIT - 0.4, x0 + (size - 1) * pitch + UNIT + 0.6, y + UNIT + 1.6)
+        top = y0 + (size - 1) * pitch + UNIT + 1.6
         self.box("Metal5", x0 - 2.6, y0 - 0.6, x0 - 0.6, top)
 
         # collectors under the array
@@ -416,13 +417,13 @@ SIZES = {
         "diode": (0.5, 4, 1, 1), "feed": (1, 8, 1, 1), "follower": (0.5, 4, 1, 1),
         "mirror_cascode": (6, 4, 12, 6), "replica": (40, 4, 80, 10), "pair": (0.5, 4, 1, 1),
         "reference": (0.5, 4, 1, 1), "sink_cascode": (0.3, 10, 1, 1),
-        "upper_cascode": (0.15, 1), "sink": (1.2, 1), "foot": (1.0, 1),
+        "upper_cascode": (0.15, 1), "sink": (1.2, 1), "foot": (0.15, 1),
     },
     "lpf2": {
         "diode": (8, 8, 8, 8), "feed": (8, 8, 8, 8), "follower": (4, 4, 8, 8),
         "mirror_cascode": (12, 4, 12, 6), "replica": (80, 8, 80, 10), "pair": (8, 8, 8, 8),
         "reference": (8, 8, 8, 8), "sink_cascode": (2.4, 10, 8, 8),
-        "upper_cascode": (1.2, 8), "sink": (9.6, 8), "foot": (8.0, 8),
+        "upper_cascode": (1.2, 8), "sink": (9.6, 8), "foot": (0.3, 1),
     },
 }
 
@@ -449,7 +450,7 @@ def half_signal(row, size, name, g, s, k, vq):
     row.mos("nmos", 2, 5, 1, local("sd"), local("kg"), local("sc"))
     row.stack("nmos", 3.6, [0.13] * 12, local("kc"), local("kg"), local("foot"))
     row.stack("nmos", 3.6, [0.13] * 12, local("sc"), local("kg"), local("foot"))
-    row.stack("nmos", 1.0, [0.13] * 4, local("foot"), "act", "vss")
+    row.stack("nmos", 0.15, [0.13] * 4, local("foot"), "act", "vss")
 
 
 def half_precharge(row, size, name, g):

@@ -155,22 +155,22 @@ C {devices/lab_pin.sym} 1020 300 0 0 {name=l106 lab=vsn}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l107 lab=foot}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l108 lab=vss}
 T {POWER-DOWN FOOTER} 1500 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -440 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -440 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -470 0 0 {name=l109 lab=foot}
 C {devices/lab_pin.sym} 1520 -440 0 0 {name=l110 lab=act}
 C {devices/lab_pin.sym} 1560 -410 0 0 {name=l111 lab=nf1}
 C {devices/lab_pin.sym} 1560 -440 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -340 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -340 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -370 0 0 {name=l113 lab=nf1}
 C {devices/lab_pin.sym} 1520 -340 0 0 {name=l114 lab=act}
 C {devices/lab_pin.sym} 1560 -310 0 0 {name=l115 lab=nf2}
 C {devices/lab_pin.sym} 1560 -340 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -240 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -240 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -270 0 0 {name=l117 lab=nf2}
 C {devices/lab_pin.sym} 1520 -240 0 0 {name=l118 lab=act}
 C {devices/lab_pin.sym} 1560 -210 0 0 {name=l119 lab=nf3}
 C {devices/lab_pin.sym} 1560 -240 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -140 0 0 {name=M84 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -140 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -170 0 0 {name=l121 lab=nf3}
 C {devices/lab_pin.sym} 1520 -140 0 0 {name=l122 lab=act}
 C {devices/lab_pin.sym} 1560 -110 0 0 {name=l123 lab=vss}

@@ -16,18 +16,18 @@ C {devices/opin.sym} -900 -240 0 0 {name=p9 lab=g}
 C {devices/iopin.sym} -900 -220 0 0 {name=p10 lab=s}
 C {devices/iopin.sym} -900 -200 0 0 {name=p11 lab=k}
 T {INTEGRATING CAPACITOR} -600 -560 0 0 0.3 0.3 {}
-T {4 units of 1.34 pF, top plate on g} -600 -530 0 0 0.2 0.2 {}
+T {4 units of 1.18 pF, top plate on g, side trimmed for CF on the extracted core} -600 -530 0 0 0.2 0.2 {}
 T {trimmed for a 2 kHz channel at tt} -600 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -560 -400 0 0 {name=C1 model=cap_cmim w=29.9e-6 l=29.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 -400 0 0 {name=C1 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -430 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} -560 -370 0 0 {name=l2 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} -560 -300 0 0 {name=C2 model=cap_cmim w=29.9e-6 l=29.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 -300 0 0 {name=C2 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -330 0 0 {name=l3 lab=g}
 C {devices/lab_pin.sym} -560 -270 0 0 {name=l4 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} -560 -200 0 0 {name=C3 model=cap_cmim w=29.9e-6 l=29.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 -200 0 0 {name=C3 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -230 0 0 {name=l5 lab=g}
 C {devices/lab_pin.sym} -560 -170 0 0 {name=l6 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} -560 -100 0 0 {name=C4 model=cap_cmim w=29.9e-6 l=29.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 -100 0 0 {name=C4 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -130 0 0 {name=l7 lab=g}
 C {devices/lab_pin.sym} -560 -70 0 0 {name=l8 lab=vdda}
 T {SPLITTER DIODE AND LEVEL SHIFT} -100 -560 0 0 0.3 0.3 {}
@@ -222,23 +222,23 @@ C {devices/lab_pin.sym} 1420 660 0 0 {name=l160 lab=kg}
 C {devices/lab_pin.sym} 1460 690 0 0 {name=l161 lab=foot}
 C {devices/lab_pin.sym} 1460 660 0 0 {name=l162 lab=vss}
 T {POWER-DOWN FOOTER} 1900 -560 0 0 0.3 0.3 {}
-T {cuts every tap path in power-down, 4 x 1u/0.13u} 1900 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -420 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cuts every tap path in power-down, 4 x 0.15u/0.13u, narrow for the gate current of act at ff_hot} 1900 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -420 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -450 0 0 {name=l163 lab=foot}
 C {devices/lab_pin.sym} 1920 -420 0 0 {name=l164 lab=act}
 C {devices/lab_pin.sym} 1960 -390 0 0 {name=l165 lab=nf1}
 C {devices/lab_pin.sym} 1960 -420 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -320 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -320 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -350 0 0 {name=l167 lab=nf1}
 C {devices/lab_pin.sym} 1920 -320 0 0 {name=l168 lab=act}
 C {devices/lab_pin.sym} 1960 -290 0 0 {name=l169 lab=nf2}
 C {devices/lab_pin.sym} 1960 -320 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -220 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -220 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -250 0 0 {name=l171 lab=nf2}
 C {devices/lab_pin.sym} 1920 -220 0 0 {name=l172 lab=act}
 C {devices/lab_pin.sym} 1960 -190 0 0 {name=l173 lab=nf3}
 C {devices/lab_pin.sym} 1960 -220 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=M84 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -150 0 0 {name=l175 lab=nf3}
 C {devices/lab_pin.sym} 1920 -120 0 0 {name=l176 lab=act}
 C {devices/lab_pin.sym} 1960 -90 0 0 {name=l177 lab=vss}

@@ -26,8 +26,9 @@ cpreb pre_b vss 50f
 
 * CHANNEL GATES ON ACT
 * act holds the gates of the channel's power-down footers at the full supply while active, and their
-* gate current reaches vdda through MAP: 52 of W = 1 um in the core and 4 of W = 0.15 um in the envelope.
-xfoot_core vss act vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=52
+* gate current reaches vdda through MAP: in the core 20 of W = 0.15 um and 4 of W = 0.3 um, here as
+* 28 of W = 0.15 um, and 4 of W = 0.15 um in the envelope.
+xfoot_core vss act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=28
 xfoot_env vss act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 
 .control
