@@ -11,16 +11,10 @@ vactb act_b 0 0
 vpre pre 0 dc 0 pwl(0 0 30u 0 30.02u {vdd*power_on} 152u {vdd*power_on} 152.02u 0)
 bpreb pre_b 0 v = v(vdda) - v(pre)
 
-* BIAS LINES
-* A pU diode and an nU diode, each fed one unit of the PTAT reference, stand in for coch_bias.
+* BIAS LINE
+* A pU diode fed one unit of the PTAT reference stands in for coch_bias.
 bunit_p vbp 0 i = {0.5n/300.15} * (temper + 273.15) * v(iref_on)
 xdiode_p vbp vbp vdda vdda sg13_lv_pmos w=1u l=8u
-bunit_n 0 vbn_feed i = {0.5n/300.15} * (temper + 273.15) * v(iref_on)
-vbn_read vbn_feed vbn 0
-xdiode_n1 vbn vbn dn1 0 sg13_lv_nmos w=0.3u l=0.13u
-xdiode_n2 dn1 vbn dn2 0 sg13_lv_nmos w=0.3u l=0.13u
-xdiode_n3 dn2 vbn dn3 0 sg13_lv_nmos w=0.3u l=0.13u
-xdiode_n4 dn3 vbn 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * INPUT LINES
 * 4 pU splitter diodes at Iqs = 4 Iu, with a differential AC current of 1 nA
@@ -31,7 +25,7 @@ iac_n gin_n 0 dc 0 ac 0.5n 180
 xgin_p gin_p gin_p vdda vdda sg13_lv_pmos w=4u l=8u ng=4
 xgin_n gin_n gin_n vdda vdda sg13_lv_pmos w=4u l=8u ng=4
 
-xdut vdda 0 vbp vbn act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
+xdut vdda 0 vbp act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
 
 * NEXT STAGE
 * the envelope's four taps on each g2 line, and diode loads on the output copies

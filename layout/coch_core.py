@@ -453,7 +453,7 @@ def half_signal(row, size, name, g, s, k, vq):
     row.stack("nmos", 0.15, [0.13] * 4, local("foot"), "act", "vss")
 
 
-def half_precharge(row, size, name, g):
+def half_precharge(row, size, name, g, vrp):
     """Clamp, precharge switch and the replica of the resting level of one half."""
     local = lambda net: f"{name}.{net}"
     row.mos("pmos", 0.15, 8, 1, g, "act", "vdda", "vdda")
@@ -462,10 +462,7 @@ def half_precharge(row, size, name, g):
     row.mos("pmos", 0.15, 4, 1, g, "pre_b", local("r"), "vdda")
     row.mos("nmos", 0.15, 0.13, 1, local("r"), "pre", local("rs"))
 
-    # 80 nU fingers of the replica sink in eight blocks, their inner nodes joined in the channel
-    for block in range(8):
-        row.stack("nmos", 3.0, [0.13] * 4, local("rs"), "vbn", "vss", fingers=10,
-                  inner=[local("nr1"), local("nr2"), local("nr3")])
+    row.stack("nmos", 9.6, [0.13] * 4, local("rs"), vrp, "vss", fingers=8)
 
 
 def splitter(row, size, name, sp, sn, vq, vsn, vsc):
@@ -487,6 +484,14 @@ def splitter(row, size, name, sp, sn, vq, vsn, vsc):
     row.stack("nmos", w, [0.13] * 4, local("foot"), "act", "vss", fingers=fingers)
 
 
+def replica_line(row, name, vrp):
+    """Ten pU into a one-finger diode of the replica sink's geometry, on while pre is high."""
+    local = lambda net: f"{name}.{net}"
+    row.mos("pmos", 10, 8, 10, local("rl"), "vbp", "vdda", "vdda", rows=10)
+    row.mos("pmos", 0.15, 0.5, 1, vrp, "pre_b", local("rl"), "vdda")
+    row.stack("nmos", 1.2, [0.13] * 4, vrp, vrp, "vss")
+
+
 def sink_line(row, name, vsn, vsc):
     local = lambda net: f"{name}.{net}"
     row.mos("pmos", 1, 8, 1, vsc, "vbp", "vdda", "vdda")
@@ -498,7 +503,7 @@ def sink_line(row, name, vsn, vsc):
 def lpf(core, name, g, s, k):
     """One LPF in two rows, each with its halves mirrored about the middle."""
     size = SIZES[name]
-    vq, vsn, vsc = f"{name}.vq", f"{name}.vsn", f"{name}.vsc"
+    vq, vsn, vsc, vrp = f"{name}.vq", f"{name}.vsn", f"{name}.vsc", f"{name}.vrp"
     signal, shared = core.row(), core.row()
     for half, mirrored in ((0, False), (1, True)):
         side = f"{name}.{('plus', 'minus')[half]}"
@@ -506,11 +511,12 @@ def lpf(core, name, g, s, k):
         half_signal(plan, size, side, g[half], s[half], k[half], vq)
         plan.draw(signal, mirrored)
         plan = Plan()
-        half_precharge(plan, size, side, g[half])
+        half_precharge(plan, size, side, g[half], vrp)
         plan.draw(shared, mirrored)
         if half == 0:
             splitter(shared, size, name, s[0], s[1], vq, vsn, vsc)
             sink_line(shared, name, vsn, vsc)
+            replica_line(shared, name, vrp)
 
 
 def taps(core):
@@ -541,7 +547,7 @@ def write(core, path):
     core.layout.write(path)
 
 
-PORTS = ["vdda", "vss", "vbp", "vbn", "act", "act_b", "pre", "pre_b", "gin_p", "gin_n",
+PORTS = ["vdda", "vss", "vbp", "act", "act_b", "pre", "pre_b", "gin_p", "gin_n",
          "iout_p", "iout_n", "g2_p", "g2_n"]
 
 if __name__ == "__main__":

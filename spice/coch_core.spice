@@ -1,9 +1,9 @@
-.subckt coch_core vdda vss vbp vbn act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n
+.subckt coch_core vdda vss vbp act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n
 
 * LPF1 (Is) AND LPF2 (Io)
 * LPF1 runs on small fingers to keep the b loop free of extra poles at 0.5 nA.
-xlpf1 vdda vss vbp vbn act act_b pre pre_b g1_p g1_n s1_p s1_n k1_p k1_n coch_lpf1
-xlpf2 vdda vss vbp vbn act act_b pre pre_b g2_p g2_n s2_p s2_n k2_p k2_n coch_lpf2
+xlpf1 vdda vss vbp act act_b pre pre_b g1_p g1_n s1_p s1_n k1_p k1_n coch_lpf1
+xlpf2 vdda vss vbp act act_b pre pre_b g2_p g2_n s2_p s2_n k2_p k2_n coch_lpf2
 
 * LPF1 INPUT TAPS, J1 = Io - Iin
 xm1 k1_p g2_p vdda vdda sg13_lv_pmos w=8u l=8u ng=8

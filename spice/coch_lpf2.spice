@@ -1,8 +1,8 @@
-.subckt coch_lpf2 vdda vss vbp vbn act act_b pre pre_b gp gn sp sn kp kn
+.subckt coch_lpf2 vdda vss vbp act act_b pre pre_b gp gn sp sn kp kn
 
 * PUSH-PULL HALVES
-xplus vdda vss vbp vbn vq act pre pre_b gp sp kp coch_lpf2_half
-xminus vdda vss vbp vbn vq act pre pre_b gn sn kn coch_lpf2_half
+xplus vdda vss vbp vrp vq act pre pre_b gp sp kp coch_lpf2_half
+xminus vdda vss vbp vrp vq act pre pre_b gn sn kn coch_lpf2_half
 
 * SPLITTER, COMMON-MODE REFERENCE AND IQ SINK
 xsplit vdda vss vbp vsn vsc act sp sn vq coch_lpf2_split
@@ -33,5 +33,15 @@ xml13 ln12 vsn ln13 vss sg13_lv_nmos w=1.2u l=0.13u
 xml14 ln13 vsn ln14 vss sg13_lv_nmos w=1.2u l=0.13u
 xml15 ln14 vsn ln15 vss sg13_lv_nmos w=1.2u l=0.13u
 xml16 ln15 vsn vss vss sg13_lv_nmos w=1.2u l=0.13u
+
+* REPLICA LINE
+* While pre is high, ten pU feed a one-finger diode of the replica sink's own geometry, so the eight
+* fingers of each half's sink copy 80 Iu = 40 nA exactly and the line costs no current otherwise.
+xmrl rl vbp vdda vdda sg13_lv_pmos w=10u l=8u ng=10
+xmrs vrp pre_b rl vdda sg13_lv_pmos w=0.15u l=0.5u
+xmrd1 vrp vrp nrd1 vss sg13_lv_nmos w=1.2u l=0.13u
+xmrd2 nrd1 vrp nrd2 vss sg13_lv_nmos w=1.2u l=0.13u
+xmrd3 nrd2 vrp nrd3 vss sg13_lv_nmos w=1.2u l=0.13u
+xmrd4 nrd3 vrp vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 .ends coch_lpf2

@@ -7,7 +7,7 @@ E {}
 C {devices/iopin.sym} -900 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -900 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -900 -360 0 0 {name=p3 lab=vbp}
-C {devices/ipin.sym} -900 -340 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -900 -340 0 0 {name=p4 lab=vrp}
 C {devices/ipin.sym} -900 -320 0 0 {name=p5 lab=vq}
 C {devices/ipin.sym} -900 -300 0 0 {name=p6 lab=act}
 C {devices/ipin.sym} -900 -280 0 0 {name=p7 lab=pre}
@@ -275,24 +275,24 @@ C {devices/lab_pin.sym} 2460 -10 0 0 {name=l199 lab=r}
 C {devices/lab_pin.sym} 2460 -40 0 0 {name=l200 lab=vdda}
 T {holds r at vdda outside precharge, so the idle diode has a DC path} 2490 -85 0 0 0.2 0.2 {}
 T {REPLICA SINK} 2900 -560 0 0 0.3 0.3 {}
-T {80 nU in 0.3 um fingers, 40 nA} 2900 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -420 0 0 {name=M131 l=0.13u w=24u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 fingers copying the one-finger diode of the replica line, 40 nA} 2900 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -420 0 0 {name=M131 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -450 0 0 {name=l203 lab=rs}
-C {devices/lab_pin.sym} 2920 -420 0 0 {name=l204 lab=vbn}
+C {devices/lab_pin.sym} 2920 -420 0 0 {name=l204 lab=vrp}
 C {devices/lab_pin.sym} 2960 -390 0 0 {name=l205 lab=nr1}
 C {devices/lab_pin.sym} 2960 -420 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -320 0 0 {name=M132 l=0.13u w=24u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -320 0 0 {name=M132 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -350 0 0 {name=l207 lab=nr1}
-C {devices/lab_pin.sym} 2920 -320 0 0 {name=l208 lab=vbn}
+C {devices/lab_pin.sym} 2920 -320 0 0 {name=l208 lab=vrp}
 C {devices/lab_pin.sym} 2960 -290 0 0 {name=l209 lab=nr2}
 C {devices/lab_pin.sym} 2960 -320 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -220 0 0 {name=M133 l=0.13u w=24u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -220 0 0 {name=M133 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -250 0 0 {name=l211 lab=nr2}
-C {devices/lab_pin.sym} 2920 -220 0 0 {name=l212 lab=vbn}
+C {devices/lab_pin.sym} 2920 -220 0 0 {name=l212 lab=vrp}
 C {devices/lab_pin.sym} 2960 -190 0 0 {name=l213 lab=nr3}
 C {devices/lab_pin.sym} 2960 -220 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -120 0 0 {name=M134 l=0.13u w=24u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -120 0 0 {name=M134 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -150 0 0 {name=l215 lab=nr3}
-C {devices/lab_pin.sym} 2920 -120 0 0 {name=l216 lab=vbn}
+C {devices/lab_pin.sym} 2920 -120 0 0 {name=l216 lab=vrp}
 C {devices/lab_pin.sym} 2960 -90 0 0 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 2960 -120 0 0 {name=l218 lab=vss}

@@ -20,7 +20,7 @@ T {@#1:pinname} 75 24 0 1 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vbp dir=in}
 L 4 -100 10 -80 10 {}
 T {@#2:pinname} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vbn dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=vrp dir=in}
 L 4 -100 30 -80 30 {}
 T {@#3:pinname} -75 24 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=vq dir=in}

@@ -40,7 +40,7 @@ cgp gin_p vdda 0.2p
 cgn gin_n vdda 0.2p
 
 * DEVICE UNDER TEST
-xcore vddc 0 vbp vbn act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
+xcore vddc 0 vbp act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
 
 * NEXT STAGE
 * The output is read as the difference of the load currents. Current-controlled sources with a

@@ -17,7 +17,7 @@ rreference iref 0 10G
 xbias vdda 0 iref act act_b vbp vbn coch_bias
 
 * DEVICE UNDER TEST
-xlpf vdda 0 vbp vbn act act_b pre pre_b gp gn sp sn kp kn coch_lpf1
+xlpf vdda 0 vbp act act_b pre pre_b gp gn sp sn kp kn coch_lpf1
 
 * DIFFERENTIAL INPUT STEP
 * Each splitter node takes the whole differential current, sunk at sp and sourced at sn.
@@ -27,7 +27,7 @@ istep_n 0 sn pwl(0 0 1.5m 0 1.501m 1n)
 * SECOND LPF1 WITH COMMON TAP CURRENT
 * The same step, with 7 nA fed into each k and s node through pMOS taps as the core's taps do,
 * so that a mirror or tap headroom error shows up as a gain error.
-xlpfc vdda 0 vbp vbn act act_b pre pre_b gcp gcn scp scn kcp kcn coch_lpf1
+xlpfc vdda 0 vbp act act_b pre pre_b gcp gcn scp scn kcp kcn coch_lpf1
 icommon tapref 0 7n
 xmtapref tapref tapref vdda vdda sg13_lv_pmos w=8u l=8u ng=8
 xmtapkp kcp tapref vdda vdda sg13_lv_pmos w=8u l=8u ng=8
@@ -42,7 +42,7 @@ vocp ocp 0 0.5
 vocn ocn 0 0.5
 
 * LPF2 AT REST, WITH THE SAME COMMON TAP CURRENT
-xlpf2 vdda 0 vbp vbn act act_b pre pre_b g2p g2n s2p s2n k2p k2n coch_lpf2
+xlpf2 vdda 0 vbp act act_b pre pre_b g2p g2n s2p s2n k2p k2n coch_lpf2
 xmtapk2p k2p tapref vdda vdda sg13_lv_pmos w=8u l=8u ng=8
 xmtaps2p s2p tapref vdda vdda sg13_lv_pmos w=8u l=8u ng=8
 xmtapk2n k2n tapref vdda vdda sg13_lv_pmos w=8u l=8u ng=8
