@@ -26,9 +26,13 @@ bench's handover failure. The device evaluation that first gives NaN was not fou
 
 ## Fix
 
-- Every settling pass takes steps of at most 1 us.
+- Every settling pass takes steps of at most 1 us, and the bias comes on 10 us after the
+  reference. With both at 30 us, 2 of 30 mismatch samples of the offset bench with the settling
+  pass's controls still stalled at the edge with 1 us steps (samples 23 and 28), and first-order
+  Gear saved only one of them. Raising the bias 10 us after the reference ran samples 7, 23 and 28
+  through with second-order Gear.
 - The start-up bench integrates with first-order Gear (maxord = 1), which runs the split case
-  through. Start-up at tt (schematic) then reads 9.73 ms from vss, 1.22 ms from vdda and 7.77 ms
+  through. Start-up at tt (schematic) then reads 9.74 ms from vss, 1.21 ms from vdda and 7.76 ms
   split, against 9.6 ms for the worse of the first two with second-order Gear before.
 
 The stall itself is not mended, so a transient with long steps across a fast edge or a handover

@@ -21,9 +21,9 @@ transient does not start from the transient's last point either: with the channe
 
 Every bench now finds its own guess in the same run, and no guess is committed.
 
-- With power_on = 1 the supplies and the input common mode start at 0 V and ramp in 20 us, and
-  the reference and the bias come on at 30 us, so the first point of a transient is the trivial
-  all-zero one. The operating point always takes the sources' dc values.
+- With power_on = 1 the supplies and the input common mode start at 0 V and ramp in 20 us, the
+  reference comes on at 30 us and the bias at 40 us, so the first point of a transient is the
+  trivial all-zero one. The operating point always takes the sources' dc values.
 - Where a bench needs an operating point of the active channel (ac, dr, step, startup, and the
   CF pass of the sequenced benches), a transient runs from power-on through four clock periods of
   precharge to 4 ms. `wrnodev` writes its last point, benches/lib/settled_deck.py copies the
