@@ -3,12 +3,12 @@ Resonator core alone, driven by bench taps
 .param power_on = 1
 
 * CONTROLS HELD ACTIVE
-* The bench currents come on 10 us after the supply ramp and the capacitors are precharged for
+* The bench currents come up with the supply ramp and the capacitors are precharged for
 * four clock periods, as in the channel; the operating point sees the dc values.
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 bact act 0 v = v(vdda)
 vactb act_b 0 0
-vpre pre 0 dc 0 pwl(0 0 30u 0 30.02u {vdd*power_on} 152u {vdd*power_on} 152.02u 0)
+vpre pre 0 dc 0 pwl(0 0 40u 0 40.02u {vdd*power_on} 162u {vdd*power_on} 162.02u 0)
 bpreb pre_b 0 v = v(vdda) - v(pre)
 
 * BIAS LINE

@@ -5,7 +5,6 @@ Quiescent differential output current
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/loads.spice
 .include $ROOT/benches/lib/active.spice
-.param power_on = 1
 
 * NO SIGNAL
 vd vd 0 0
@@ -17,10 +16,10 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 .control
 set num_threads=1
 set wr_singlescale
-* from power-on through precharge, in steps of at most 1 us, because longer steps stalled with a
-* NaN solution in the supply ramp for a few mismatch samples
+* The bias is on from the operating point and the precharge pulse sets every capacitor, because
+* most mismatch samples stalled on the input node when the bias came on during the transient.
 save i(vload_p) i(vload_n) v(kelvin)
-tran 2u 4m 0 1u
+tran 2u 4m 0 2u
 wrdata offset.dat i(vload_p) i(vload_n) v(kelvin)
 .endc
 .end

@@ -13,7 +13,7 @@ Power-down current after an active period with the tone
 * STIMULUS
 * en is high for 1 ms and the reference goes off as en falls. The reference comes back on 2 ms later
 * with the channel still off, for the current that a running reference leaves.
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1 1.1m 1 1.10002m {power_on} 3.1m {power_on} 3.10002m 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1 1.1m 1 1.10002m {power_on} 3.1m {power_on} 3.10002m 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd} 1.1m {vddd} 1.10002m 0)
 vd vd 0 dc 0 ac 1 sin(0 {tone_wake * (1 - bench_hold)} {tone_hz})
 

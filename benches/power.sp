@@ -12,7 +12,7 @@ Active power with the sequencer and the test tone
 
 * STIMULUS
 * the tone stays off while the bench holds the channel, so that the settling pass ends at rest
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd})
 vd vd 0 dc 0 ac 1 sin(0 {tone_wake*(1 - bench_hold)} {tone_hz})
 

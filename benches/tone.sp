@@ -19,7 +19,7 @@ vmarker marker 0 pwl(0 0 {t_off} 0 {t_off + 10n} 1 {t_quiet} 1 {t_quiet + 10n} 2
 bvd tone 0 v = {tone_select} * (time >= {t_off} && time < {t_quiet} ? sin(8*pi*{tone_hz}*(time - {t_off})) : (time >= {t_centre} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : 0))
 vd vd tone dc 0 ac 1
 
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel

@@ -12,7 +12,7 @@ Wake from power-down, with the test tone applied before enable and without it
 
 * STIMULUS
 * The reference is on from the start, and node tone_on scales the tone for each of the two runs.
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 30u {1 - power_on} 30.02u 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 200u 0 200.02u {vddd})
 vtone tone_on 0 1
 btone tone 0 v = {tone_wake * (1 - bench_hold)} * sin(2 * pi * {tone_hz} * time) * v(tone_on)

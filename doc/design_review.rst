@@ -73,3 +73,114 @@ covers it.
        the taps it copies.
      - power bench at tt; ``make block BENCH=lpf_step`` prints the capacitor level at the end of
        precharge against its resting level at each corner.
+
+Review of the first cut
+-----------------------
+
+The first cut changed the architecture (class A log-domain halves behind geometric-mean
+splitters, and an envelope that re-splits the differential output), so it was reviewed again by
+working the changed circuits by hand, reading the netlists, benches and measurement code, reading
+waveforms of the step, wake, power-down and compression runs, and running the benches off the
+three corners. Findings 15 and 17 belong to the real-number model and the datasheet, which take
+each LPF's parameters as loaded in the core; neither is built yet, and both stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Each splitter node sits 4.4 UT below vdda at ff_hot and the k and s mirror stacks sit at
+       different drains, so a common-mode sink raises LPF1's gain at rest, b runs near 23, and the
+       output compresses by 1 dB at 16 to 23 mV: 53.3 dB of dynamic range at ff_hot.
+     - serious
+     - The splitter diode takes its gate from a pMOS follower on s, so s sits a follower drop
+       lower. Each k and s mirror has two cascodes, and a pMOS cascode on vq holds the k taps near
+       the voltage of s.
+     - ``make block BENCH=lpf_step CORNER=ff_hot`` (7 nA of common tap current, final_common_na);
+       the core_ac block bench prints splitter_headroom_ut at ff_hot and at ff, 70 C, 1.08 V; the
+       dr bench at every corner (dynamic_range row).
+   * - 10
+     - The leaves took w and l from parameters of their caller and LPF2's splitter carried m on a
+       subcircuit, so netgen could not compare the core.
+     - serious
+     - Literal sizes in separate LPF1 and LPF2 leaves, capacitors as separate instances, no m on
+       any subcircuit. The drawn core keeps the schematic's finger widths, because short nMOS
+       fingers of 0.15 to 1.2 um differ in threshold and LVS compares only total width.
+     - LVS of coch_core in signoff/core.toml; the ``core_capacitor_half`` fault.
+   * - 11
+     - The quiescent output current spread 0.40 to 6.7 times its nominal over 30 samples (sigma
+       of its logarithm 0.55), hidden because offset_pct divided by each sample's own current.
+     - serious
+     - offset_pct divides by the design Iq (0.4 Iref at the run's temperature). The level-shift
+       sinks are gone and the Iq sinks are 16-high stacks of 1.2u/0.13u.
+     - offset bench, 30 samples at ss_cold: the offset_sigma row and the project row iq_spread
+       (sigma of ln of Iq over the design Iq); tests/test_offset.py.
+   * - 12
+     - At the test tone the envelope rose 7.7% over its pedestal, so a run without the tone
+       already sat inside the 1 dB band and the envelope row passed with a dead detector.
+     - serious
+     - The envelope's re-split runs at Iu/4, so the rectified tone dominates the pedestal. t_env
+       is taken on the rise over a second transient without the tone in the same deck.
+     - wake bench at every corner (t_env_ms and the ratio of the rise to the no-tone pedestal);
+       tests/test_wake.py (known answer, swapped records, missing no-tone record).
+   * - 13
+     - With the channel off, the ideal reference sink pulled iref to -1.27 V, a state that
+       silicon never has.
+     - serious
+     - The PTAT current reaches iref through a cascoded mirror of kit nMOS on its own bench
+       supply.
+     - wake bench (its starting operating point is written whole and checked against the rails);
+       pd bench (current with the reference on and the channel off).
+   * - 14
+     - Newton guesses fitted as a quadratic in vdd sent ss at 1.32 V to ff_hot's guess and the ac
+       bench into a dead state.
+     - serious
+     - Every bench that needs the active operating point takes its guess from a power-on
+       transient through precharge in the same run; the fitted guesses are retired. With the
+       extracted core Newton needs up to 1000 iterations from that guess (itl1).
+     - ac, dr, step, tone, power, wake and pd benches at every corner; ``make crossings`` runs the
+       ac at ss, 0 C, 1.32 V and at ff, 70 C, 1.08 V.
+   * - 15
+     - Power grows with level through the b taps (about 410 nW at the tt compression input).
+     - minor
+     - Power against input level belongs in the datasheet, from the model with a transistor spot
+       check.
+     - Not covered yet: the model and datasheet are listed in signoff/pending.
+   * - 16
+     - The splitters' Iq sinks hung far above the drain at which vbn is set, so the lines ran 21%
+       to 36% above PTAT when hot.
+     - minor
+     - Each LPF has its own Iq line whose sinks copy it through the same cascode pair; the
+       envelope's Iq sink is a cascoded nU copy of the vbn diode.
+     - ``make block BENCH=lpf_step`` (ratio_g1 and ratio_g2 against PTAT), the bias and env block
+       benches at every corner.
+   * - 17
+     - The core's loop gain and second time constant depart from the section's (29 and 1.4 tau).
+     - minor
+     - The model takes tau1, tau2 and b from each LPF as loaded in the core.
+     - Not covered yet: the model bench is listed in signoff/pending.
+   * - 18
+     - The test tone sat at 2 kHz, the 4 CF tone followed the CF tone without silence,
+       compression was taken on resistor loads, start-up ran only with every capacitor at one
+       rail, and most of the figures' code had no test.
+     - minor
+     - The tone sits at the CF of an ac pass in the same deck (tone, power, wake, pd); each tone
+       of the selectivity bench follows its own silence; compression is taken with the diode
+       loads of the next stage; start-up adds a case with the p lines at vss and the n lines at
+       vdda.
+     - the benches at every corner; tests/test_measure.py has a known answer for every bench's
+       figures.
+   * - 19
+     - ienv dipped to -0.2 nA at the bias_en edge, and coch_ctl drew 15.4 nA while active at
+       ff_hot.
+     - minor
+     - A switch gated by pre holds the envelope's output copy off through precharge. The active
+       current was gate current of the act-driven footers, not driver leakage, so the footers are
+       0.15 um wide.
+     - wake bench waveform; ``make block BENCH=ctl CORNER=ff_hot`` (active_na 0.93 nA, was 15.4).

@@ -5,9 +5,9 @@
 * can run in the same deck.
 .param bench_hold = 0
 .if (bench_hold == 1)
-vhold_bias seq_bias_en 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 40u {vddd*(1 - power_on)} 40.02u {vddd})
+bhold_bias seq_bias_en 0 v = v(vddd)
 vhold_pre seq_pre_en 0 dc 0 pwl(0 0 40u 0 40.02u {vddd} 162u {vddd} 162.02u 0)
-vhold_ready ready 0 dc {vddd} pwl(0 {vddd*(1 - power_on)} 40u {vddd*(1 - power_on)} 40.02u {vddd})
+bhold_ready ready 0 v = v(vddd)
 .else
 .model seq_adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=20n t_fall=20n)

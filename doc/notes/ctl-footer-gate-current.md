@@ -12,4 +12,4 @@ An operating point of the whole channel at ff_hot, with a 0 V source in series w
 
 - The envelope's foot switch MFE1 to MFE4 is now W = 0.15 um, which cuts its share from 1.05 nA to about 0.16 nA. It carries a few nanoamps, so the narrower devices add microvolts at the foot.
 - The ctl block bench now loads act with the same gates (52 of W = 1 um and 4 of W = 0.15 um) and prints 14.4 nA at ff_hot and 1.65 nA at tt as active_na.
-- The core's footers are outside this block. At W = 0.15 um they would draw about 2 nA together at ff_hot.
+- The core's footers are now W = 0.15 um too (four in each half and in LPF1's splitter, four of W = 0.3 um in LPF2's splitter). The ctl block bench loads act with 28 footers of W = 0.15 um for the core and prints active_na 0.93 nA at ff_hot and 0.15 nA at tt (`make block BENCH=ctl CORNER=ff_hot`, schematic).
