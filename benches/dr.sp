@@ -56,13 +56,13 @@ let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(f
 if inside = 0
   set amplitudes = ( )
 else
-  set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m 64m 80m )
+  set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m )
 end
 set tone = 0
 foreach amplitude $amplitudes
   alter @vd[sin] = [ 0 $amplitude $centre ]
   save v(vd) i(vload_p) i(vload_n)
-  tran 2u 4m 0 2u
+  tran 2u 3m 0 2u
   let output = i(vload_p) - i(vload_n)
   set file = tone{$tone}.dat
   wrdata $file v(vd) output

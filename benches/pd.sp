@@ -49,6 +49,9 @@ echo "tone at $centre Hz"
 if inside = 1
   shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
   source sequenced.cir
+  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
+  * ss_cold with the extracted core
+  option maxord=1
   save v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
   tran 2u 4.2m 0 5u
   wrdata pd.dat v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)

@@ -18,6 +18,12 @@ vd vd 0 dc 0 ac 1 sin(0 {tone_wake*(1 - bench_hold)} {tone_hz})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
+* The sequenced run starts in power-down with the supplies up, because ramping the supplies
+* under the running clock stalled it at a clock edge at ss_cold.
+.if (bench_hold == 0)
+.include $ROOT/benches/lib/powerdown_guess.spice
+.endif
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -45,8 +51,11 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUN
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
   source sequenced.cir
+  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
+  * ss_cold with the extracted core
+  option maxord=1
   save v(ready_out) v(vdda) i(vdda)
   tran 2u 2.5m 0 5u
   wrdata power.dat v(ready_out) v(vdda) i(vdda)

@@ -24,6 +24,12 @@ ven en 0 pwl(0 0 100u 0 100.02u {vddd})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
+* The sequenced run starts in power-down with the supplies up, because ramping the supplies
+* under the running clock stalled it at a clock edge at ss_cold.
+.if (bench_hold == 0)
+.include $ROOT/benches/lib/powerdown_guess.spice
+.endif
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -51,8 +57,11 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUN
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
   source sequenced.cir
+  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
+  * ss_cold with the extracted core
+  option maxord=1
   save v(marker) i(vload_e)
   tran 2u 11m 0 2.5u
   wrdata tone.dat v(marker) i(vload_e)

@@ -52,11 +52,9 @@ echo "tone at $centre Hz"
 if inside = 1
   shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
   source sequenced.cir
-
-  * POWER-DOWN STATE
-  * every node and branch of the starting point, checked against the rails afterwards
-  op
-  wrdata wake_op.dat all
+  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
+  * ss_cold with the extracted core
+  option maxord=1
 
   * WITH THE TONE
   save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
@@ -69,6 +67,12 @@ if inside = 1
   alter vtone dc = 1e-4
   tran 2u 6.8m 0 5u
   wrdata wake_quiet.dat i(vload_e)
+
+  * POWER-DOWN STATE
+  * every node and branch of the starting point, checked against the rails; taken last, because a
+  * transient after a separate operating point failed its own with the extracted core
+  op
+  wrdata wake_op.dat all
 end
 .endc
 .end

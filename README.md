@@ -57,23 +57,45 @@ The dr bench found its 1 dB compression point at 39.4 mV (tt), 41.7 mV (ss_cold)
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the sequencer library from source into build/ and runs the ac bench at the typical corner, printing CF and peak gain |
-| `make test` | what CI runs: the build, the unit tests of the project's measurement code, `signoff run signoff/channel.toml` and the pending list |
+| `make` | builds the netlists, the sequencer library and the core's layout from source into build/ and runs the ac bench at the typical corner |
+| `make test` | what CI runs: the build, the unit tests of the project's measurement code, `signoff run` on signoff/core.toml and signoff/channel.toml, and the pending list |
+| `make layout` | draws the resonator core with layout/coch_core.py into build/layout/coch_core.gds |
+| `make plots` | makes doc/core_layout.png from the drawn core |
+| `make block BENCH=... CORNER=...` | one block bench (benches/blocks) at one corner of benches/corners, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
 
 The sign-off tool `signoff` is a tool that this project needs; it must be on the PATH. Only
 SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands
 in signoff/pending with its reason.
 
-Block benches run outside CI at any corner, for example `make block BENCH=bias CORNER=ff_hot` or
-`make block BENCH=lpf_step CORNER=tt`.
+## Layout
+
+The resonator core (coch_core) is drawn by layout/coch_core.py with the kit's PCells and plain
+rectangles, and signoff/core.toml checks it: DRC with the kit's deck, LVS with Magic and netgen,
+capacitance extraction, and the core_ac bench on the extracted netlist. signoff/channel.toml
+simulates the same extracted core inside the channel.
+
+- The sixteen cap_cmim units of 28.1 um form a 4 by 4 array in which every half has one unit in
+  each row and column and the two halves of each LPF sit mirrored, so all four centroids coincide.
+- Devices stand in rows, each row with a gate channel below and a drain channel above; each net
+  has one Metal3 track in a channel and a Metal4 spine near its own terminals where it spans
+  channels. The halves of each LPF are drawn in mirrored order about their splitter, and the four
+  b taps are interleaved ABCD DCBA in blocks of five fingers.
+- Every device keeps the finger width of the schematic, because LVS compares only total width and
+  short nMOS fingers differ in threshold (doc/notes/layout-finger-width.md). Multi-finger series
+  stacks are parallel rows strapped at each inner diffusion.
+
+![Core layout](doc/core_layout.png)
 
 ## Design
 
-doc/design.md describes the circuits, doc/design_review.rst the review of the plan and the run
-that covers each finding, and doc/notes/ each design failure met, with its cause and fix.
+doc/design.md describes the circuits, doc/design_review.rst the review of the plan and of the first
+cut with the run that covers each finding, doc/crossings.md the crossing runs, and doc/notes/ each
+design failure met, with its cause and fix.
 
 ## Tools
 
 ngspice 45 with the kit's OSDI models, xschem, Verilator (through `ngspice vlnggen` for d_cosim),
-Python 3 with NumPy and pytest, and `signoff`. `.ci/run` checks for the tools and installs the
-Python packages.
+KLayout, Magic and netgen (through `signoff`), Python 3 with NumPy and pytest, and `signoff`.
+`.ci/run` installs make, g++ and patch from Debian where they are missing and the Python packages
+from PyPI, and checks for the rest.
