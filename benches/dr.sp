@@ -58,6 +58,8 @@ if inside = 0
 else
   set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m )
 end
+* first-order Gear, because the second-order method stalled on the input node within the tones
+option maxord=1
 set tone = 0
 foreach amplitude $amplitudes
   alter @vd[sin] = [ 0 $amplitude $centre ]

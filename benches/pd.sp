@@ -13,7 +13,7 @@ Power-down current after an active period with the tone
 * STIMULUS
 * en is high for 1 ms and the reference goes off as en falls. The reference comes back on 2 ms later
 * with the channel still off, for the current that a running reference leaves.
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1 1.1m 1 1.10002m {power_on} 3.1m {power_on} 3.10002m 1)
+von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1 1.1m 1 1.10002m {bench_hold} 3.1m {bench_hold} 3.10002m 1)
 ven en 0 pwl(0 0 100u 0 100.02u {vddd} 1.1m {vddd} 1.10002m 0)
 vd vd 0 dc 0 ac 1 sin(0 {tone_wake * (1 - bench_hold)} {tone_hz})
 
@@ -47,13 +47,13 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUN
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
-  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
-  * ss_cold with the extracted core
-  option maxord=1
+  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
+  * operating point in power-down fell back to a transient one, which crashed ngspice with the
+  * sequencer loaded.
   save v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
-  tran 2u 4.2m 0 5u
+  tran 2u 4.2m 0 5u uic
   wrdata pd.dat v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
 end
 .endc

@@ -51,13 +51,13 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUN
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
-  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
-  * ss_cold with the extracted core
-  option maxord=1
+  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
+  * operating point in power-down fell back to a transient one, which crashed ngspice with the
+  * sequencer loaded.
   save v(ready_out) v(vdda) i(vdda)
-  tran 2u 2.5m 0 5u
+  tran 2u 2.5m 0 5u uic
   wrdata power.dat v(ready_out) v(vdda) i(vdda)
 end
 .endc

@@ -50,28 +50,29 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUNS
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
-  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
-  * ss_cold with the extracted core
-  option maxord=1
+  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
+  * operating point in power-down fell back to a transient one, which crashed ngspice with the
+  * sequencer loaded.
 
   * WITH THE TONE
   save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
-  tran 2u 6.8m 0 5u
+  tran 2u 6.8m 0 5u uic
   wrdata wake.dat v(en) v(ready_out) v(vddd) i(vload_e) i(vdda) v(iref)
 
   * WITHOUT THE TONE
   * The tone stays 80 dB down, which moves the envelope by under 0.1 pA. With the input exactly at rest the
   * two rectifier cells tie and the run stopped with a timestep too small as the bias came on.
   alter vtone dc = 1e-4
-  tran 2u 6.8m 0 5u
+  tran 2u 6.8m 0 5u uic
   wrdata wake_quiet.dat i(vload_e)
 
   * POWER-DOWN STATE
-  * every node and branch of the starting point, checked against the rails; taken last, because a
-  * transient after a separate operating point failed its own with the extracted core
-  op
+  * every node and branch 150 us into the run, in power-down with the supplies up and before enable,
+  * checked against the rails
+  save all
+  tran 2u 150u 0 2u uic
   wrdata wake_op.dat all
 end
 .endc

@@ -489,6 +489,7 @@ def replica_line(row, name, vrp):
     local = lambda net: f"{name}.{net}"
     row.mos("pmos", 10, 8, 10, local("rl"), "vbp", "vdda", "vdda", rows=10)
     row.mos("pmos", 0.15, 0.5, 1, vrp, "pre_b", local("rl"), "vdda")
+    row.mos("nmos", 0.15, 0.13, 1, vrp, "pre_b", "vss")
     row.stack("nmos", 1.2, [0.13] * 4, vrp, vrp, "vss")
 
 

@@ -39,6 +39,8 @@ xml16 ln15 vsn vss vss sg13_lv_nmos w=1.2u l=0.13u
 * fingers of each half's sink copy 80 Iu = 40 nA exactly and the line costs no current otherwise.
 xmrl rl vbp vdda vdda sg13_lv_pmos w=10u l=8u ng=10
 xmrs vrp pre_b rl vdda sg13_lv_pmos w=0.15u l=0.5u
+* holds vrp at vss outside precharge, so that no node of the line rests on leakage alone
+xmro vrp pre_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmrd1 vrp vrp nrd1 vss sg13_lv_nmos w=1.2u l=0.13u
 xmrd2 nrd1 vrp nrd2 vss sg13_lv_nmos w=1.2u l=0.13u
 xmrd3 nrd2 vrp nrd3 vss sg13_lv_nmos w=1.2u l=0.13u

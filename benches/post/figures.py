@@ -43,18 +43,18 @@ def wake(folder):
 
 
 def powerdown_state(path, rail, tolerance=0.01):
-    """Lowest and highest value of the operating point written by wrdata, which must lie between the rails.
+    """Lowest and highest value of the power-down state written by wrdata, which must lie between the rails.
 
-    The first column of an operating point record is its scale, and branch currents sit among the
-    node voltages, far inside the rails.
+    The record is an operating point or a transient, whose last row is taken. The first column is
+    its scale, and branch currents sit among the node voltages, far inside the rails.
     """
     try:
         row = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"{path}: {error}") from error
-    if row.shape[0] != 1 or row.shape[1] < 3:
-        raise measure.MeasureError(f"{path}: expected one row of an operating point, got {row.shape}")
-    values = row[0, 1:]
+    if row.shape[0] < 1 or row.shape[1] < 3:
+        raise measure.MeasureError(f"{path}: expected a record of the power-down state, got {row.shape}")
+    values = row[-1, 1:]
     excursion = measure.rail_excursion(values, 0.0, rail)
     if excursion > tolerance:
         raise measure.MeasureError(f"a node of the power-down state lies {excursion:.3g} V outside the rails")

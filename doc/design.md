@@ -73,6 +73,24 @@ equal:
 - The Iq sink copies a local line (a pU into a 16-device diode under the same two cascodes), so Iq
   follows the pU and the sink's drain sits at the diode's whatever vq does.
 
+## Precharge and capacitors
+
+Each half's capacitor is four cap_cmim units of 28.1 um (1.18 pF), sized so that CF sits near
+2 kHz on the extracted core. During precharge each capacitor is tied through a pMOS switch to a
+replica diode of 80 tap units carrying 40 nA, the current density of g at rest. The replica's sink
+copies a line of its own geometry: while pre is high, ten pU feed a one-finger diode of four
+1.2 um devices in series, and each half's sink is the same stack in eight fingers. The line draws
+nothing outside precharge, and the core takes no vbn.
+
+## Layout
+
+The core is drawn by layout/coch_core.py and signed off in signoff/core.toml. The sixteen
+capacitor units form a common-centroid array in which every half has one unit in each row and each
+column and the two halves of an LPF sit mirrored. The devices stand in rows with a gate channel
+below and a drain channel above each row, the halves of each LPF in mirrored order about their
+splitter. Every device keeps its schematic finger width, and multi-finger series stacks are drawn
+as parallel rows strapped at every inner diffusion.
+
 ## Envelope
 
 The halves of LPF2 carry a common mode that follows the magnitude of LPF2's input
