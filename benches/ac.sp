@@ -10,7 +10,9 @@ Channel small-signal response
 vd vd 0 dc 0 ac 1m
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
-.option method=gear reltol=1e-4
+* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
+* the settling pass, in runs that change from one commit to the next
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -38,7 +38,9 @@ vload_n iout_n load_n 0
 xload_p load_p load_p 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload_n load_n load_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-.option method=gear reltol=1e-4
+* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
+* the settling pass, in runs that change from one commit to the next
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

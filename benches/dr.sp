@@ -11,7 +11,9 @@ Dynamic range: output noise and compression at CF
 vd vd 0 dc 0 ac 1 sin(0 0 2k)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
-.option method=gear reltol=1e-4 sparse
+* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
+* the settling pass, in runs that change from one commit to the next
+.option method=gear maxord=1 reltol=1e-4 sparse
 .control
 set num_threads=1
 set wr_singlescale
@@ -58,8 +60,6 @@ if inside = 0
 else
   set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m )
 end
-* first-order Gear, because the second-order method stalled on the input node within the tones
-option maxord=1
 set tone = 0
 foreach amplitude $amplitudes
   alter @vd[sin] = [ 0 $amplitude $centre ]

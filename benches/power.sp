@@ -18,13 +18,9 @@ vd vd 0 dc 0 ac 1 sin(0 {tone_wake*(1 - bench_hold)} {tone_hz})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
-* The sequenced run starts in power-down with the supplies up, because ramping the supplies
-* under the running clock stalled it at a clock edge at ss_cold.
-.if (bench_hold == 0)
-.include $ROOT/benches/lib/powerdown_guess.spice
-.endif
-
-.option method=gear reltol=1e-4
+* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
+* the settling pass, in runs that change from one commit to the next
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

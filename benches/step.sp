@@ -24,6 +24,9 @@ option noinit
 * good guess, so the guess is the state at the end of a power-on transient through precharge.
 * Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
 * the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
+* first-order Gear in the settling pass only, because the second-order method stalled there with a
+* NaN solution, and it would damp the ringing that the step measures
+option maxord=1
 save v(vdda)
 tran 5u 4m 0 1u
 wrnodev settled.ic
@@ -31,6 +34,7 @@ shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic p
 
 * STEP RESPONSE
 source at_rest.cir
+option maxord=2
 save v(vd) i(vload_p) i(vload_n)
 tran 2u 4.5m 0 5u
 let output = i(vload_p) - i(vload_n)

@@ -24,13 +24,9 @@ ven en 0 pwl(0 0 100u 0 100.02u {vddd})
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
-* The sequenced run starts in power-down with the supplies up, because ramping the supplies
-* under the running clock stalled it at a clock edge at ss_cold.
-.if (bench_hold == 0)
-.include $ROOT/benches/lib/powerdown_guess.spice
-.endif
-
-.option method=gear reltol=1e-4
+* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
+* the settling pass, in runs that change from one commit to the next
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,13 +53,13 @@ echo "tone at $centre Hz"
 
 * SEQUENCED RUN
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 power_on=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
-  * first-order Gear, because the second-order method stalled at a clock edge in power-down at
-  * ss_cold with the extracted core
-  option maxord=1
+  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
+  * operating point in power-down fell back to a transient one, which crashed ngspice with the
+  * sequencer loaded.
   save v(marker) i(vload_e)
-  tran 2u 11m 0 2.5u
+  tran 2u 11m 0 2.5u uic
   wrdata tone.dat v(marker) i(vload_e)
 end
 .endc

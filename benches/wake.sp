@@ -24,9 +24,7 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 .include $ROOT/benches/lib/powerdown_guess.spice
 .endif
 
-* The off splitter of the envelope floats in power-down. With an absolute tolerance of 10 fA the starting
-* point left such nodes 0.4 V outside the rails, so this bench resolves 1 fA.
-.option method=gear reltol=1e-4 abstol=1e-15
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

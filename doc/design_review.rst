@@ -143,7 +143,7 @@ signoff/pending.
      - serious
      - Every bench that needs the active operating point takes its guess from a power-on
        transient through precharge in the same run; the fitted guesses are retired. With the
-       extracted core Newton needs up to 1000 iterations from that guess (itl1).
+       extracted core, and at ss_cold, Newton needs up to 5000 iterations from that guess (itl1).
      - ac, dr, step, tone, power, wake and pd benches at every corner; ``make crossings`` runs the
        ac at ss, 0 C, 1.32 V and at ff, 70 C, 1.08 V.
    * - 15

@@ -24,34 +24,46 @@ I-tau ladder lets the CPU sleep until there is sound.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/channel.toml` on the schematic (xschem
-leaves and SPICE levels, with junction areas and estimated wire loads), at the three corners of the
-specification: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow capacitors) and ff_hot (1.32 V, 70 C,
-fast capacitors). The core is not drawn yet, so no figure is from an extracted layout. The run ends
-SIGNOFF OPEN: what is not met stands in signoff/pending.
+The resonator core is drawn, and signoff/core.toml ends SIGNOFF PASS: DRC with no error, LVS
+match, capacitance extraction, the core_cf row on the extracted core at the three corners, and the
+planted layout fault caught by LVS. The channel configuration still simulates the core's
+schematic, because its transient benches on the extracted core run 5 to 10 times longer and
+stalled numerically (signoff/pending). Corners are those of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C, slow capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| CF (ac.cf_hz) | 1600 to 2400 Hz | 2056 | 1831 | 2236 | met, schematic |
-| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 8.86 | 8.52 | 8.99 | met, schematic |
-| Dynamic range (dr.dr_db) | 55 dB or more | 58.6 | 59.5 | 53.3 | missed at ff_hot, pending |
-| Offset sigma (offset.offset_pct), 30 samples | 20% or less | | 15.1 | | met, schematic |
-| Active power with tone (power.p_active_nw) | 300 nW or less | 233 | | | met, schematic |
-| Power-down current (pd.i_pd_na) | 10 nA or less | | | 6.48 | met, schematic |
-| Enable to ready (wake.t_ready_us) | 300 us or less | 227 | 227 | 227 | met, schematic |
-| Envelope within 1 dB (wake.t_env_ms) | 3 ms or less | 0.63 | 0.35 | 0.60 | met, schematic |
-| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 25.5 | 23.9 | 27.5 | met, schematic |
-| Ringing (step.ring_ratio) | 0.5 or less | 0.31 | 0.29 | 0.31 | met, schematic |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 9.6 | 12.5 | 6.7 | met, schematic |
+| CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | 1979 | 1822 | 2097 | extracted, core.toml |
+| CF (ac.cf_hz) | 1600 to 2400 Hz | 1982 | 1819 | 2177 | extracted core in the channel (see below) |
+| CF (ac.cf_hz) | 1600 to 2400 Hz | 2141 | 1958 | 2366 | schematic, channel.toml |
+| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 8.08 | 8.69 | 7.94 | extracted core in the channel |
+| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.71 | 8.32 | 7.60 | schematic, channel.toml |
+| Dynamic range (dr.dr_db) | 55 dB or more | 58.2 | 56.5 | 56.6 | schematic |
+| Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.9 | | schematic |
+| Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.124 | | schematic |
+| Active power with tone (power.p_active_nw) | 300 nW or less | 215 | | | schematic |
+| Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.87 | schematic |
+| Enable to ready (wake.t_ready_us) | 300 us or less | 227 | | | schematic |
+| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.31 | | | schematic |
+| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 47.0 | 47.6 | 43.3 | schematic |
+| Ringing (step.ring_ratio) | 0.5 or less | 0.255 | 0.283 | 0.251 | schematic |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.1 | 12.1 | 9.6 | schematic |
 | Model CF against transistors | 5% or less | | | | pending: no model yet |
 | Sequencer bench, reset test, flow | | | | | pending: not built yet |
 
-The dr bench found its 1 dB compression point at 39.4 mV (tt), 41.7 mV (ss_cold) and 23.2 mV
-(ff_hot) peak differential, with an input-referred noise of 32.6, 31.2 and 35.5 uV rms from 100 Hz to
-10 kHz. The test tone of the wake, power and pd benches is 2.3 mV peak and that of the tone bench is
-11.5 mV, 20 dB and 6 dB below the smallest compression point of an earlier run of the same bench
-(23.0 mV at ff_hot). The stretch rows read 58.6 dB of dynamic range at best against 65 dB, and
-6.48 nA in power-down against 2 nA.
+The figures come from two clean-clone runs of .ci/run on this machine and from single-bench reruns
+(`signoff sim signoff/channel.toml BENCH --corner C`) after the last bench fixes, which are listed
+in doc/notes/bench-input-node-stalls.md; the CI run of the commit gives the figures that count. The
+extracted CF and peak gain in the channel come from `signoff sim signoff/channel.toml ac` with the
+core's layout key set, before the layout key was taken out again. The core is 0.133 mm2 drawn.
+
+The dr bench found its 1 dB compression point at 37.2 mV (tt), 28.1 mV (ss_cold) and 33.4 mV
+(ff_hot) peak differential with the next-stage loads, and an input-referred noise of 32.4, 29.7 and
+34.9 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.81 mV and
+that of the tone bench 14.04 mV, 20 dB and 6 dB below the smallest of these. The envelope's rise
+at the test tone is 1.72 times its no-tone pedestal at tt. The stretch rows read 58.2 dB of dynamic
+range at best against 65 dB, and 4.87 nA in power-down against 2 nA. The wake rows at ss_cold and
+ff_hot, and the figures above left empty, are those of the CI run.
 
 ## Use
 

@@ -10,4 +10,4 @@ The operating point of the small-signal pass starts from the settled state as a 
 
 ## Fix
 
-Both configurations set itl1=1000. From the same guess Newton then reaches the live state at ss_cold (g2_p at 0.778 V, 3.52 nA in each output copy), and the ac bench reads 1819 Hz and 8.70 dB there on the extracted core.
+Both configurations set itl1=5000. With 1000 iterations Newton reached the live state on the extracted core at ss_cold (g2_p at 0.778 V, 3.52 nA in each output copy, ac 1819 Hz and 8.70 dB), and a later dr run on the schematic core at ss_cold needed more; with 5000 it reached g2_p at 0.778 V from the guess that had failed.
