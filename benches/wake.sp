@@ -11,7 +11,7 @@ Wake from power-down, with the test tone applied before enable and without it
 .param power_on = 1 bench_hold = 1
 
 * STIMULUS
-* The reference is on from the start, and node tone_on scales the tone for each of the two runs.
+* The reference rises with the supplies, and node tone_on scales the tone.
 von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 200u 0 200.02u {vddd})
 vtone tone_on 0 1
@@ -19,6 +19,35 @@ btone tone 0 v = {tone_wake * (1 - bench_hold)} * sin(2 * pi * {tone_hz} * time)
 vac vd tone dc 0 ac 1
 
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
+
+* QUIET CHANNEL
+* In the sequenced run a second channel on the same controls, on its own supply and reference branch
+* and with the tone 80 dB down, gives the no-tone level in the same transient, because a second
+* transient in one run aborted ngspice with a heap error in some runs with the sequencer loaded.
+* With the input exactly at rest the two rectifier cells tie and the run stopped with a timestep
+* too small as the bias came on, so the tone is kept, 80 dB down.
+.if (bench_hold == 0)
+vdda_quiet vdda_quiet 0 dc {vdd} pwl(0 {vdd*(1 - power_on)} 20u {vdd})
+xreference_quiet iref_quiet reference_gate reference_quiet 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 mm_ok=0
+xreference_quiet1 reference_quiet reference_diode reference_quiet1 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=10 mm_ok=0
+xreference_quiet2 reference_quiet1 reference_diode reference_quiet2 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=10 mm_ok=0
+xreference_quiet3 reference_quiet2 reference_diode reference_quiet3 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=10 mm_ok=0
+xreference_quiet4 reference_quiet3 reference_diode 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=10 mm_ok=0
+btone_quiet tone_quiet 0 v = 1e-4 * v(tone)
+einp_quiet inp_quiet_source cm tone_quiet 0 0.5
+einn_quiet inn_quiet_source cm tone_quiet 0 -0.5
+rinp_quiet inp_quiet_source inp_quiet 10k
+rinn_quiet inn_quiet_source inn_quiet 10k
+cinp_quiet inp_quiet 0 0.2p
+cinn_quiet inn_quiet 0 0.2p
+xquiet vdda_quiet 0 iref_quiet inp_quiet inn_quiet bias_en pre_en iout_p_quiet iout_n_quiet ienv_quiet coch_channel
+vload_p_quiet iout_p_quiet load_p_quiet 0
+vload_n_quiet iout_n_quiet load_n_quiet 0
+vload_e_quiet ienv_quiet load_e_quiet 0
+xload_p_quiet load_p_quiet load_p_quiet 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_n_quiet load_n_quiet load_n_quiet 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_e_quiet load_e_quiet load_e_quiet 0 0 sg13_lv_nmos w=0.5u l=0.13u
+.endif
 
 .if (bench_hold == 0)
 .include $ROOT/benches/lib/powerdown_guess.spice
@@ -54,24 +83,17 @@ if inside = 1
   * operating point in power-down fell back to a transient one, which crashed ngspice with the
   * sequencer loaded.
 
-  * WITH THE TONE
-  save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
+  * WITH AND WITHOUT THE TONE, AND THE POWER-DOWN STATE
+  * The run stops 150 us in, in power-down with the supplies up and before enable, to write every
+  * node voltage for the check against the rails, and then goes on.
+  save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda) i(vload_e_quiet)
+  stop when time > 150u
   tran 2u 6.8m 0 5u uic
+  wrnodev wake_state.ic
+  delete all
+  resume
   wrdata wake.dat v(en) v(ready_out) v(vddd) i(vload_e) i(vdda) v(iref)
-
-  * WITHOUT THE TONE
-  * The tone stays 80 dB down, which moves the envelope by under 0.1 pA. With the input exactly at rest the
-  * two rectifier cells tie and the run stopped with a timestep too small as the bias came on.
-  alter vtone dc = 1e-4
-  tran 2u 6.8m 0 5u uic
-  wrdata wake_quiet.dat i(vload_e)
-
-  * POWER-DOWN STATE
-  * every node and branch 150 us into the run, in power-down with the supplies up and before enable,
-  * checked against the rails
-  save all
-  tran 2u 150u 0 2u uic
-  wrdata wake_op.dat all
+  wrdata wake_quiet.dat i(vload_e_quiet)
 end
 .endc
 .end

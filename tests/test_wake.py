@@ -39,7 +39,8 @@ def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD)):
     np.savetxt(folder / "wake.dat", np.column_stack([time, enable, ready, supply, tone, current, reference]))
     if quiet:
         np.savetxt(folder / "wake_quiet.dat", np.column_stack([time, silent]))
-    np.savetxt(folder / "wake_op.dat", np.array([[1.0, *op_values]]))
+    (folder / "wake_state.ic").write_text(
+        "* Intermediate Transient Solution\n" + "".join(f".ic v(n{index}) = {value}\n" for index, value in enumerate(op_values)))
 
 
 def printed(capsys):
@@ -128,7 +129,7 @@ def test_wake_fails_on_a_node_below_vss(tmp_path, capsys):
 
 def test_wake_fails_on_a_garbled_operating_point(tmp_path):
     write_wake(tmp_path)
-    (tmp_path / "wake_op.dat").write_text("1 0 nonsense\n")
+    (tmp_path / "wake_state.ic").write_text(".ic v(n0) = 0\n.ic v(n1) = nonsense\n")
     assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
 
 

@@ -3,6 +3,7 @@
 import argparse
 import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -29,7 +30,7 @@ def wake(folder):
     enable_time = measure.crossing_time(time, enable, 0.5 * rail, time[0] - 1)
     ready_time = measure.crossing_time(time, ready, 0.5 * rail, enable_time)
     settle, rise, pedestal = measure.envelope_rise(time, envelope, quiet_time, quiet, enable_time)
-    figures = powerdown_state(os.path.join(folder, "wake_op.dat"), rail)
+    figures = powerdown_state(os.path.join(folder, "wake_state.ic"), rail)
     figures.update({
         "t_ready_us": 1e6 * (ready_time - enable_time),
         "t_env_ms": 1e3 * settle,
@@ -43,23 +44,29 @@ def wake(folder):
 
 
 def powerdown_state(path, rail, tolerance=0.01):
-    """Lowest and highest value of the power-down state written by wrdata, which must lie between the rails.
+    """Lowest and highest node voltage of the power-down state, which must lie between the rails.
 
-    The record is an operating point or a transient, whose last row is taken. The first column is
-    its scale, and branch currents sit among the node voltages, far inside the rails.
+    The record is the `.ic v(node) = value` file that wrnodev writes, one line a node.
     """
     try:
-        row = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        lines = [line for line in open(path).read().splitlines() if line.strip() and not line.startswith("*")]
+    except OSError as error:
         raise measure.MeasureError(f"{path}: {error}") from error
-    if row.shape[0] < 1 or row.shape[1] < 3:
-        raise measure.MeasureError(f"{path}: expected a record of the power-down state, got {row.shape}")
-    values = row[-1, 1:]
+    values = []
+    for line in lines:
+        match = re.fullmatch(r"\.ic\s+v\([^)]+\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            values.append(float(match.group(1)))
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}: {error}") from error
+    if len(values) < 2:
+        raise measure.MeasureError(f"{path}: expected the voltages of the power-down state, got {len(values)}")
     excursion = measure.rail_excursion(values, 0.0, rail)
     if excursion > tolerance:
         raise measure.MeasureError(f"a node of the power-down state lies {excursion:.3g} V outside the rails")
     return {"pd_node_min_v": float(np.min(values)), "pd_node_max_v": float(np.max(values))}
-
 
 def tone(folder):
     time, marker, envelope = measure.load(os.path.join(folder, "tone.dat"), 3)

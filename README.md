@@ -38,14 +38,14 @@ ss_cold (1.08 V, 0 C, slow capacitors) and ff_hot (1.32 V, 70 C, fast capacitors
 | CF (ac.cf_hz) | 1600 to 2400 Hz | 2141 | 1958 | 2366 | schematic, channel.toml |
 | Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 8.08 | 8.69 | 7.94 | extracted core in the channel |
 | Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.71 | 8.32 | 7.60 | schematic, channel.toml |
-| Dynamic range (dr.dr_db) | 55 dB or more | 58.2 | 56.5 | 56.6 | schematic |
+| Dynamic range (dr.dr_db) | 55 dB or more | 58.2 | 56.9 | 56.6 | schematic |
 | Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.9 | | schematic |
 | Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.124 | | schematic |
 | Active power with tone (power.p_active_nw) | 300 nW or less | 215 | | | schematic |
 | Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.87 | schematic |
 | Enable to ready (wake.t_ready_us) | 300 us or less | 227 | | | schematic |
 | Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.31 | | | schematic |
-| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 47.0 | 47.6 | 43.3 | schematic |
+| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 46.2 | 47.0 | 43.3 | schematic |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.255 | 0.283 | 0.251 | schematic |
 | Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.1 | 12.1 | 9.6 | schematic |
 | Model CF against transistors | 5% or less | | | | pending: no model yet |
@@ -57,10 +57,12 @@ in doc/notes/bench-input-node-stalls.md; the CI run of the commit gives the figu
 extracted CF and peak gain in the channel come from `signoff sim signoff/channel.toml ac` with the
 core's layout key set, before the layout key was taken out again. The core is 0.133 mm2 drawn.
 
-The dr bench found its 1 dB compression point at 37.2 mV (tt), 28.1 mV (ss_cold) and 33.4 mV
+The dr bench found its 1 dB compression point at 37.2 mV (tt), 29.6 mV (ss_cold) and 33.4 mV
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 32.4, 29.7 and
 34.9 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.81 mV and
-that of the tone bench 14.04 mV, 20 dB and 6 dB below the smallest of these. The envelope's rise
+that of the tone bench 14.04 mV, 20 dB and 6 dB below 28.1 mV, the ss_cold figure of an earlier
+clean-clone run; against the latest 29.6 mV they sit 0.45 dB lower. The ff_hot selectivity is from
+a run with the earlier tone of 2.28 and 11.42 mV. The envelope's rise
 at the test tone is 1.72 times its no-tone pedestal at tt. The stretch rows read 58.2 dB of dynamic
 range at best against 65 dB, and 4.87 nA in power-down against 2 nA. The wake rows at ss_cold and
 ff_hot, and the figures above left empty, are those of the CI run.
