@@ -127,7 +127,8 @@ signoff/pending.
      - serious
      - The envelope's re-split runs at Iu/4, so the rectified tone dominates the pedestal. t_env
        is taken on the rise over a second transient without the tone in the same deck.
-     - wake bench at every corner (t_env_ms and the ratio of the rise to the no-tone pedestal);
+     - wake bench at every corner (t_env_ms and the ratio of the rise to the no-tone pedestal),
+       which stops at ss_cold in its present form and is listed in signoff/pending;
        tests/test_wake.py (known answer, swapped records, missing no-tone record).
    * - 13
      - With the channel off, the ideal reference sink pulled iref to -1.27 V, a state that

@@ -34,3 +34,14 @@ the d_cosim library loaded.
 | pd, ff_hot | 4.87 nA |
 | wake, tt | 227 us, 2.31 ms, rise 1.72 times the pedestal |
 | offset, ss_cold, 6 samples | all ran, sigma 4.6% |
+
+## Wake deck
+
+Running the tone and the no-tone transients (and the power-down record) one after another in one
+ngspice run with the sequencer loaded aborted ngspice with a heap error ("free(): invalid pointer",
+"corrupted size vs. prev_size") at the second or third transient in about half the runs, also when
+each transient had its own freshly loaded circuit. The deck now runs one transient: a second channel
+on the same controls, on its own supply and reference branch, gives the no-tone level, and the run
+stops at 150 us to write the power-down state with wrnodev. In that form the run at ss_cold stops
+with a timestep too small on the second channel's supply at the clock edge at 61 us, so both wake
+rows stand in signoff/pending. This is not mended yet.
