@@ -44,7 +44,7 @@ ss_cold (1.08 V, 0 C, slow capacitors) and ff_hot (1.32 V, 70 C, fast capacitors
 | Active power with tone (power.p_active_nw) | 300 nW or less | 215 | | | schematic |
 | Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.87 | schematic |
 | Enable to ready (wake.t_ready_us) | 300 us or less | 227 | | 227 | pending: the bench stops at ss_cold |
-| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.31 | | 1.87 | pending: the bench stops at ss_cold |
+| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.30 | | 1.86 | pending: the bench stops at ss_cold |
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 46.2 | 47.0 | 43.3 | schematic |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.255 | 0.283 | 0.251 | schematic |
 | Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.1 | 12.1 | 9.6 | schematic |
@@ -63,10 +63,10 @@ The dr bench found its 1 dB compression point at 37.2 mV (tt), 29.6 mV (ss_cold)
 that of the tone bench 14.04 mV, 20 dB and 6 dB below 28.1 mV, the ss_cold figure of an earlier
 clean-clone run; against the latest 29.6 mV they sit 0.45 dB lower. The ff_hot selectivity is from
 a run with the earlier tone of 2.28 and 11.42 mV. The envelope's rise
-at the test tone is 1.72 times its no-tone pedestal at tt. The stretch rows read 58.2 dB of dynamic
-range at best against 65 dB, and 4.87 nA in power-down against 2 nA. The wake figures are from the bench's
-earlier two-transient form (clean-clone run); in its present one-transient form it stops at ss_cold
-at a clock edge, and both wake rows stand in signoff/pending.
+at the test tone is 2.01 times its no-tone pedestal at tt. The stretch rows read 58.2 dB of dynamic
+range at best against 65 dB, and 4.87 nA in power-down against 2 nA. The wake figures are from single runs of the
+present one-transient wake deck at tt and ff_hot (rise 2.01 and 1.57 times the no-tone pedestal); at
+ss_cold it stops at a clock edge, and both wake rows stand in signoff/pending.
 
 ## Use
 
