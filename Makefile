@@ -8,14 +8,15 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/verilator/coch_seq_cosim.so
 LAYOUT := $(BUILD)/layout/coch_core.gds
+EXTRACTED := $(BUILD)/extracted/coch_core.merged.spice
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout plots ac unit signoff pending test block crossings clean
+.PHONY: all netlists cosim layout extract plots ac unit signoff pending test block crossings clean
 
-all: netlists cosim layout ac
+all: netlists cosim layout extract ac
 
 # XSCHEM NETLISTS
 netlists: $(NETLISTS)
@@ -45,6 +46,15 @@ $(LAYOUT): layout/coch_core.py
 	$(KLAYOUT) -t -r layout/coch_core.py -rd out=$@ >$(BUILD)/layout/coch_core.log 2>&1 || { cat $(BUILD)/layout/coch_core.log; exit 1; }
 	@test -s $@
 
+# EXTRACTED CORE
+# Magic writes each finger as a device; the channel simulates the fingers merged back into
+# transistors, with every parasitic capacitor kept
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(NETLISTS) layout/merge_fingers.py
+	signoff extract signoff/core.toml coch_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/coch_core.spice $@
+
 # DOCUMENT PLOTS
 # the layout picture in doc/ is made from the built GDS
 plots: doc/core_layout.png
@@ -53,14 +63,14 @@ doc/core_layout.png: $(LAYOUT) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
 
 # TYPICAL RESPONSE
-ac: netlists cosim layout
+ac: netlists cosim extract
 	signoff sim signoff/channel.toml ac --corner tt
 
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim layout
+signoff: netlists cosim extract
 	signoff run signoff/core.toml
 	signoff run signoff/channel.toml
 
@@ -68,7 +78,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlists cosim layout unit
+test: netlists cosim extract unit
 	signoff run signoff/core.toml; core=$$?; \
 	signoff run signoff/channel.toml; channel=$$?; \
 	$(MAKE) --no-print-directory pending; \
