@@ -15,6 +15,10 @@ BAR = 0.34                          # gate bar under the strip
 BAR_SPACE = 0.25                    # gate bar to active, so its pad clears the Metal1 risers
 RISE = 0.45                         # riser of a diffusion strip above the active
 
+# The splitter nodes run at a few nA, and their capacitance delays the b loop, which peaks at
+# rest and compresses early; their tracks keep a free track on each side.
+SPACED = {"s1_p", "s1_n", "s2_p", "s2_n"}
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -324,31 +328,39 @@ class Core(Drawing):
             self.external.append((net, x_end, y_wire))
         return top
 
+    def tracks(self, nets, base):
+        """Track heights of a channel's nets, and the number of track slots it takes."""
+        tracks, slot = {}, 0
+        for net in sorted(nets, key=lambda net: (net in SPACED, net)):
+            if net in SPACED and slot > 0:
+                slot += 1
+            tracks[net] = base + slot * PITCH
+            slot += 1
+        return tracks, slot
+
     def finish(self, y_start):
         """Stack the rows upwards from y_start and wire every terminal to its net."""
         channels, y = [], y_start
         for row in self.rows:
-            below = sorted({net for net, _, _ in row.down})
             y += PITCH
-            tracks = {net: y + index * PITCH for index, net in enumerate(below)}
-            y += len(below) * PITCH + 0.5 - row.bottom
+            tracks, slots = self.tracks({net for net, _, _ in row.down}, y)
+            y += slots * PITCH + 0.5 - row.bottom
             channels.append((tracks, [(net, x, y + yt) for net, x, yt in row.down]))
             self.place(row.cell, 0, y)
-            above = sorted({net for net, _, _ in row.up})
             base = y + row.top + 0.5
-            tracks = {net: base + index * PITCH for index, net in enumerate(above)}
+            tracks, slots = self.tracks({net for net, _, _ in row.up}, base)
             channels.append((tracks, [(net, x, y + yt) for net, x, yt in row.up]))
-            y = base + len(above) * PITCH + 0.5
+            y = base + slots * PITCH + 0.5
 
         # nets that leave their channel get a vertical spine near their own terminals; the nets
         # of the capacitor array keep theirs left of it, clear of its drop lines
-        where, xs, ys = {}, {}, {}
+        where, spans, ys = {}, {}, {}
         for index, (tracks, terminals) in enumerate(channels):
             for net, track_y in tracks.items():
                 where.setdefault(net, set()).add(index)
                 ys.setdefault(net, []).append(track_y)
-            for net, x, _ in terminals:
-                xs.setdefault(net, []).append(x)
+                x_all = [x for other, x, _ in terminals if other == net]
+                spans.setdefault(net, []).append((min(x_all), max(x_all)))
         for net, x_end, y_wire in self.external:
             where.setdefault(net, set()).add(-1)
             ys.setdefault(net, []).append(y_wire)
@@ -357,7 +369,10 @@ class Core(Drawing):
         spine_x, placed = {}, []
         for index, net in enumerate(outside):
             spine_x[net] = -1.0 - index * PITCH
-        inside = sorted((sorted(xs[net])[len(xs[net]) // 2], net) for net in spined if net not in spine_x)
+        # each spine goes where the tracks that reach it are shortest in total
+        length = lambda net, x: sum(max(high, x) - min(low, x) for low, high in spans[net])
+        inside = sorted((min((x for span in spans[net] for x in span), key=lambda x: length(net, x)), net)
+                        for net in spined if net not in spine_x)
         for wanted, net in inside:
             low, high = min(ys[net]) - 1.0, max(max(ys[net]), min(ys[net]) + 2.0) + 1.0
             for step in range(400):
@@ -434,23 +449,24 @@ def pmos(row, size, drain, gate, source, bulk, share=False):
 
 
 def half_signal(row, size, name, g, s, k, vq):
-    """Splitter diode, integrator and the k and s mirrors of one half."""
+    """Integrator, the k and s mirrors and the splitter diode of one half, its s devices at the
+    inner end next to the splitter."""
     local = lambda net: f"{name}.{net}"
+    row.stack("nmos", 0.15, [0.13] * 4, local("foot"), "act", "vss")
+    row.stack("nmos", 3.6, [0.13] * 12, local("kc"), local("kg"), local("foot"))
+    row.stack("nmos", 3.6, [0.13] * 12, local("sc"), local("kg"), local("foot"))
+    row.mos("nmos", 2, 5, 1, local("kg"), local("kg"), local("kc"))
+    row.mos("nmos", 2, 5, 1, local("sd"), local("kg"), local("sc"))
+    pmos(row, size["mirror_cascode"], local("km"), vq, k, k)
+
+    # k and s mirrors side by side, then every device on s
+    row.mos("nmos", 0.3, 10, 1, local("km"), local("km"), local("kg"))
+    row.mos("nmos", 0.3, 10, 1, s, local("km"), local("sd"))
+    row.mos("pmos", 0.5, 4, 1, local("foot"), s, g, g)
+    pmos(row, size["follower"], "vss", s, local("sg"), local("sg"))
     pmos(row, size["diode"], s, local("sg"), "vdda", "vdda")
     pmos(row, size["feed"], local("sg"), "vbp", "vdda", "vdda", share=True)
     row.mos("pmos", 1, 8, 1, g, "vbp", "vdda", "vdda", share=True)
-    pmos(row, size["follower"], "vss", s, local("sg"), local("sg"))
-    row.mos("pmos", 0.5, 4, 1, local("foot"), s, g, g)
-    pmos(row, size["mirror_cascode"], local("km"), vq, k, k)
-
-    # k and s mirrors side by side
-    row.mos("nmos", 0.3, 10, 1, local("km"), local("km"), local("kg"))
-    row.mos("nmos", 0.3, 10, 1, s, local("km"), local("sd"))
-    row.mos("nmos", 2, 5, 1, local("kg"), local("kg"), local("kc"))
-    row.mos("nmos", 2, 5, 1, local("sd"), local("kg"), local("sc"))
-    row.stack("nmos", 3.6, [0.13] * 12, local("kc"), local("kg"), local("foot"))
-    row.stack("nmos", 3.6, [0.13] * 12, local("sc"), local("kg"), local("foot"))
-    row.stack("nmos", 0.15, [0.13] * 4, local("foot"), "act", "vss")
 
 
 def half_precharge(row, size, name, g, vrp):
@@ -474,6 +490,7 @@ def splitter(row, size, name, sp, sn, vq, vsn, vsc):
     pmos(row, size["feed"], local("ag"), "vbp", "vdda", "vdda", share=True)
     pmos(row, size["follower"], "vss", local("a"), local("ag"), local("ag"))
     pmos(row, size["reference"], vq, vq, local("a"), local("a"))
+    row.mos("pmos", 0.15, 2, 1, vq, "act", "vdda", "vdda")
     w, fingers = size["upper_cascode"]
     row.stack("nmos", w, [0.13] * 2, vq, vsc, local("qd"), fingers=fingers)
     w, l, ng, rows = size["sink_cascode"]
@@ -501,11 +518,14 @@ def sink_line(row, name, vsn, vsc):
     row.stack("nmos", 1.2, [0.13] * 16, local("lc"), vsn, "vss")
 
 
-def lpf(core, name, g, s, k):
+def lpf(core, name, g, s, k, downwards=False):
     """One LPF in two rows, each with its halves mirrored about the middle."""
     size = SIZES[name]
     vq, vsn, vsc, vrp = f"{name}.vq", f"{name}.vsn", f"{name}.vsc", f"{name}.vrp"
-    signal, shared = core.row(), core.row()
+    if downwards:
+        shared, signal = core.row(), core.row()
+    else:
+        signal, shared = core.row(), core.row()
     for half, mirrored in ((0, False), (1, True)):
         side = f"{name}.{('plus', 'minus')[half]}"
         plan = Plan()
@@ -528,19 +548,19 @@ def taps(core):
         first.mos("pmos", 8, 8, 8, drain, wide, "vdda", "vdda", rows=8)
         first.mos("pmos", 4, 8, 4, drain, narrow, "vdda", "vdda", rows=4)
 
+    # b taps in two blocks of ten fingers each, ABCD DCBA, so the ratio holds across gradients;
+    # the splitter nets and their input taps take the middle, to keep their tracks short
     second = core.row()
-    for drain, gate in (("k2_p", "gin_p"), ("s2_p", "gin_n"), ("k2_n", "gin_n"), ("s2_n", "gin_p")):
+    pieces = [("k2_p", "g1_n"), ("k2_n", "g1_p"), ("s2_p", "g1_p"), ("s2_n", "g1_n")]
+    for drain, gate in pieces:
+        second.mos("pmos", 5, 4, 10, drain, gate, "vdda", "vdda", rows=10)
+    for drain, gate in (("k2_p", "gin_p"), ("s2_p", "gin_n"), ("s2_n", "gin_p"), ("k2_n", "gin_n")):
         second.mos("pmos", 4, 8, 4, drain, gate, "vdda", "vdda", rows=4)
+    for drain, gate in pieces[::-1]:
+        second.mos("pmos", 5, 4, 10, drain, gate, "vdda", "vdda", rows=10)
     for copy, output, gate in (("out_p", "iout_p", "g2_p"), ("out_n", "iout_n", "g2_n")):
         second.mos("pmos", 8, 8, 8, copy, gate, "vdda", "vdda", rows=8)
         second.mos("pmos", 1, 0.5, 1, output, "act_b", copy, "vdda")
-
-    # b taps in four blocks of five fingers each, ABCD DCBA ABCD DCBA, so the ratio holds
-    # across gradients
-    pieces = [("k2_p", "g1_n"), ("s2_p", "g1_p"), ("k2_n", "g1_p"), ("s2_n", "g1_n")]
-    for turn in range(4):
-        for drain, gate in (pieces if turn % 2 == 0 else pieces[::-1]):
-            second.mos("pmos", 2.5, 4, 5, drain, gate, "vdda", "vdda", rows=5)
 
 
 def write(core, path):
@@ -555,7 +575,7 @@ if __name__ == "__main__":
     core = Core("coch_core", PORTS)
     array_top = core.capacitors(ARRAY, 3.0, 0.0)
     lpf(core, "lpf1", ("g1_p", "g1_n"), ("s1_p", "s1_n"), ("k1_p", "k1_n"))
-    lpf(core, "lpf2", ("g2_p", "g2_n"), ("s2_p", "s2_n"), ("k2_p", "k2_n"))
     taps(core)
+    lpf(core, "lpf2", ("g2_p", "g2_n"), ("s2_p", "s2_n"), ("k2_p", "k2_n"), downwards=True)
     core.finish(array_top + 4.0)
     write(core, globals().get("out", "build/layout/coch_core.gds"))

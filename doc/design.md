@@ -91,6 +91,20 @@ below and a drain channel above each row, the halves of each LPF in mirrored ord
 splitter. Every device keeps its schematic finger width, and multi-finger series stacks are drawn
 as parallel rows strapped at every inner diffusion.
 
+The splitter nodes s carry the b loop's most sensitive pole, because they run at a few nA, so the
+layout keeps their wiring short and quiet:
+
+- The rows run LPF1, the LPF1 taps, the LPF2 taps and LPF2, so each s net spans only its own LPF's
+  rows and the tap row next to them.
+- In each half the devices on s (the s mirror output, the pull device, the follower and the
+  splitter diode) sit at the inner end, next to the splitter.
+- The b taps are two blocks of ten fingers each (ABCD DCBA) with the s taps and the input taps in
+  the middle.
+- The s tracks keep a free track on each side.
+
+The extracted core then carries 24 to 52 fF of wiring on each s node (Magic, `make extract`), where
+the first drawing had 50 to 134 fF.
+
 ## Envelope
 
 The halves of LPF2 carry a common mode that follows the magnitude of LPF2's input
