@@ -30,30 +30,16 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 set num_threads=1
 set wr_singlescale
 option noinit
-* CENTRE FREQUENCY
-* The bench holds the channel active through a power-on settling transient, whose end state is
-* Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
-* A peak at the edge of the sweep leaves no record, so the figures fail.
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev held.ic
-shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
-source held.cir
-save i(vload_p) i(vload_n)
-ac dec 400 500 8k
-let gain = mag(i(vload_p) - i(vload_n))
-let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
-let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
-set centre = "$&centre"
-echo "tone at $centre Hz"
+.include $ROOT/benches/lib/centre_frequency.spice
 
 * SEQUENCED RUN
 if inside = 1
   shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
+  option maxord=2
   * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
   * operating point in power-down fell back to a transient one, which crashed ngspice with the
-  * sequencer loaded.
+  * sequencer loaded. It runs second-order Gear (see the sequencer's library file).
   save v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)
   tran 2u 4.2m 0 5u uic
   wrdata pd.dat v(en) v(vdda) i(vdda) i(vddd) v(iref_on) v(iref)

@@ -26,32 +26,16 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* CENTRE FREQUENCY
-* The bench holds the channel active through a power-on settling transient, whose end state is
-* Newton's guess for an ac analysis; the tone then sits at the peak of a fine sweep (0.6% steps).
-* A peak at the edge of the sweep leaves no record, so the figures fail.
-* Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
-* the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev held.ic
-shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state held.ic
-source held.cir
-save i(vload_p) i(vload_n)
-ac dec 400 500 8k
-let gain = mag(i(vload_p) - i(vload_n))
-let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
-let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
-set centre = "$&centre"
-echo "tone at $centre Hz"
+.include $ROOT/benches/lib/centre_frequency.spice
 
 * SEQUENCED RUN
 if inside = 1
   shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
+  option maxord=2
   * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
   * operating point in power-down fell back to a transient one, which crashed ngspice with the
-  * sequencer loaded.
+  * sequencer loaded. It runs second-order Gear (see the sequencer's library file).
   save v(ready_out) v(vdda) i(vdda)
   tran 2u 2.5m 0 5u uic
   wrdata power.dat v(ready_out) v(vdda) i(vdda)

@@ -3,6 +3,10 @@
 * With bench_hold = 1 bench sources stand in for the sequencer and hold the channel active, with
 * the timing of active.spice, so that an operating point and an ac analysis of the active channel
 * can run in the same deck.
+* A run with the sequencer loaded must use second-order Gear (option maxord=2 in the control section
+* after the deck is sourced). With maxord=1 ngspice grows only three of its four state vectors when
+* the dac_bridge allocates its analog state, and the copy into the short one overruns the heap, which
+* aborted runs at random ("corrupted size vs. prev_size", "free(): invalid pointer").
 .param bench_hold = 0
 .if (bench_hold == 1)
 bhold_bias seq_bias_en 0 v = v(vddd)
