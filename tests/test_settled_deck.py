@@ -73,3 +73,24 @@ def test_main_writes_the_state_and_the_overrides_last(tmp_path, monkeypatch):
         ".param bench_hold=0", ".param tone_hz=2052.56", ".end"]
     with pytest.raises(SystemExit):
         settled_deck.main([str(copy), "tone_hz"])
+
+
+def test_main_copies_a_control_block_before_the_end(tmp_path, monkeypatch):
+    deck, control, copy = tmp_path / "run.sp", tmp_path / "run.control", tmp_path / "copy.cir"
+    deck.write_text(DECK)
+    control.write_text("* NO-TONE RUN\n.control\ntran 2u 6.8m 0 5u uic\nwrdata quiet.dat i(vload_e)\n.endc\n")
+    monkeypatch.setattr(settled_deck, "running_deck", lambda: str(deck))
+    assert settled_deck.main([str(copy), "--control", str(control), "tone_scale=1e-4"]) == 0
+    assert copy.read_text().splitlines()[-7:] == [
+        "xdut vdda 0 coch_channel", ".param tone_scale=1e-4", ".control", "tran 2u 6.8m 0 5u uic",
+        "wrdata quiet.dat i(vload_e)", ".endc", ".end"]
+
+
+def test_control_lines_fail_on_anything_but_one_control_block(tmp_path):
+    control = tmp_path / "run.control"
+    for text in ("", "tran 1u 1m\n", ".control\ntran 1u 1m\n", ".control\nrun\n.endc\n.control\nrun\n.endc\n"):
+        control.write_text(text)
+        with pytest.raises(SystemExit):
+            settled_deck.control_lines(str(control))
+    with pytest.raises(OSError):
+        settled_deck.control_lines(str(tmp_path / "absent.control"))

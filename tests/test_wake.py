@@ -121,10 +121,35 @@ def test_wake_fails_without_the_no_tone_record(tmp_path, capsys):
     assert "wake_quiet.dat" in capsys.readouterr().err
 
 
+def test_wake_fails_on_a_no_tone_record_cut_short(tmp_path, capsys):
+    # a no-tone process that stalls writes its record up to the stall
+    write_wake(tmp_path)
+    time, _, quiet = records()
+    kept = time < 0.26e-3
+    np.savetxt(tmp_path / "wake_quiet.dat", np.column_stack([time[kept], quiet[kept]]))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "no-tone record" in capsys.readouterr().err
+
+
+def test_wake_fails_on_a_garbled_no_tone_record(tmp_path, capsys):
+    write_wake(tmp_path)
+    (tmp_path / "wake_quiet.dat").write_text("0 1e-10\n1e-6 corrupted\n2e-6 1e-10\n")
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "wake_quiet.dat" in capsys.readouterr().err
+
+
 def test_wake_fails_on_a_node_below_vss(tmp_path, capsys):
     write_wake(tmp_path, op_values=(-0.73, 0.4, VDD))
     assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
     assert "rails" in capsys.readouterr().err
+
+
+def test_wake_takes_a_stack_node_kicked_slightly_below_vss(tmp_path, capsys):
+    write_wake(tmp_path, op_values=(-0.05, 0.4, VDD))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    assert printed(capsys)["pd_node_min_v"] == pytest.approx(-0.05)
+    write_wake(tmp_path, op_values=(0.0, 0.4, VDD + 0.2))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
 
 
 def test_wake_fails_on_a_garbled_operating_point(tmp_path):

@@ -1,9 +1,10 @@
 """Copy the deck that ngspice is running, without its control section, for a later pass of the same run.
 
-Usage: settled_deck.py OUTPUT [--state FILE] [NAME=VALUE ...]. The voltages that `wrnodev` wrote
-to FILE become .nodeset lines for the nodes inside xdut only, because guesses on the bench's own
-nodes sent Newton to a dead state. The NAME=VALUE pairs become .param lines at the end, which
-override the deck's own.
+Usage: settled_deck.py OUTPUT [--state FILE] [--control FILE] [NAME=VALUE ...]. The voltages that
+`wrnodev` wrote to FILE become .nodeset lines for the nodes inside xdut only, because guesses on the
+bench's own nodes sent Newton to a dead state. The NAME=VALUE pairs become .param lines at the end,
+which override the deck's own. A --control file holds a .control block that is copied in before
+.end, so that the copy can run as an ngspice process of its own.
 """
 
 import argparse
@@ -53,10 +54,20 @@ def state_lines(path, instance="xdut"):
     return lines
 
 
+def control_lines(path):
+    """The lines of a file that holds exactly one .control block and nothing else but comments."""
+    lines = [line for line in open(path).read().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    words = [line.strip().lower() for line in lines]
+    if not words or words[0] != ".control" or words[-1] != ".endc" or words.count(".endc") != 1:
+        raise SystemExit(f"settled_deck: {path} is not one .control block")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
     parser.add_argument("--state")
+    parser.add_argument("--control")
     parser.add_argument("parameters", nargs="*")
     arguments = parser.parse_intermixed_args(argv)
     lines = circuit_lines(running_deck())
@@ -67,6 +78,8 @@ def main(argv=None):
         if not name or not value:
             raise SystemExit(f"settled_deck: {pair} is not NAME=VALUE")
         lines.append(f".param {name}={value}")
+    if arguments.control:
+        lines += control_lines(arguments.control)
     with open(arguments.output, "w") as file:
         file.write("\n".join(lines + [".end", ""]))
     return 0

@@ -43,7 +43,14 @@ def wake(folder):
     return figures
 
 
-def powerdown_state(path, rail, tolerance=0.01):
+# A node 0.1 V or more outside the rails marks a state that silicon never holds, such as a bench
+# source pulling a pin below vss or a Newton guess left standing. Floating nodes inside off stacks
+# are kicked a few tens of millivolts below vss when their gates fall during the supply ramp, and
+# at 0 C they stay there for milliseconds, which is a real state.
+RAIL_TOLERANCE_V = 0.1
+
+
+def powerdown_state(path, rail, tolerance=RAIL_TOLERANCE_V):
     """Lowest and highest node voltage of the power-down state, which must lie between the rails.
 
     The record is the `.ic v(node) = value` file that wrnodev writes, one line a node.

@@ -44,4 +44,6 @@ each transient had its own freshly loaded circuit. The deck now runs one transie
 on the same controls, on its own supply and reference branch, gives the no-tone level, and the run
 stops at 150 us to write the power-down state with wrnodev. In that form the run at ss_cold stops
 with a timestep too small on the second channel's supply at the clock edge at 61 us, so both wake
-rows stand in signoff/pending. This is not mended yet.
+rows stand in signoff/pending. The heap aborts were later traced to first-order Gear with the
+sequencer's dac_bridge loaded, and the no-tone level now comes from a process of its own (see the
+note on the wake bench's stall at ss_cold).
