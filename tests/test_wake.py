@@ -144,12 +144,14 @@ def test_wake_fails_on_a_node_below_vss(tmp_path, capsys):
     assert "rails" in capsys.readouterr().err
 
 
-def test_wake_takes_a_stack_node_kicked_slightly_below_vss(tmp_path, capsys):
-    write_wake(tmp_path, op_values=(-0.05, 0.4, VDD))
-    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
-    assert printed(capsys)["pd_node_min_v"] == pytest.approx(-0.05)
-    write_wake(tmp_path, op_values=(0.0, 0.4, VDD + 0.2))
+def test_wake_fails_on_a_node_a_few_tens_of_millivolts_outside_the_rails(tmp_path, capsys):
+    write_wake(tmp_path, op_values=(-0.038, 0.4, VDD))
     assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    write_wake(tmp_path, op_values=(0.0, 0.4, VDD + 0.042))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    write_wake(tmp_path, op_values=(-0.005, 0.4, VDD + 0.005))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    assert printed(capsys)["pd_node_min_v"] == pytest.approx(-0.005)
 
 
 def test_wake_fails_on_a_garbled_operating_point(tmp_path):

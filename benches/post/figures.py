@@ -43,11 +43,7 @@ def wake(folder):
     return figures
 
 
-# A node 0.1 V or more outside the rails marks a state that silicon never holds, such as a bench
-# source pulling a pin below vss or a Newton guess left standing. Floating nodes inside off stacks
-# are kicked a few tens of millivolts below vss when their gates fall during the supply ramp, and
-# at 0 C they stay there for milliseconds, which is a real state.
-RAIL_TOLERANCE_V = 0.1
+RAIL_TOLERANCE_V = 0.01
 
 
 def powerdown_state(path, rail, tolerance=RAIL_TOLERANCE_V):
