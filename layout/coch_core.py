@@ -490,7 +490,6 @@ def splitter(row, size, name, sp, sn, vq, vsn, vsc):
     pmos(row, size["feed"], local("ag"), "vbp", "vdda", "vdda", share=True)
     pmos(row, size["follower"], "vss", local("a"), local("ag"), local("ag"))
     pmos(row, size["reference"], vq, vq, local("a"), local("a"))
-    row.mos("pmos", 0.15, 2, 1, vq, "act", "vdda", "vdda")
     w, fingers = size["upper_cascode"]
     row.stack("nmos", w, [0.13] * 2, vq, vsc, local("qd"), fingers=fingers)
     w, l, ng, rows = size["sink_cascode"]

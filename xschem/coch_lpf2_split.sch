@@ -175,9 +175,3 @@ C {devices/lab_pin.sym} 1560 -170 0 0 {name=l121 lab=nf3}
 C {devices/lab_pin.sym} 1520 -140 0 0 {name=l122 lab=act}
 C {devices/lab_pin.sym} 1560 -110 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1560 -140 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MQT l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 0 {name=l190 lab=vdda}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l191 lab=act}
-C {devices/lab_pin.sym} 320 -370 0 0 {name=l192 lab=vq}
-C {devices/lab_pin.sym} 320 -400 0 0 {name=l193 lab=vdda}
-T {ties vq to vdda in power-down, where it floated 43 mV above vdda} 350 -445 0 0 0.2 0.2 {}
