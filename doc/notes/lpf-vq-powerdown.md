@@ -12,7 +12,11 @@ In power-down every device on vq is off (the Iq sink's footer, the reference dio
 the pair and the mirror cascodes), so vq keeps whatever charge the supply ramp coupled onto it and
 moves only with femtoamps of leakage. The extracted wiring changed that coupling.
 
-## Fix
+## Fix tried and withdrawn
 
-A pMOS of 0.15 um / 2 um (MQT in each splitter), gated by act, ties vq to vdda while act is low. It is
-released when act rises at the start of precharge, and is off with zero gate drive from then on.
+A pMOS of 0.15 um / 2 um in each splitter, gated by act, tied vq to vdda while act was low. With it
+every transient of the channel at ff_hot ran three to seven times longer on the extracted core: the
+ac bench's settling pass took more than 300 s against 95 s without the two devices (the same
+deck, run by hand with and without them), and the dr bench at ff_hot did not finish in 45 minutes.
+The operating point did not move (vq 0.929 V against 0.928 V). The cause of the slowdown was not
+found, and the tie was removed.
