@@ -52,7 +52,7 @@ $(LAYOUT): layout/coch_core.py
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) $(NETLISTS) layout/merge_fingers.py
-	signoff extract signoff/core.toml coch_core
+	signoff extract signoff/core.toml -D extracted= coch_core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/coch_core.spice $@
 
 # DOCUMENT PLOTS

@@ -509,12 +509,16 @@ def replica_line(row, name, vrp):
     row.stack("nmos", 1.2, [0.13] * 4, vrp, vrp, "vss")
 
 
-def sink_line(row, name, vsn, vsc):
+def sink_line(row, size, name, vsn, vsc):
+    """The Iq sink's line, a copy of the sink itself fed by as many pU as the sink has fingers."""
     local = lambda net: f"{name}.{net}"
-    row.mos("pmos", 1, 8, 1, vsc, "vbp", "vdda", "vdda")
-    row.stack("nmos", 0.15, [0.13] * 2, vsc, vsc, vsn)
-    row.mos("nmos", 0.3, 10, 1, vsn, vsn, local("lc"))
-    row.stack("nmos", 1.2, [0.13] * 16, local("lc"), vsn, "vss")
+    pmos(row, size["feed"], vsc, "vbp", "vdda", "vdda")
+    w, fingers = size["upper_cascode"]
+    row.stack("nmos", w, [0.13] * 2, vsc, vsc, vsn, fingers=fingers)
+    w, l, ng, rows = size["sink_cascode"]
+    row.mos("nmos", w, l, ng, vsn, vsn, local("lc"), rows=rows)
+    w, fingers = size["sink"]
+    row.stack("nmos", w, [0.13] * 16, local("lc"), vsn, "vss", fingers=fingers)
 
 
 def lpf(core, name, g, s, k, downwards=False):
@@ -535,7 +539,7 @@ def lpf(core, name, g, s, k, downwards=False):
         plan.draw(shared, mirrored)
         if half == 0:
             splitter(shared, size, name, s[0], s[1], vq, vsn, vsc)
-            sink_line(shared, name, vsn, vsc)
+            sink_line(shared, size, name, vsn, vsc)
             replica_line(shared, name, vrp)
 
 

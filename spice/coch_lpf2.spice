@@ -8,31 +8,32 @@ xminus vdda vss vbp vrp vq act pre pre_b gn sn kn coch_lpf2_half
 xsplit vdda vss vbp vsn vsc act sp sn vq coch_lpf2_split
 
 * IQ SINK LINE
-* A pU feeds a diode of one big nU under two cascodes, and the Iq sink copies it through the same
-* pair, so its drains sit at the diode's and Iq follows the pU. The long lower cascode runs near
-* 1 UT when hot, so it is copied rather than merely biased.
+* Eight pU feed a diode of the sink's own geometry under the same two cascodes, so the sink copies
+* it one to one, its drains sit at the diode's and Iq follows the pU. The diode and its pU have the
+* sink's eight fingers because a one-finger line set most of the spread of Iq under mismatch. The
+* long lower cascode runs near 1 UT when hot, so it is copied rather than merely biased.
 * vsn has no pull-down: a short stack off at ff_hot leaked 30 to 60 pA of the line, and the diode
 * alone takes vsn down to the leakage of the pU once vbp is at vdda.
-xmline vsc vbp vdda vdda sg13_lv_pmos w=1u l=8u
-xmlu1 vsc vsc lu vss sg13_lv_nmos w=0.15u l=0.13u
-xmlu2 lu vsc vsn vss sg13_lv_nmos w=0.15u l=0.13u
-xmlc vsn vsn lc vss sg13_lv_nmos w=0.3u l=10u
-xml1 lc vsn ln1 vss sg13_lv_nmos w=1.2u l=0.13u
-xml2 ln1 vsn ln2 vss sg13_lv_nmos w=1.2u l=0.13u
-xml3 ln2 vsn ln3 vss sg13_lv_nmos w=1.2u l=0.13u
-xml4 ln3 vsn ln4 vss sg13_lv_nmos w=1.2u l=0.13u
-xml5 ln4 vsn ln5 vss sg13_lv_nmos w=1.2u l=0.13u
-xml6 ln5 vsn ln6 vss sg13_lv_nmos w=1.2u l=0.13u
-xml7 ln6 vsn ln7 vss sg13_lv_nmos w=1.2u l=0.13u
-xml8 ln7 vsn ln8 vss sg13_lv_nmos w=1.2u l=0.13u
-xml9 ln8 vsn ln9 vss sg13_lv_nmos w=1.2u l=0.13u
-xml10 ln9 vsn ln10 vss sg13_lv_nmos w=1.2u l=0.13u
-xml11 ln10 vsn ln11 vss sg13_lv_nmos w=1.2u l=0.13u
-xml12 ln11 vsn ln12 vss sg13_lv_nmos w=1.2u l=0.13u
-xml13 ln12 vsn ln13 vss sg13_lv_nmos w=1.2u l=0.13u
-xml14 ln13 vsn ln14 vss sg13_lv_nmos w=1.2u l=0.13u
-xml15 ln14 vsn ln15 vss sg13_lv_nmos w=1.2u l=0.13u
-xml16 ln15 vsn vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmline vsc vbp vdda vdda sg13_lv_pmos w=8u l=8u ng=8
+xmlu1 vsc vsc lu vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+xmlu2 lu vsc vsn vss sg13_lv_nmos w=1.2u l=0.13u ng=8
+xmlc vsn vsn lc vss sg13_lv_nmos w=2.4u l=10u ng=8
+xml1 lc vsn ln1 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml2 ln1 vsn ln2 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml3 ln2 vsn ln3 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml4 ln3 vsn ln4 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml5 ln4 vsn ln5 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml6 ln5 vsn ln6 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml7 ln6 vsn ln7 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml8 ln7 vsn ln8 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml9 ln8 vsn ln9 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml10 ln9 vsn ln10 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml11 ln10 vsn ln11 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml12 ln11 vsn ln12 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml13 ln12 vsn ln13 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml14 ln13 vsn ln14 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml15 ln14 vsn ln15 vss sg13_lv_nmos w=9.6u l=0.13u ng=8
+xml16 ln15 vsn vss vss sg13_lv_nmos w=9.6u l=0.13u ng=8
 
 * REPLICA LINE
 * While pre is high, ten pU feed a one-finger diode of the replica sink's own geometry, so the eight
