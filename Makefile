@@ -92,7 +92,7 @@ block: netlists
 	cp benches/corners/$(CORNER).spice $(BUILD)/blocks/$(BENCH)-$(CORNER)/corner.spice
 	cat $(NETLISTS) $(wildcard spice/*.spice) >$(BUILD)/blocks/$(BENCH)-$(CORNER)/cells.spice
 	cp benches/blocks/$(BENCH).sp $(BUILD)/blocks/$(BENCH)-$(CORNER)/
-	cd $(BUILD)/blocks/$(BENCH)-$(CORNER) && ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
+	cd $(BUILD)/blocks/$(BENCH)-$(CORNER) && ROOT=$(CURDIR) ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
 
 # CROSSINGS
 # each block's shortest bench at the corners that the supply, temperature and capacitor ranges

@@ -1,20 +1,22 @@
 Resonator core, small-signal response and supply current
 .include corner.spice
 .include cells.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=5000
 
 * SUPPLIES AND CONTROLS
 * The core has its own supply so that its current is read alone.
 * The DC offsets in series are altered to enter power-down.
-vdda vdda 0 {vdd}
-vcore vddc 0 {vdd}
-vact actx 0 {vdd}
+* A transient starts from every source at 0 V, ramps them in 20 us and precharges the capacitors
+* for four clock periods from 40 us, as in the channel; the operating point sees the dc values.
+vdda vdda 0 dc {vdd} pwl(0 0 20u {vdd})
+vcore vddc 0 dc {vdd} pwl(0 0 20u {vdd})
+vact actx 0 dc {vdd} pwl(0 0 20u {vdd})
 vactoff act actx 0
 vactb act_bx 0 0
 vactboff act_b act_bx 0
-vpre pre 0 0
-vpreb pre_b 0 {vdd}
-vrefon iref_on 0 1
+vpre pre 0 dc 0 pwl(0 0 40u 0 40.02u {vdd} 162u {vdd} 162.02u 0)
+vpreb pre_b 0 dc {vdd} pwl(0 0 20u {vdd} 40u {vdd} 40.02u 0 162u 0 162.02u {vdd})
+vrefon iref_on 0 dc 1 pwl(0 0 20u 1)
 bunit ut 0 v = 8.617333e-5*(temper+273.15)
 
 * BIAS
@@ -23,8 +25,7 @@ bunit ut 0 v = 8.617333e-5*(temper+273.15)
 * and 1.32 V.
 breference refx 0 i = {10n/300.15} * (temper + 273.15) * v(iref_on)
 xmrefc iref refg refx 0 sg13_lv_nmos w=2u l=1u
-vrefg refg 0 0.6
-xbias vdda 0 iref act act_b vbp vbn coch_bias
+vrefg refg 0 dc 0.6 pwl(0 0 20u 0.6)
 
 * INPUT LINES
 * 4 pU splitter diodes at Iqs = 4 Iu with a differential AC current of 1 nA
@@ -40,7 +41,12 @@ cgp gin_p vdda 0.2p
 cgn gin_n vdda 0.2p
 
 * DEVICE UNDER TEST
+* The mirror bank sits inside xdut with the core, so that the settled state guesses its lines too.
+.subckt biased_core vdda vddc iref act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n
+xbias vdda 0 iref act act_b vbp vbn coch_bias
 xcore vddc 0 vbp act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n coch_core
+.ends
+xdut vdda vddc iref act act_b pre pre_b gin_p gin_n iout_p iout_n g2_p g2_n biased_core
 
 * NEXT STAGE
 * The output is read as the difference of the load currents. Current-controlled sources with a
@@ -50,37 +56,54 @@ vln iout_n 0 0.5
 
 .control
 set num_threads=1
-save v(vdda) i(vcore) v(act) v(ut) i(vlp) i(vln) v(xcore.s1_p) v(xcore.s1_n) v(xcore.s2_p) v(xcore.s2_n)
+
+* SETTLING PASS
+* Newton from no guess lands in the state with no current in the core at ss, 0 C, so the guess is
+* the state at the end of a power-on transient through precharge in the same run.
+save v(vdda) v(g2_p)
+tran 5u 4m 0 1u
+let settled_g2 = v(g2_p)[length(v(g2_p)) - 1]
+set settled_g2 = $&settled_g2
+wrnodev settled.ic
+shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
+source small_signal.cir
+save v(vdda) v(g2_p) i(vcore) v(act) v(ut) i(vlp) i(vln) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n)
 
 * QUIESCENT STATE
-* Plain Newton from no guess, so a dead or wrong state shows as a missing or low figure.
+* A failed operating point falls back to a transient one from zero, so the figures are printed
+* only if the point stays within 5 mV of the settled state on g2_p.
 op
 let supply = v(vdda)
 set supply = $&supply
-let i_active_na = -i(vcore)*1e9
-if i_active_na > 0
+let drift_mv = 1000*abs(v(g2_p) - $settled_g2)
+set live = 0
+if drift_mv < 5
+  set live = 1
+  let i_active_na = -i(vcore)*1e9
   echo "i_active_na = $&i_active_na"
+  let iq_out_na = 1e9*sqrt(abs(i(vlp)*i(vln)))
+  echo "iq_out_na = $&iq_out_na"
+  let vs = v(xdut.xcore.s1_p)
+  if v(xdut.xcore.s1_n) > vs
+    let vs = v(xdut.xcore.s1_n)
+  end
+  if v(xdut.xcore.s2_p) > vs
+    let vs = v(xdut.xcore.s2_p)
+  end
+  if v(xdut.xcore.s2_n) > vs
+    let vs = v(xdut.xcore.s2_n)
+  end
+  let splitter_headroom_ut = (v(vdda) - vs)/v(ut)
+  echo "splitter_headroom_ut = $&splitter_headroom_ut"
+else
+  echo "operating point $&drift_mv mV away from the settled state"
 end
-let iq_out_na = 1e9*sqrt(abs(i(vlp)*i(vln)))
-echo "iq_out_na = $&iq_out_na"
-let vs = v(xcore.s1_p)
-if v(xcore.s1_n) > vs
-  let vs = v(xcore.s1_n)
-end
-if v(xcore.s2_p) > vs
-  let vs = v(xcore.s2_p)
-end
-if v(xcore.s2_n) > vs
-  let vs = v(xcore.s2_n)
-end
-let splitter_headroom_ut = (v(vdda) - vs)/v(ut)
-echo "splitter_headroom_ut = $&splitter_headroom_ut"
 
 * RESPONSE
 * Each analysis starts from a reset circuit, because a second DC solution in the same run did not
 * converge where the first had.
 reset
-ac dec 100 100 20k
+ac dec 400 100 20k
 let gain = mag(i(vlp) - i(vln))/1n
 let freq = real(frequency)
 let gain_low = gain[0]
@@ -94,7 +117,7 @@ while index < length(gain) - 1
   end
   let index = index + 1
 end
-if cf_hz > 0
+if cf_hz > 0 and $live > 0
   let peak_gain_db = 20*log10(peak/gain_low)
   echo "cf_hz = $&cf_hz"
   echo "peak_gain_db = $&peak_gain_db"
