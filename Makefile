@@ -85,26 +85,44 @@ test: netlists cosim extract unit
 	test $$core -eq 0 && test $$channel -eq 0
 
 # BLOCK BENCHES
-# make block BENCH=bias CORNER=ff_hot runs benches/blocks/bias.sp in its own folder
-block: netlists
-	@rm -rf $(BUILD)/blocks/$(BENCH)-$(CORNER) && mkdir -p $(BUILD)/blocks/$(BENCH)-$(CORNER)
-	cp $(SPICEINIT) $(BUILD)/blocks/$(BENCH)-$(CORNER)/.spiceinit
-	cp benches/corners/$(CORNER).spice $(BUILD)/blocks/$(BENCH)-$(CORNER)/corner.spice
-	cat $(NETLISTS) $(wildcard spice/*.spice) >$(BUILD)/blocks/$(BENCH)-$(CORNER)/cells.spice
-	cp benches/blocks/$(BENCH).sp $(BUILD)/blocks/$(BENCH)-$(CORNER)/
-	cd $(BUILD)/blocks/$(BENCH)-$(CORNER) && ROOT=$(CURDIR) ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
+# make block BENCH=bias CORNER=ff_hot runs benches/blocks/bias.sp in its own folder; with
+# CORE=extracted the core's leaves give way to its extraction
+CORE ?= schematic
+CORE_LEAVES := coch_lpf1_half coch_lpf1_split coch_lpf2_half coch_lpf2_split
+CORE_LEVELS := spice/coch_core.spice spice/coch_lpf1.spice spice/coch_lpf2.spice
+ifeq ($(CORE),extracted)
+BLOCK_DIR := $(BUILD)/blocks/$(BENCH)-$(CORNER)-extracted
+BLOCK_CELLS := $(filter-out $(CORE_LEAVES:%=$(BUILD)/xschem/%.spice),$(NETLISTS)) \
+  $(filter-out $(CORE_LEVELS),$(wildcard spice/*.spice)) $(EXTRACTED)
+else
+BLOCK_DIR := $(BUILD)/blocks/$(BENCH)-$(CORNER)
+BLOCK_CELLS := $(NETLISTS) $(wildcard spice/*.spice)
+endif
+
+block: netlists $(if $(filter extracted,$(CORE)),$(EXTRACTED))
+	@rm -rf $(BLOCK_DIR) && mkdir -p $(BLOCK_DIR)
+	cp $(SPICEINIT) $(BLOCK_DIR)/.spiceinit
+	cp benches/corners/$(CORNER).spice $(BLOCK_DIR)/corner.spice
+	cat $(BLOCK_CELLS) >$(BLOCK_DIR)/cells.spice
+	cp benches/blocks/$(BENCH).sp $(BLOCK_DIR)/
+	cd $(BLOCK_DIR) && ROOT=$(CURDIR) ngspice -b $(BENCH).sp 2>&1 | tee run.log | grep -E '^[a-z_0-9]+ *= ' || { tail -20 run.log; exit 1; }
 
 # CROSSINGS
 # each block's shortest bench at the corners that the supply, temperature and capacitor ranges
-# cross, then the channel's ac off the supply corners; a failed run is reported, not fatal
+# cross, the core's bench again on its extraction, then the channel's ac off the supply corners;
+# a failed run is reported, not fatal
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_cap_bcs ff_hot_cap_wcs ss_cold
 CROSSING_BENCHES := bias gm lpf_step core_ac env ctl
 
-crossings: netlists cosim
+crossings: netlists cosim extract
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench $$corner"; \
 	  $(MAKE) --no-print-directory block BENCH=$$bench CORNER=$$corner || echo "FAILED $$bench $$corner"; \
 	done; done
+	@for corner in $(CROSSINGS); do \
+	  echo "== core_ac $$corner extracted"; \
+	  $(MAKE) --no-print-directory block BENCH=core_ac CORNER=$$corner CORE=extracted || echo "FAILED core_ac $$corner extracted"; \
+	done
 	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
 	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
 

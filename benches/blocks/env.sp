@@ -3,8 +3,9 @@ coch_env bench: pedestal, tone response, common-mode rejection, ripple, line cur
 .include cells.spice
 * Tolerances are tightened for nanoamp branches. With the defaults the run stops with a timestep too
 * small where the rectifier hands over from one half to the other, and without trtol=1 it stopped
-* when the bias came on at ff_hot.
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e15 trtol=1
+* when the bias came on at ff_hot. Second-order Gear failed Newton at the power-down edge at ss, 0 C
+* and 1.32 V, while the clamp kicks s above vdda, so the run takes first-order Gear.
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e15 trtol=1
 
 .param iref=10n iq=4n ftone=2k
 .param twake=0.5m tpre=0.62m ton=1.5m tcm=5.5m tstep=9.5m toff=13.5m
