@@ -131,7 +131,8 @@ alter vactboff dc=$supply
 alter vrefon dc=0
 op
 let i_pd_na = -i(vcore)*1e9
-if v(act) < 0.1
+let supply_error = abs(v(vdda) - $supply)
+if v(act) < 0.1 and supply_error < 1m and i_pd_na > 0
   echo "i_pd_na = $&i_pd_na"
 end
 .endc
