@@ -1,0 +1,36 @@
+# Envelope maximum cell below 4 UT
+
+## Failure
+
+The env block bench (schematic) read the gate of the maximum cell's input devices M1P and M1N (node com) at 2.97 UT at ff_hot and 2.92 UT at ff, 70 C, 1.08 V, below the 4 UT kept for translinear devices. Every other translinear device of the envelope kept 4.59 UT or more there.
+
+## Cause
+
+M1P and M1N were 1 nU stacks (four 0.3 um by 0.13 um devices in series) carrying the larger half of the rebuilt pair, Qe^0.5 = Iu/4 at rest. An nU keeps about 4.5 UT at Iu at ff_hot, and a quarter of that current takes ln 4 = 1.4 UT off its gate.
+
+## Fix
+
+M1P and M1N are now 16 devices of 0.3 um by 0.13 um in series, a quarter nU, so they keep the nU's gate voltage at a quarter of its current. M3 copies twice the larger half at the same gate and is the same stack in two fingers (0.6 um, ng = 2). A stack of eight 0.15 um devices, also a quarter nU on paper, read only 3.56 UT at ff_hot because narrow devices conduct more than their width suggests.
+
+| Gate of M1 over UT (env block bench, schematic) | former cell | re-sized cell |
+|---|---|---|
+| tt | | 10.29 |
+| ss_cold | | 16.10 |
+| ff_hot | 2.97 | 5.02 |
+| ff, 70 C, 1.08 V | 2.92 | 4.97 |
+| ff, 70 C, wcs capacitors | | 5.02 |
+
+The smallest translinear gate of the envelope is then 4.57 UT (the smoother's diode MDB at ff, 70 C, 1.08 V). The envelope's own figures hardly move in the env block bench: at ff_hot the rise over the pedestal at the 1 nA tone goes from 1.20 to 1.19 and the rise time stays at 0.61 ms (second-order Gear in both runs).
+
+Channel benches (`signoff sim signoff/channel.toml BENCH --corner CORNER`, core extracted, the other blocks on schematic). The former cell was run from a copy of the tree before the change.
+
+| Figure | former cell | re-sized cell |
+|---|---|---|
+| wake, tt: t_env | 2.26 ms | 2.48 ms |
+| wake, tt: rise over the no-tone pedestal | 2.12 | 2.14 |
+| wake, tt: no-tone pedestal | 0.251 nA | 0.239 nA |
+| wake, tt: t_ready | 227 us | 227 us |
+| pd, ff_hot: power-down current | | 4.73 nA |
+| power, tt: active power | | 213 nW |
+
+The re-sized cell settles 0.23 ms later at tt. The larger gates on com are the likely cause, because com moves at every handover between the halves, but this was not isolated.
