@@ -2,41 +2,68 @@
 
 Each block's shortest bench was run once, outside CI, at the corners where the specification's
 ranges cross: ss at 0 C and 1.32 V, ff at 70 C and 1.08 V, ss transistors at 0 C and 1.08 V with bcs
-capacitors, and ff transistors at 70 C and 1.32 V with wcs capacitors. ss at 0 C and 1.08 V is the
-ss_cold corner, which every CI run covers. The runs are on the schematic (block benches simulate
-the core from its leaves), made with the command in the table, and `make crossings` repeats them
-together with the channel's ac off the supply corners.
+capacitors, and ff transistors at 70 C and 1.32 V with wcs capacitors. The ss_cold corner (ss, 0 C,
+1.08 V, wcs capacitors), which every CI run covers, is run beside them for reference. Each figure
+below comes from `make block BENCH=... CORNER=...` on the schematic, and the core's bench is run a
+second time on the extracted core with `CORE=extracted`. `make crossings` runs them all one after the
+other and then the channel's ac off the supply corners.
 
-| Bench, `make block BENCH=... CORNER=...` | ss 0 C 1.32 V (`ss_cold_1v32`) | ff 70 C 1.08 V (`ff_hot_1v08`) | ss 0 C, bcs caps (`ss_cold_cap_bcs`) | ff 70 C, wcs caps (`ff_hot_cap_wcs`) |
-|---|---|---|---|---|
-| bias: vbp and vbn lines over iref (0.05) | 0.0501, 0.0483 | 0.0503, 0.0514 | 0.0501, 0.0484 | 0.0504, 0.0513 |
-| bias: power-down current | 0.004 nA | 0.074 nA | 0.002 nA | 0.096 nA |
-| gm: 1 dB compression | 36.6 mV | 47.6 mV | 37.2 mV | 46.6 mV |
-| lpf_step: 1 nA step with 7 nA of common tap current | 0.998 nA | 0.982 nA | 0.980 nA | 0.988 nA |
-| lpf_step: tau, precharge error | 322 us, -1.86 mV | 265 us, -1.77 mV | 264 us, -1.22 mV | 322 us, -1.65 mV |
-| lpf_step: Iq lines g1, g2 over PTAT | 1.012, 1.010 | 1.025, 1.014 | 0.922, 0.978 | 1.058, 1.047 |
-| core_ac: CF, peak gain | no figure (dead state) | 2348 Hz, 7.42 dB | no figure (dead state) | 1952 Hz, 7.47 dB |
-| core_ac: splitter headroom | 6.96 UT | 8.78 UT | 5.74 UT | 8.81 UT |
-| env: pedestal, rise time | no figure (stall) | 0.38 nA, 0.61 ms | 0.22 nA, 0.81 ms | 0.41 nA, 0.84 ms |
-| env: Qe line over PTAT | | 1.075 | 1.007 | 1.077 |
-| ctl: active and power-down current | 0.072, 0.008 nA | 0.458, 0.109 nA | 0.028, 0.004 nA | 0.926, 0.160 nA |
+The block runs are from `make crossings` at the commit that re-sized the envelope's maximum cell.
 
-The runs were made after the core's final sizes, the 28.1 um capacitor units and the narrow
-footers, and before the replica line of the precharge sink, which changes no block figure above but
-the precharge error.
+## Block benches
+
+| Bench | ss 0 C 1.32 V (`ss_cold_1v32`) | ff 70 C 1.08 V (`ff_hot_1v08`) | ss 0 C, bcs caps (`ss_cold_cap_bcs`) | ff 70 C, wcs caps (`ff_hot_cap_wcs`) | ss_cold |
+|---|---|---|---|---|---|
+| bias: vbp and vbn lines over iref (0.05) | 0.0501, 0.0483 | 0.0503, 0.0514 | 0.0501, 0.0484 | 0.0504, 0.0513 | 0.0501, 0.0484 |
+| bias: power-down current | 0.004 nA | 0.074 nA | 0.002 nA | 0.096 nA | 0.002 nA |
+| gm: 1 dB compression | 36.6 mV | 47.6 mV | 37.2 mV | 46.6 mV | 37.2 mV |
+| lpf_step: 1 nA step with 7 nA of common tap current | 0.998 nA | 0.982 nA | 0.980 nA | 0.988 nA | 0.980 nA |
+| lpf_step: tau, precharge error | 322 us, -1.86 mV | 264.5 us, -0.95 mV | 264.5 us, -1.22 mV | 322 us, -0.85 mV | 323 us, -1.20 mV |
+| lpf_step: Iq lines g1, g2 over PTAT | 1.012, 1.010 | 1.025, 1.014 | 0.922, 0.978 | 1.058, 1.046 | 0.924, 0.979 |
+| core_ac, schematic: CF, peak gain | 2009 Hz, 7.75 dB | 2361 Hz, 7.42 dB | 2402 Hz, 8.48 dB | 1964 Hz, 7.48 dB | 1986 Hz, 8.30 dB |
+| core_ac, extracted: CF, peak gain | no figure (operating point failed) | 2166 Hz, 7.82 dB | 2203 Hz, 8.93 dB | 1833 Hz, 7.79 dB | 1854 Hz, 8.68 dB |
+| core_ac, schematic: quiescent output current | 3.63 nA | 4.58 nA | 3.50 nA | 4.70 nA | 3.50 nA |
+| core_ac, schematic: splitter headroom | 25.8 UT | 8.78 UT | 25.7 UT | 8.81 UT | 25.7 UT |
+| env: pedestal, rise time | 0.236 nA, 0.85 ms | 0.351 nA, 0.61 ms | 0.220 nA, 0.62 ms | 0.374 nA, 0.83 ms | 0.219 nA, 0.84 ms |
+| env: rise over pedestal at a 1 nA tone | 1.87 | 1.20 | 1.92 | 1.17 | 1.91 |
+| env: smallest translinear gate | 12.8 UT | 4.57 UT | 12.8 UT | 4.59 UT | 12.8 UT |
+| env: Qe line over PTAT | 1.022 | 1.075 | 1.007 | 1.077 | 1.007 |
+| env: power-down current | 0.085 nA | 0.208 nA | 0.062 nA | 0.314 nA | 0.062 nA |
+| ctl: active and power-down current | 0.072, 0.008 nA | 0.458, 0.109 nA | 0.028, 0.004 nA | 0.926, 0.160 nA | 0.028, 0.004 nA |
+
+The core's bench takes its operating point from a settling transient through precharge in the same
+run, with the mirror bank inside the guessed instance, and prints nothing when the operating point
+leaves the settled state. In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C.
+The envelope's smallest translinear gate at the fast crossings is the smoother's diode MDB. The
+maximum cell's own gate reads 4.97 UT at ff, 70 C, 1.08 V and 5.02 UT at ff, 70 C, 1.32 V.
+
+The schematic core at ss with bcs capacitors peaks 20.1% above 2 kHz. The CF row of the
+specification is judged on the extraction, which peaks at 2203 Hz there.
+
+## Channel ac off the supply corners
+
+The channel simulates the extracted core, with the other blocks on schematic. Both runs are from
+`make crossings`.
+
+| Run | CF | Peak gain |
+|---|---|---|
+| `signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32` | no figure (peak at the edge of the sweep) | no figure |
+| `signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08` | 2164 Hz | 7.88 dB |
 
 ## Misses
 
-- The core_ac block bench starts Newton cold, and at both ss crossings it lands in the state with
-  no current in the core (iq_out near 0.1 pA), so it prints no CF. The channel's benches take their
-  guess from a settling transient and do reach the live state there: the channel's ac at ss,
-  0 C, 1.32 V is in the channel crossing runs below.
-- The env block bench stops with a timestep too small on vbp at its power-down edge (13.5 ms) at
-  ss, 0 C, 1.32 V, so it prints nothing there.
-- At ss with bcs capacitors the splitter headroom of the core block bench is 5.74 UT, under the
-  6 UT that the design keeps at the fast corners; the bench sits in the dead state there, so the
-  figure is not that of the running core.
-- The envelope's maximum cell sits near 2.9 UT of gate at ff, 70 C (both supplies), below the
-  4 UT of the design rule for translinear devices.
+- On the extracted core at ss, 0 C, 1.32 V the operating point is not found from the settled state.
+  The core's block bench ends 1010 mV from that state on g2_p and prints nothing, and the channel's
+  ac there peaks at the edge of the sweep, the sign of the state with no current in the core. The
+  settling transient before it ends in the live state (g2_p at 1.018 V), and the schematic core
+  converges there (2009 Hz, 7.75 dB), so the extracted CF and peak gain at this crossing are not
+  known.
 
-These stand in signoff/pending as the crossings item until they are mended.
+The earlier misses are mended. The schematic core's bench reaches the live state at both ss
+crossings, its splitter headroom at ss with bcs capacitors reads 25.7 UT in that state, the env bench
+runs through its power-down edge at ss, 0 C, 1.32 V with first-order Gear, and every translinear
+device of the envelope keeps 4.57 UT or more at every corner and crossing. With the re-sized maximum
+cell the channel benches read, at tt, t_env 2.48 ms with a rise of 2.14 times the no-tone pedestal
+and 213 nW of active power, and 4.73 nA of power-down current at ff_hot (core extracted, other
+blocks on schematic). The wake bench at ff_hot gives no figure, because LPF1's vq rests 43 mV above
+vdda in the power-down state that it writes.
