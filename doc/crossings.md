@@ -8,7 +8,12 @@ below comes from `make block BENCH=... CORNER=...` on the schematic, and the cor
 second time on the extracted core with `CORE=extracted`. `make crossings` runs them all one after the
 other and then the channel's ac off the supply corners.
 
-The block runs are from `make crossings` at the commit that re-sized the envelope's maximum cell.
+The block runs are from `make crossings` at the commit that re-sized the envelope's maximum cell,
+with a 4 ms settling pass in the core's bench. On the extracted core at ss, 0 C, 1.32 V that pass
+left Newton short of the live state, so the pass now runs 8 ms, and the extracted figure there
+comes from `make block BENCH=core_ac CORNER=ss_cold_1v32 CORE=extracted` with it. The longer pass
+leaves the schematic figures at that corner unchanged (2009 Hz, 7.75 dB) and the extracted ones at
+ss with bcs capacitors too (2203 Hz, 8.93 dB).
 
 ## Block benches
 
@@ -21,7 +26,7 @@ The block runs are from `make crossings` at the commit that re-sized the envelop
 | lpf_step: tau, precharge error | 322 us, -1.86 mV | 264.5 us, -0.95 mV | 264.5 us, -1.22 mV | 322 us, -0.85 mV | 323 us, -1.20 mV |
 | lpf_step: Iq lines g1, g2 over PTAT | 1.012, 1.010 | 1.025, 1.014 | 0.922, 0.978 | 1.058, 1.046 | 0.924, 0.979 |
 | core_ac, schematic: CF, peak gain | 2009 Hz, 7.75 dB | 2361 Hz, 7.42 dB | 2402 Hz, 8.48 dB | 1964 Hz, 7.48 dB | 1986 Hz, 8.30 dB |
-| core_ac, extracted: CF, peak gain | no figure (operating point failed) | 2166 Hz, 7.82 dB | 2203 Hz, 8.93 dB | 1833 Hz, 7.79 dB | 1854 Hz, 8.68 dB |
+| core_ac, extracted: CF, peak gain | 1865 Hz, 8.10 dB | 2166 Hz, 7.82 dB | 2203 Hz, 8.93 dB | 1833 Hz, 7.79 dB | 1854 Hz, 8.68 dB |
 | core_ac, schematic: quiescent output current | 3.63 nA | 4.58 nA | 3.50 nA | 4.70 nA | 3.50 nA |
 | core_ac, schematic: splitter headroom | 25.8 UT | 8.78 UT | 25.7 UT | 8.81 UT | 25.7 UT |
 | env: pedestal, rise time | 0.236 nA, 0.85 ms | 0.351 nA, 0.61 ms | 0.220 nA, 0.62 ms | 0.374 nA, 0.83 ms | 0.219 nA, 0.84 ms |
@@ -52,12 +57,11 @@ The channel simulates the extracted core, with the other blocks on schematic. Bo
 
 ## Misses
 
-- On the extracted core at ss, 0 C, 1.32 V the operating point is not found from the settled state.
-  The core's block bench ends 1010 mV from that state on g2_p and prints nothing, and the channel's
-  ac there peaks at the edge of the sweep, the sign of the state with no current in the core. The
-  settling transient before it ends in the live state (g2_p at 1.018 V), and the schematic core
-  converges there (2009 Hz, 7.75 dB), so the extracted CF and peak gain at this crossing are not
-  known.
+- The channel's ac at ss, 0 C, 1.32 V on the extracted core peaks at the edge of the sweep, the sign
+  of the state with no current in the core, so CF and peak gain there have no channel figure. The
+  core's block bench failed the same way on the extraction with a 4 ms settling pass and reaches
+  the live state with an 8 ms pass (1865 Hz, 8.10 dB). The channel's ac bench still settles for
+  4 ms.
 
 The earlier misses are mended. The schematic core's bench reaches the live state at both ss
 crossings, its splitter headroom at ss with bcs capacitors reads 25.7 UT in that state, the env bench

@@ -19,11 +19,12 @@ The closed b loop has a DC loop gain of 20, and plain Newton from no guess does 
 | ss, 0 C, 1.32 V | schematic | 2009 | 7.75 | 3.63 | 25.8 |
 | ss, 0 C, bcs capacitors | schematic | 2402 | 8.48 | 3.50 | 25.7 |
 | ss, 0 C, bcs capacitors (`CORE=extracted`) | extracted | 2203 | 8.93 | 3.50 | 25.7 |
+| ss, 0 C, 1.32 V (`CORE=extracted`, 8 ms pass) | extracted | 1865 | 8.10 | 3.63 | 25.8 |
 
 In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C, far above the 6 UT kept at the fast corners. The 5.74 UT read before belonged to the dead state.
 
-## Open
+## Extracted core
 
-On the extracted core at ss, 0 C, 1.32 V (`make block BENCH=core_ac CORNER=ss_cold_1v32 CORE=extracted`) the operating point still fails from a live settled state (g2_p at 1.018 V) and falls back to the transient one, which ends 1010 mV away on g2_p, so the bench prints nothing there. A run with the channel configuration's abstol of 1e-14 and rshunt of 1e15 failed the same way. The same extraction converges at the other crossings and at ss_cold.
+On the extracted core at ss, 0 C, 1.32 V (`make block BENCH=core_ac CORNER=ss_cold_1v32 CORE=extracted`) the operating point failed from the state at the end of a 4 ms settling pass, although g2_p already sat at its live 1.018 V. ngspice fell back to the transient operating point, which ended 1010 mV away on g2_p, so the bench printed nothing. The channel configuration's abstol of 1e-14 and rshunt of 1e15 did not help. With an 8 ms pass Newton reached the live state (1865 Hz, 8.10 dB, 3.63 nA of output current), so the pass now runs 8 ms. The power-down current is printed only when it is positive, because the failed run had printed -2538 nA.
 
 The schematic core at ss with bcs capacitors peaks 20.1% above 2 kHz. The CF row of the specification is judged on the extraction, whose wiring capacitance brings it to 2203 Hz.
