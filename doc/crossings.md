@@ -66,7 +66,7 @@ The channel simulates the extracted core, with the other blocks on schematic. Bo
 The earlier misses are mended. The schematic core's bench reaches the live state at both ss
 crossings, its splitter headroom at ss with bcs capacitors reads 25.7 UT in that state, the env bench
 runs through its power-down edge at ss, 0 C, 1.32 V with first-order Gear, and every translinear
-device of the envelope keeps 4.57 UT or more at every corner and crossing. With the re-sized maximum
+device of the envelope keeps 4.57 UT or more at rest in the env bench at every corner and crossing. With the re-sized maximum
 cell the channel benches read, at tt, t_env 2.48 ms with a rise of 2.14 times the no-tone pedestal
 and 213 nW of active power, and 4.73 nA of power-down current at ff_hot (core extracted, other
 blocks on schematic). The wake bench at ff_hot gives no figure, because LPF1's vq rests 43 mV above

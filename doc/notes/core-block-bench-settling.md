@@ -10,7 +10,7 @@ The closed b loop has a DC loop gain of 20, and plain Newton from no guess does 
 
 ## Fix
 
-- The bench starts a 4 ms transient from all sources at 0 V, ramps them in 20 us and precharges the capacitors for four clock periods from 40 us, as the channel benches do. The state at its end becomes the guess through the channel's settled-deck script.
+- The bench starts a transient (now 8 ms, see below) from all sources at 0 V, ramps them in 20 us and precharges the capacitors for four clock periods from 40 us, as the channel benches do. The state at its end becomes the guess through the channel's settled-deck script.
 - The mirror bank sits inside the guessed instance together with the core, so its lines are guessed too, and Newton has itl1 = 5000.
 - The quiescent figures and CF are printed only when the operating point stays within 5 mV of the settled state on g2_p, so a fallback to the transient operating point prints nothing.
 
