@@ -20,11 +20,12 @@ option noinit
 
 * SETTLING PASS
 * Newton finds the active state only from a good guess, so the guess is the state at the end of
-* a power-on transient through precharge in the same run.
+* a power-on transient through precharge in the same run. It lasts 8 ms, because at ss, 0 C,
+* 1.32 V the extracted core was still on its way up after 4 ms and Newton fell into the dead state.
 * Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
 * the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
 save v(vdda)
-tran 5u 4m 0 1u
+tran 5u 8m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
 
