@@ -11,9 +11,9 @@ Wake from power-down, with the test tone applied before enable and without it
 .param power_on = 1 bench_hold = 1 tone_scale = 1
 
 * STIMULUS
-* The reference rises with the supplies. The no-tone run keeps the tone 80 dB down (tone_scale),
-* because with the input exactly at rest the two rectifier cells tie and the run stopped with a
-* timestep too small as the bias came on.
+* The reference rises with the supplies in the settling and sleep passes. The no-tone run keeps the
+* tone 80 dB down (tone_scale), because with the input exactly at rest the two rectifier cells tie
+* and the run stopped with a timestep too small as the bias came on.
 von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 ven en 0 pwl(0 0 200u 0 200.02u {vddd})
 btone tone 0 v = {tone_wake * tone_scale * (1 - bench_hold)} * sin(2 * pi * {tone_hz} * time)
@@ -29,29 +29,32 @@ set wr_singlescale
 
 * SEQUENCED RUNS
 * Each is one transient with the sequencer loaded, in second-order Gear (see the sequencer's library
-* file). It starts from the operating point with every source at its value at time 0, so from every
-* node at 0 V. A start with uic left the device charges out of step with those voltages, which kicked
-* floating stack nodes in coch_ctl and coch_env 0.3 V below vss in the first microsecond at ss_cold.
+* file). A channel wakes after a long sleep, so both start in power-down (power_on = 0) with the
+* supplies and the reference up from time 0, en low and the sequencer in reset, and from the state
+* of a sleep pass. Newton alone does not reach that state, because nodes between off devices see
+* less than a femtoamp (see the wake notes).
 if inside = 1
-  shell rm -f wake.dat wake_quiet.dat wake_state.ic
+  shell rm -f wake.dat wake_quiet.dat wake_state.ic sleep.ic
+
+  * SLEEP
+  * A copy of this deck powers on with en low and sleeps 20 ms as an ngspice process of its own. Its
+  * end state holds every channel node through the operating point of both runs below.
+  shell python3 $ROOT/benches/lib/settled_deck.py sleep.cir bench_hold=0 tone_scale=0 --control $ROOT/benches/lib/wake_sleep.spice
+  shell ngspice -b sleep.cir
 
   * WITHOUT THE TONE
   * A copy of this deck with the tone 80 dB down runs as an ngspice process of its own, so that the
   * two channels never share a matrix. A stall there leaves its record short, and a crash leaves
   * none, and the figures then fail.
-  shell python3 $ROOT/benches/lib/settled_deck.py no_tone.cir bench_hold=0 tone_hz=$centre tone_scale=1e-4 --control $ROOT/benches/lib/wake_no_tone.spice
+  shell python3 $ROOT/benches/lib/settled_deck.py no_tone.cir --hold sleep.ic bench_hold=0 power_on=0 tone_hz=$centre tone_scale=1e-4 --control $ROOT/benches/lib/wake_no_tone.spice
   shell ngspice -b no_tone.cir
 
   * WITH THE TONE, AND THE POWER-DOWN STATE
-  * The run stops 150 us in, in power-down with the supplies up and before enable, to write every
-  * node voltage for the check against the rails, and then goes on.
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
+  * The run stops 150 us in, before enable, to write every node voltage for the check against the
+  * rails, and then goes on.
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir --hold sleep.ic bench_hold=0 power_on=0 tone_hz=$centre
   source sequenced.cir
   option maxord=2
-  alter vdda dc = 0
-  alter vddd dc = 0
-  alter vcm dc = 0
-  alter von dc = 0
   save v(en) v(ready_out) v(vddd) v(iref) i(vload_e) i(vdda)
   stop when time > 150u
   tran 2u 6.8m 0 5u

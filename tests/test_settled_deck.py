@@ -75,6 +75,20 @@ def test_main_writes_the_state_and_the_overrides_last(tmp_path, monkeypatch):
         settled_deck.main([str(copy), "tone_hz"])
 
 
+def test_main_holds_the_state_as_initial_conditions(tmp_path, monkeypatch):
+    deck, state, copy = tmp_path / "run.sp", tmp_path / "sleep.ic", tmp_path / "copy.cir"
+    deck.write_text(DECK)
+    state.write_text(STATE)
+    monkeypatch.setattr(settled_deck, "running_deck", lambda: str(deck))
+    assert settled_deck.main([str(copy), "--hold", str(state), "power_on=0"]) == 0
+    assert copy.read_text().splitlines()[-5:] == [
+        "* HELD STATE", ".ic v(xdut.vbp) = 0.969676", ".ic v(xdut.xcore.g1_p) = 0.967618", ".param power_on=0", ".end"]
+    with pytest.raises(OSError):
+        settled_deck.main([str(copy), "--hold", str(tmp_path / "absent.ic")])
+    with pytest.raises(SystemExit):
+        settled_deck.main([str(copy), "--hold", str(state), "--state", str(state)])
+
+
 def test_main_copies_a_control_block_before_the_end(tmp_path, monkeypatch):
     deck, control, copy = tmp_path / "run.sp", tmp_path / "run.control", tmp_path / "copy.cir"
     deck.write_text(DECK)

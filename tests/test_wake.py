@@ -29,7 +29,7 @@ def records(stop=6.8e-3, ripple=0.02):
     return time, tone, quiet
 
 
-def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD)):
+def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD), op_names=None):
     time, tone, silent = records()
     enable = np.where(time >= ENABLE, VDD, 0.0)
     ready = np.where(time >= ENABLE + 227e-6, VDD, 0.0)
@@ -39,8 +39,9 @@ def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD)):
     np.savetxt(folder / "wake.dat", np.column_stack([time, enable, ready, supply, tone, current, reference]))
     if quiet:
         np.savetxt(folder / "wake_quiet.dat", np.column_stack([time, silent]))
+    names = op_names or [f"n{index}" for index in range(len(op_values))]
     (folder / "wake_state.ic").write_text(
-        "* Intermediate Transient Solution\n" + "".join(f".ic v(n{index}) = {value}\n" for index, value in enumerate(op_values)))
+        "* Intermediate Transient Solution\n" + "".join(f".ic v({name}) = {value}\n" for name, value in zip(names, op_values)))
 
 
 def printed(capsys):
@@ -154,9 +155,35 @@ def test_wake_fails_on_a_node_a_few_tens_of_millivolts_outside_the_rails(tmp_pat
     assert printed(capsys)["pd_node_min_v"] == pytest.approx(-0.005)
 
 
+def test_wake_names_the_lowest_and_highest_node_in_either_order(tmp_path, capsys):
+    names = ("xdut.xenv.a", "xdut.xctl.b", "xdut.c")
+    for values in ((0.004, 0.6, 1.203), (1.203, 0.6, 0.004)):
+        write_wake(tmp_path, op_values=values, op_names=names)
+        assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+        output = capsys.readouterr()
+        result = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+        assert result["pd_node_min_v"] == pytest.approx(0.004)
+        assert result["pd_node_max_v"] == pytest.approx(1.203)
+        lowest, highest = (names[0], names[2]) if values[0] < values[2] else (names[2], names[0])
+        assert f"lowest node {lowest} at 0.004 V" in output.err
+        assert f"highest node {highest} at 1.203 V" in output.err
+
+
+def test_wake_names_the_node_furthest_outside_the_rails(tmp_path, capsys):
+    names = ("xdut.xenv.mrs_2", "xdut.mid", "xdut.xcore.vq")
+    write_wake(tmp_path, op_values=(-0.038, 0.4, VDD + 0.02), op_names=names)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "xdut.xenv.mrs_2" in capsys.readouterr().err
+    write_wake(tmp_path, op_values=(-0.02, 0.4, VDD + 0.038), op_names=names)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "xdut.xcore.vq" in capsys.readouterr().err
+
+
 def test_wake_fails_on_a_garbled_operating_point(tmp_path):
     write_wake(tmp_path)
     (tmp_path / "wake_state.ic").write_text(".ic v(n0) = 0\n.ic v(n1) = nonsense\n")
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "wake_state.ic").write_text(".ic v(n0) = 0\n.ic v(n1) = 0.4\n.ic v(n0) = 1.2\n")
     assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
 
 

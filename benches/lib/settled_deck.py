@@ -1,9 +1,11 @@
 """Copy the deck that ngspice is running, without its control section, for a later pass of the same run.
 
-Usage: settled_deck.py OUTPUT [--state FILE] [--control FILE] [NAME=VALUE ...]. The voltages that
-`wrnodev` wrote to FILE become .nodeset lines for the nodes inside xdut only, because guesses on the
-bench's own nodes sent Newton to a dead state. The NAME=VALUE pairs become .param lines at the end,
-which override the deck's own. A --control file holds a .control block that is copied in before
+Usage: settled_deck.py OUTPUT [--state FILE | --hold FILE] [--control FILE] [NAME=VALUE ...]. The
+voltages that `wrnodev` wrote to FILE become .nodeset lines (--state) or .ic lines (--hold) for the
+nodes inside xdut only, because guesses on the bench's own nodes sent Newton to a dead state. The
+.ic lines hold every channel node at its value through the operating point of a transient without
+uic, so the run starts from that state with consistent device charges. The NAME=VALUE pairs become
+.param lines at the end, which override the deck's own. A --control file holds a .control block that is copied in before
 .end, so that the copy can run as an ngspice process of its own.
 """
 
@@ -42,10 +44,10 @@ def circuit_lines(path):
     return lines
 
 
-def state_lines(path, instance="xdut"):
-    """The .ic lines of a wrnodev file for the nodes inside instance, as .nodeset lines."""
+def state_lines(path, instance="xdut", card=".nodeset"):
+    """The .ic lines of a wrnodev file for the nodes inside instance, as card lines."""
     lines = [
-        re.sub(r"^\.ic\b", ".nodeset", line)
+        re.sub(r"^\.ic\b", card, line)
         for line in open(path).read().splitlines()
         if line.lower().startswith(f".ic v({instance}.")
     ]
@@ -66,13 +68,17 @@ def control_lines(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
-    parser.add_argument("--state")
+    states = parser.add_mutually_exclusive_group()
+    states.add_argument("--state")
+    states.add_argument("--hold")
     parser.add_argument("--control")
     parser.add_argument("parameters", nargs="*")
     arguments = parser.parse_intermixed_args(argv)
     lines = circuit_lines(running_deck())
     if arguments.state:
         lines += ["* SETTLED STATE"] + state_lines(arguments.state)
+    if arguments.hold:
+        lines += ["* HELD STATE"] + state_lines(arguments.hold, card=".ic")
     for pair in arguments.parameters:
         name, _, value = pair.partition("=")
         if not name or not value:

@@ -5,10 +5,6 @@ set num_threads=1
 set wr_singlescale
 option noinit
 option maxord=2
-alter vdda dc = 0
-alter vddd dc = 0
-alter vcm dc = 0
-alter von dc = 0
 save i(vload_e)
 tran 2u 6.8m 0 5u
 wrdata wake_quiet.dat i(vload_e)

@@ -30,8 +30,13 @@ def wake(folder):
     enable_time = measure.crossing_time(time, enable, 0.5 * rail, time[0] - 1)
     ready_time = measure.crossing_time(time, ready, 0.5 * rail, enable_time)
     settle, rise, pedestal = measure.envelope_rise(time, envelope, quiet_time, quiet, enable_time)
-    figures = powerdown_state(os.path.join(folder, "wake_state.ic"), rail)
-    figures.update({
+    state = powerdown_state(os.path.join(folder, "wake_state.ic"), rail)
+    for side in ("lowest", "highest"):
+        name, value = state[side]
+        print(f"power-down state: {side} node {name} at {value:.6g} V", file=sys.stderr)
+    return {
+        "pd_node_min_v": state["lowest"][1],
+        "pd_node_max_v": state["highest"][1],
         "t_ready_us": 1e6 * (ready_time - enable_time),
         "t_env_ms": 1e3 * settle,
         "env_rise_ratio": rise / pedestal,
@@ -39,15 +44,14 @@ def wake(folder):
         "env_pedestal_na": 1e9 * pedestal,
         "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, enable_time - 100e-6, enable_time - 10e-6),
         "iref_off_v": measure.window_mean(time, reference, enable_time - 100e-6, enable_time - 10e-6),
-    })
-    return figures
+    }
 
 
 RAIL_TOLERANCE_V = 0.01
 
 
 def powerdown_state(path, rail, tolerance=RAIL_TOLERANCE_V):
-    """Lowest and highest node voltage of the power-down state, which must lie between the rails.
+    """Lowest and highest node of the power-down state as (name, volts), which must lie between the rails.
 
     The record is the `.ic v(node) = value` file that wrnodev writes, one line a node.
     """
@@ -55,21 +59,28 @@ def powerdown_state(path, rail, tolerance=RAIL_TOLERANCE_V):
         lines = [line for line in open(path).read().splitlines() if line.strip() and not line.startswith("*")]
     except OSError as error:
         raise measure.MeasureError(f"{path}: {error}") from error
-    values = []
+    nodes = {}
     for line in lines:
-        match = re.fullmatch(r"\.ic\s+v\([^)]+\)\s*=\s*(\S+)", line.strip())
+        match = re.fullmatch(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line.strip())
         if not match:
             raise measure.MeasureError(f"{path}: unreadable line {line!r}")
+        if match.group(1) in nodes:
+            raise measure.MeasureError(f"{path}: node {match.group(1)} given twice")
         try:
-            values.append(float(match.group(1)))
+            nodes[match.group(1)] = float(match.group(2))
         except ValueError as error:
             raise measure.MeasureError(f"{path}: {error}") from error
-    if len(values) < 2:
-        raise measure.MeasureError(f"{path}: expected the voltages of the power-down state, got {len(values)}")
-    excursion = measure.rail_excursion(values, 0.0, rail)
+    if len(nodes) < 2:
+        raise measure.MeasureError(f"{path}: expected the voltages of the power-down state, got {len(nodes)}")
+    excursion = measure.rail_excursion(list(nodes.values()), 0.0, rail)
+    lowest = min(nodes, key=nodes.get)
+    highest = max(nodes, key=nodes.get)
     if excursion > tolerance:
-        raise measure.MeasureError(f"a node of the power-down state lies {excursion:.3g} V outside the rails")
-    return {"pd_node_min_v": float(np.min(values)), "pd_node_max_v": float(np.max(values))}
+        worst = lowest if -nodes[lowest] >= nodes[highest] - rail else highest
+        raise measure.MeasureError(
+            f"node {worst} of the power-down state lies {excursion:.3g} V outside the rails, at {nodes[worst]:.4g} V")
+    return {"lowest": (lowest, nodes[lowest]), "highest": (highest, nodes[highest])}
+
 
 def tone(folder):
     time, marker, envelope = measure.load(os.path.join(folder, "tone.dat"), 3)
