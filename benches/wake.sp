@@ -32,7 +32,7 @@ set wr_singlescale
 * file). A channel wakes after a long sleep, so both start in power-down (power_on = 0) with the
 * supplies and the reference up from time 0, en low and the sequencer in reset, and from the state
 * of a sleep pass. Newton alone does not reach that state, because nodes between off devices see
-* less than a femtoamp (see the wake notes).
+* less than a femtoamp (see the design note on the wake bench's start from power-down).
 if inside = 1
   shell rm -f wake.dat wake_quiet.dat wake_state.ic sleep.ic
 
