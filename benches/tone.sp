@@ -39,9 +39,9 @@ if inside = 1
   shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
   source sequenced.cir
   option maxord=2
-  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because the
-  * operating point in power-down fell back to a transient one, which crashed ngspice with the
-  * sequencer loaded. It runs second-order Gear (see the sequencer's library file).
+  * The sequenced run starts from every node at 0 V under the supply ramp (uic), because Newton
+  * does not converge in power-down, where many nodes between off devices carry under a
+  * femtoamp. It runs second-order Gear (see the sequencer's library file).
   save v(marker) i(vload_e)
   tran 2u 11m 0 2.5u uic
   wrdata tone.dat v(marker) i(vload_e)

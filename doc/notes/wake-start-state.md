@@ -13,7 +13,7 @@
 ## Fix
 
 - MFU, a 0.15 um / 1 um pMOS gated by act, ties the envelope's foot to vdda in power-down, so the splitter, its mirrors and the Qe reference rest at vdda with every device at zero drain voltage, where their conductance is that of their leakage over UT rather than of their saturated output. It adds a few picoamps through the off foot switch while active.
-- The wake deck resolves 1 fA (abstol=1e-15). Its post script reads every node and branch of the starting point and fails if any lies more than 10 mV outside the rails.
+- The wake deck resolved 1 fA (abstol=1e-15) at the time; every bench now runs at 10 fA (abstol=1e-14). Its post script reads every node and branch of the starting point and fails if any lies more than 10 mV outside the rails.
 - The no-tone run keeps the tone 80 dB down, which moves the envelope by under 0.1 pA.
 
 Before MFU, the deck at 1 fA still started from a point 0.27 V outside the rails once the maximum cell went back to four-high stacks, and the floating nodes included LPF1's splitter nodes in the core, so the tolerance alone does not define a floating node.
