@@ -24,49 +24,53 @@ I-tau ladder lets the CPU sleep until there is sound.
 
 ## Results
 
-The resonator core is drawn, and signoff/core.toml ends SIGNOFF PASS: DRC with no error, LVS
-match, capacitance extraction, the core_cf row on the extracted core at the three corners, and the
-planted layout fault caught by LVS. The channel configuration still simulates the core's
-schematic, because its transient benches on the extracted core run 5 to 10 times longer and
-stalled numerically (signoff/pending). Corners are those of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C, slow capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
+The channel configuration simulates the drawn resonator core: Magic's extraction of
+layout/coch_core.py with every wiring capacitor, its parallel fingers merged back into transistors
+by `make extract` (doc/notes/bench-extracted-fingers.md); the other blocks are simulated from their
+schematics. signoff/core.toml signs off the core alone: DRC with no error, LVS match, capacitance
+extraction and core_cf on the extraction at the three corners, with the planted layout fault caught
+by LVS. Corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow
+capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
-| CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | 1979 | 1822 | 2097 | extracted, core.toml |
-| CF (ac.cf_hz) | 1600 to 2400 Hz | 1982 | 1819 | 2177 | extracted core in the channel (see below) |
-| CF (ac.cf_hz) | 1600 to 2400 Hz | 2141 | 1958 | 2366 | schematic, channel.toml |
-| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 8.08 | 8.69 | 7.94 | extracted core in the channel |
-| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.71 | 8.32 | 7.60 | schematic, channel.toml |
-| Dynamic range (dr.dr_db) | 55 dB or more | 58.2 | 56.9 | 56.6 | schematic |
-| Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.9 | | schematic |
-| Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.124 | | schematic |
-| Active power with tone (power.p_active_nw) | 300 nW or less | 215 | | | schematic |
-| Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.87 | schematic |
-| Enable to ready (wake.t_ready_us) | 300 us or less | 227 | | 227 | pending: the bench stops at ss_cold |
-| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.30 | | 1.86 | pending: the bench stops at ss_cold |
-| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 46.2 | 47.0 | 43.3 | schematic |
-| Ringing (step.ring_ratio) | 0.5 or less | 0.255 | 0.283 | 0.251 | schematic |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.1 | 12.1 | 9.6 | schematic |
+| CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | | 1813 | 2120 | 213 Hz |
+| CF (ac.cf_hz) | 1600 to 2400 Hz | 1978 | 1817 | 2172 | 217 Hz |
+| Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.80 | 8.37 | 7.65 | 1.65 dB |
+| Dynamic range (dr.dr_db) | 55 dB or more | 57.96 | 56.73 | 56.55 | 1.55 dB |
+| Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.40 | | 10.6% |
+| Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.103 | | 0.047 |
+| Active power with tone (power.p_active_nw) | 300 nW or less | 221 | | | 79 nW |
+| Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.92 | 5.08 nA |
+| Enable to ready (wake.t_ready_us) | 300 us or less | 227 | 227 | 227 | 73 us |
+| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.04 | 0.24 ms |
+| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
+| Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | see below | pending | |
 | Model CF against transistors | 5% or less | | | | pending: no model yet |
 | Sequencer bench, reset test, flow | | | | | pending: not built yet |
 
-The figures come from two clean-clone runs of .ci/run on this machine and from single-bench reruns
-(`signoff sim signoff/channel.toml BENCH --corner C`) after the last bench fixes, which are listed
-in doc/notes/bench-input-node-stalls.md; the CI run of the commit gives the figures that count. The
-extracted CF and peak gain in the channel come from `signoff sim signoff/channel.toml ac` with the
-core's layout key set, before the layout key was taken out again. The core is 0.133 mm2 drawn.
+Every figure comes from a single run of `signoff sim signoff/channel.toml BENCH --corner C` (or
+`signoff run signoff/core.toml` for the core alone) on the extracted core, after the splitter
+wiring was shortened (doc/notes/layout-splitter-wiring.md). The ac, power, pd, tone and offset runs
+and startup at tt are on the final drawing; the dr runs at tt and ss_cold, the step runs and the
+wake runs were made with a pMOS tie on each splitter's vq that was later withdrawn
+(doc/notes/lpf-vq-powerdown.md), and all dr runs before the LPF2 Iq line was redrawn finger for
+finger. Those runs were not repeated on the final drawing, and the CI run of the commit gives the
+figures that count. The core is 0.139 mm2 drawn.
 
-The dr bench found its 1 dB compression point at 37.2 mV (tt), 29.6 mV (ss_cold) and 33.4 mV
-(ff_hot) peak differential with the next-stage loads, and an input-referred noise of 32.4, 29.7 and
-34.9 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.81 mV and
-that of the tone bench 14.04 mV, 20 dB and 6 dB below 28.1 mV, the ss_cold figure of an earlier
-clean-clone run; against the latest 29.6 mV they sit 0.45 dB lower. The ff_hot selectivity is from
-a run with the earlier tone of 2.28 and 11.42 mV. The envelope's rise
-at the test tone is 2.01 times its no-tone pedestal at tt. The stretch rows read 58.2 dB of dynamic
-range at best against 65 dB, and 4.87 nA in power-down against 2 nA. The wake figures are from single runs of the
-present one-transient wake deck at tt and ff_hot (rise 2.01 and 1.57 times the no-tone pedestal); at
-ss_cold it stops at a clock edge, and both wake rows stand in signoff/pending.
+The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
+(ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
+33.7 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.80 mV and
+that of the tone bench 14.03 mV, 20 dB and 6 dB below the ss_cold compression point. The envelope's
+rise at the test tone is 2.25, 2.72 and 1.79 times its no-tone pedestal. The stretch rows read
+57.96 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down against 2 nA.
+
+Start-up at ff_hot is pending: on the extracted core, the case that starts with the p lines at vss
+and the n lines at vdda runs into a swing of LPF2's splitter nodes with a 9.3 us period, which
+ngspice follows in 25 ns steps, so the bench does not finish in its 20 minutes
+(doc/notes/core-startup-splitter-swing.md). The figure at ss_cold is in the closing record of the
+CI run.
 
 ## Use
 
@@ -75,6 +79,7 @@ ss_cold it stops at a clock edge, and both wake rows stand in signoff/pending.
 | `make` | builds the netlists, the sequencer library and the core's layout from source into build/ and runs the ac bench at the typical corner |
 | `make test` | what CI runs: the build, the unit tests of the project's measurement code, `signoff run` on signoff/core.toml and signoff/channel.toml, and the pending list |
 | `make layout` | draws the resonator core with layout/coch_core.py into build/layout/coch_core.gds |
+| `make extract` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/extracted/coch_core.merged.spice, the netlist that both configurations simulate |
 | `make plots` | makes doc/core_layout.png from the drawn core |
 | `make block BENCH=... CORNER=...` | one block bench (benches/blocks) at one corner of benches/corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
@@ -92,10 +97,13 @@ simulates the same extracted core inside the channel.
 
 - The sixteen cap_cmim units of 28.1 um form a 4 by 4 array in which every half has one unit in
   each row and column and the two halves of each LPF sit mirrored, so all four centroids coincide.
-- Devices stand in rows, each row with a gate channel below and a drain channel above; each net
-  has one Metal3 track in a channel and a Metal4 spine near its own terminals where it spans
-  channels. The halves of each LPF are drawn in mirrored order about their splitter, and the four
-  b taps are interleaved ABCD DCBA in blocks of five fingers.
+- Devices stand in rows (LPF1, the LPF1 taps, the LPF2 taps, LPF2), each row with a gate channel
+  below and a drain channel above; each net has one Metal3 track in a channel and a Metal4 spine
+  where its tracks are shortest in total. The halves of each LPF are drawn in mirrored order about
+  their splitter, with the devices on the splitter node at the inner end.
+- The four b taps are two blocks of ten fingers, ABCD DCBA, with the splitter taps and the input
+  taps in the middle, and every splitter track keeps a free track on each side. This holds the
+  wiring on each splitter node to 24 to 52 fF (doc/notes/layout-splitter-wiring.md).
 - Every device keeps the finger width of the schematic, because LVS compares only total width and
   short nMOS fingers differ in threshold (doc/notes/layout-finger-width.md). Multi-finger series
   stacks are parallel rows strapped at each inner diffusion.

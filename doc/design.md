@@ -70,8 +70,10 @@ equal:
 - The mirror stacks (12 devices of 3.6 um by 0.13 um) sit under two cascodes on each side. The
   upper pair is gated by the mirror input, so the output side's lower cascode sees the drain of the
   input side's, and both stacks see the same drain.
-- The Iq sink copies a local line (a pU into a 16-device diode under the same two cascodes), so Iq
-  follows the pU and the sink's drain sits at the diode's whatever vq does.
+- The Iq sink copies a local line under the same two cascodes, so Iq follows the pU and the sink's
+  drain sits at the diode's whatever vq does. The line is a copy of the sink itself, finger for
+  finger, fed by as many pU as the sink has fingers (one in LPF1, eight in LPF2), because a
+  one-finger line in LPF2 set most of the spread of Iq under mismatch (doc/notes/core-iq-spread.md).
 
 ## Precharge and capacitors
 
@@ -130,8 +132,9 @@ ff_hot, schematic), which must be at least 1 at every corner.
 - The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv is
   therefore zero during PRECHARGE and the steps of the smoother node never reach it.
 - In power-down MFU ties the foot of the splitter and its mirrors to vdda, so that every node there
-  rests at vdda instead of floating on femtoamps. The maximum cell's 1 nU stacks run near 3 UT of
-  gate at ff_hot, which only shifts com, because M3 copies them at the same gate.
+  rests at vdda instead of floating on femtoamps. The maximum cell's input devices are quarter-nU
+  stacks (sixteen 0.3 um devices in series), so that they keep 5 UT of gate at ff_hot at a quarter of
+  Iu (doc/notes/env-max-cell-gate.md).
 
 The pedestal is a small difference of mirror currents, so it is sensitive to mismatch of the k and e
 stacks (sigma Vt near 2.8 mV each). No row bounds it, and no mismatch run of the envelope was made.

@@ -19,3 +19,21 @@ Iq at the outputs was set through short nMOS stacks of 0.3 um by 0.13 um: the le
 | offset_pct | 9.60% | -21.7 to 24.1% |
 | iq_log | 0.132 | -0.248 to 0.305 |
 | iq_ratio | 0.136 | 0.780 to 1.357 |
+
+## On the extracted core
+
+With the channel on the extracted core, the same 30 samples read 0.203 for iq_log in one run and
+0.143 in the next (`signoff sim signoff/channel.toml offset --corner ss_cold`), with the device
+sizes unchanged and only the draws moved by the order of the extracted devices, so the row sat at
+its limit. A sensitivity run at ss_cold (each core device's threshold moved by its own mismatch
+sigma, one at a time, operating point after precharge, about a third of the 322 devices covered)
+put most of the spread in LPF2's Iq line: its one-finger diode stack (16 devices of 1.2 um, about
+0.024 each in ln Iq), its 1u/8u pU source (0.027), and then the k and s mirror stacks of LPF2's
+halves (0.012 per device). The line is now a copy of LPF2's sink, eight fingers fed by eight pU,
+which costs 3.5 nA more at tt (active power 221 nW against 215).
+
+| run (extracted, ss_cold, 30 samples) | offset_pct sigma | iq_log sigma |
+|---|---|---|
+| one-finger line, first drawing | 10.6% | 0.203 |
+| one-finger line, splitter wiring redrawn | 8.97% | 0.143 |
+| eight-finger line | 9.40% | 0.103 (-0.215 to 0.177) |
