@@ -104,7 +104,8 @@ signoff/pending.
        the voltage of s.
      - ``make block BENCH=lpf_step CORNER=ff_hot`` (7 nA of common tap current, final_common_na);
        the core_ac block bench prints splitter_headroom_ut at ff_hot and at ff, 70 C, 1.08 V; the
-       dr bench at every corner (dynamic_range row).
+       dr bench at every corner on the extracted core (dynamic_range row), which also needed the
+       splitter wiring drawn short (doc/notes/layout-splitter-wiring.md).
    * - 10
      - The leaves took w and l from parameters of their caller and LPF2's splitter carried m on a
        subcircuit, so netgen could not compare the core.
@@ -118,7 +119,8 @@ signoff/pending.
        of its logarithm 0.55), hidden because offset_pct divided by each sample's own current.
      - serious
      - offset_pct divides by the design Iq (0.4 Iref at the run's temperature). The level-shift
-       sinks are gone and the Iq sinks are 16-high stacks of 1.2u/0.13u.
+       sinks are gone, the Iq sinks are 16-high stacks of 1.2u/0.13u, and each Iq line is a copy
+       of its sink finger for finger.
      - offset bench, 30 samples at ss_cold: the offset_sigma row and the project row iq_spread
        (sigma of ln of Iq over the design Iq); tests/test_offset.py.
    * - 12
@@ -127,17 +129,18 @@ signoff/pending.
      - serious
      - The envelope's re-split runs at Iu/4, so the rectified tone dominates the pedestal. t_env
        is taken on the rise over a second transient without the tone in the same deck.
-     - wake bench at every corner (t_env_ms and the ratio of the rise to the no-tone pedestal),
-       which stops at ss_cold in its present form and is listed in signoff/pending;
-       tests/test_wake.py (known answer, swapped records, missing no-tone record).
+     - wake bench at every corner (t_env_ms and the ratio of the rise to the no-tone pedestal,
+       the no-tone record from its own ngspice process); tests/test_wake.py (known answer,
+       swapped records, missing, short or garbled no-tone record).
    * - 13
      - With the channel off, the ideal reference sink pulled iref to -1.27 V, a state that
        silicon never has.
      - serious
      - The PTAT current reaches iref through a cascoded mirror of kit nMOS on its own bench
        supply.
-     - wake bench (its starting operating point is written whole and checked against the rails);
-       pd bench (current with the reference on and the channel off).
+     - wake bench (it wakes from the state after a 20 ms power-down sleep pass, which is written
+       whole at 150 us and checked against the rails within 10 mV); pd bench (current with the
+       reference on and the channel off).
    * - 14
      - Newton guesses fitted as a quadratic in vdd sent ss at 1.32 V to ff_hot's guess and the ac
        bench into a dead state.
@@ -146,7 +149,8 @@ signoff/pending.
        transient through precharge in the same run; the fitted guesses are retired. With the
        extracted core, and at ss_cold, Newton needs up to 5000 iterations from that guess (itl1).
      - ac, dr, step, tone, power, wake and pd benches at every corner; ``make crossings`` runs the
-       ac at ss, 0 C, 1.32 V and at ff, 70 C, 1.08 V.
+       ac at ss, 0 C, 1.32 V (which needs an 8 ms settling pass on the extracted core) and at ff,
+       70 C, 1.08 V; doc/crossings.md also holds the supply sweep at tt.
    * - 15
      - Power grows with level through the b taps (about 410 nW at the tt compression input).
      - minor

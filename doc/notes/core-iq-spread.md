@@ -30,7 +30,7 @@ sigma, one at a time, operating point after precharge, about a third of the 322 
 put most of the spread in LPF2's Iq line: its one-finger diode stack (16 devices of 1.2 um, about
 0.024 each in ln Iq), its 1u/8u pU source (0.027), and then the k and s mirror stacks of LPF2's
 halves (0.012 per device). The line is now a copy of LPF2's sink, eight fingers fed by eight pU,
-which costs 3.5 nA more at tt (active power 221 nW against 215).
+which costs 3.5 nA more at tt (active power 221 nW against 213 nW on the first drawing).
 
 | run (extracted, ss_cold, 30 samples) | offset_pct sigma | iq_log sigma |
 |---|---|---|
