@@ -46,15 +46,15 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.04 | 0.24 ms |
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | see below | pending | |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.3 | pending | 17.0 ms at tt and ss_cold |
 | Model CF against transistors | 5% or less | | | | pending: no model yet |
 | Sequencer bench, reset test, flow | | | | | pending: not built yet |
 
 Every figure comes from a single run of `signoff sim signoff/channel.toml BENCH --corner C` (or
 `signoff run signoff/core.toml` for the core alone) on the extracted core, after the splitter
-wiring was shortened (doc/notes/layout-splitter-wiring.md). The ac, power, pd, tone and offset runs
-and startup at tt are on the final drawing; the dr runs at tt and ss_cold, the step runs and the
-wake runs were made with a pMOS tie on each splitter's vq that was later withdrawn
+wiring was shortened (doc/notes/layout-splitter-wiring.md). The ac, power, pd, tone, wake and offset runs
+and startup at tt and ss_cold are on the final drawing; the dr runs at tt and ss_cold and the step
+runs were made with a pMOS tie on each splitter's vq that was later withdrawn
 (doc/notes/lpf-vq-powerdown.md), and all dr runs before the LPF2 Iq line was redrawn finger for
 finger. Those runs were not repeated on the final drawing, and the CI run of the commit gives the
 figures that count. The core is 0.139 mm2 drawn.
@@ -63,14 +63,13 @@ The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold)
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
 33.7 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.80 mV and
 that of the tone bench 14.03 mV, 20 dB and 6 dB below the ss_cold compression point. The envelope's
-rise at the test tone is 2.25, 2.72 and 1.79 times its no-tone pedestal. The stretch rows read
+rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The stretch rows read
 57.96 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down against 2 nA.
 
 Start-up at ff_hot is pending: on the extracted core, the case that starts with the p lines at vss
 and the n lines at vdda runs into a swing of LPF2's splitter nodes with a 9.3 us period, which
 ngspice follows in 25 ns steps, so the bench does not finish in its 20 minutes
-(doc/notes/core-startup-splitter-swing.md). The figure at ss_cold is in the closing record of the
-CI run.
+(doc/notes/core-startup-splitter-swing.md).
 
 ## Use
 
