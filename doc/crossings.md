@@ -66,8 +66,12 @@ the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/ch
 
 ## Misses
 
-None remain. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the extracted core,
-the core's bench the same, the env bench runs through its power-down edge at ss, 0 C, 1.32 V with
-first-order Gear, the schematic core's splitter headroom at ss with bcs capacitors reads 25.7 UT in
-the live state, and every translinear device of the envelope keeps 4.57 UT or more at rest in the
-env bench at every corner and crossing.
+- The envelope's maximum cell runs at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C, 1.08 V,
+  below the 4 UT kept for translinear devices. A cell of sixteen-high input stacks reached 5 UT
+  (the env rows above at ff 70 C were read with it), but the channel benches failed numerically
+  with it in CI, so the four-high cell stays (doc/notes/env-max-cell-gate.md).
+
+The other misses are mended. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the
+extracted core, the core's bench the same, the env bench runs through its power-down edge at ss,
+0 C, 1.32 V with first-order Gear, and the schematic core's splitter headroom at ss with bcs
+capacitors reads 25.7 UT in the live state.

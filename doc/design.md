@@ -132,9 +132,9 @@ ff_hot, schematic), which must be at least 1 at every corner.
 - The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv is
   therefore zero during PRECHARGE and the steps of the smoother node never reach it.
 - In power-down MFU ties the foot of the splitter and its mirrors to vdda, so that every node there
-  rests at vdda instead of floating on femtoamps. The maximum cell's input devices are quarter-nU
-  stacks (sixteen 0.3 um devices in series), so that they keep 5 UT of gate at ff_hot at a quarter of
-  Iu (doc/notes/env-max-cell-gate.md).
+  rests at vdda instead of floating on femtoamps. The maximum cell's 1 nU stacks run near 3 UT of
+  gate at ff_hot, which only shifts com, because M3 copies them at the same gate
+  (doc/notes/env-max-cell-gate.md).
 
 The pedestal is a small difference of mirror currents, so it is sensitive to mismatch of the k and e
 stacks (sigma Vt near 2.8 mV each). No row bounds it, and no mismatch run of the envelope was made.

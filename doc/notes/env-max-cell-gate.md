@@ -8,7 +8,7 @@ The env block bench (schematic) read the gate of the maximum cell's input device
 
 M1P and M1N were 1 nU stacks (four 0.3 um by 0.13 um devices in series) carrying the larger half of the rebuilt pair, Qe^0.5 = Iu/4 at rest. An nU keeps about 4.5 UT at Iu at ff_hot, and a quarter of that current takes ln 4 = 1.4 UT off its gate.
 
-## Fix
+## Fix tried and withdrawn
 
 M1P and M1N are now 16 devices of 0.3 um by 0.13 um in series, a quarter nU, so they keep the nU's gate voltage at a quarter of its current. M3 copies twice the larger half at the same gate and is the same stack in two fingers (0.6 um, ng = 2). A stack of eight 0.15 um devices, also a quarter nU on paper, read only 3.56 UT at ff_hot because narrow devices conduct more than their width suggests.
 
@@ -34,3 +34,12 @@ Channel benches (`signoff sim signoff/channel.toml BENCH --corner CORNER`, core 
 | power, tt: active power | | 213 nW |
 
 The re-sized cell settles 0.23 ms later at tt. The larger gates on com are the likely cause, because com moves at every handover between the halves, but this was not isolated.
+
+## Withdrawn
+
+In the first clean-clone run of .ci/run with this cell, on the extracted core, five channel runs
+failed numerically where the same benches with the four-high cell had run through: step at tt (the
+operating point failed with NaN on the inputs), wake at tt and dr at ss_cold (the settling pass
+ended in the state with no current in the core), wake at ss_cold (timestep too small on inp at
+275 us) and one of 30 offset samples (operating point failed). The cell went back to four-high
+stacks, and the gate of 2.9 UT at ff, 70 C stands in signoff/pending as the crossings item.
