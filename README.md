@@ -50,14 +50,10 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Model CF against transistors | 5% or less | | | | pending: no model yet |
 | Sequencer bench, reset test, flow | | | | | pending: not built yet |
 
-Every figure comes from a single run of `signoff sim signoff/channel.toml BENCH --corner C` (or
-`signoff run signoff/core.toml` for the core alone) on the extracted core, after the splitter
-wiring was shortened (doc/notes/layout-splitter-wiring.md). The ac, power, pd, tone, wake and offset runs
-and startup at tt and ss_cold are on the final drawing; the dr runs at tt and ss_cold and the step
-runs were made with a pMOS tie on each splitter's vq that was later withdrawn
-(doc/notes/lpf-vq-powerdown.md), and all dr runs before the LPF2 Iq line was redrawn finger for
-finger. Those runs were not repeated on the final drawing, and the CI run of the commit gives the
-figures that count. The core is 0.139 mm2 drawn.
+Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
+on signoff/core.toml and signoff/channel.toml), on the final drawing with the splitter wiring
+shortened (doc/notes/layout-splitter-wiring.md); single `signoff sim` runs made while designing
+gave the same figures. The core is 0.139 mm2 drawn.
 
 The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
@@ -68,8 +64,8 @@ rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The str
 
 Start-up at ff_hot is pending: on the extracted core, the case that starts with the p lines at vss
 and the n lines at vdda runs into a swing of LPF2's splitter nodes with a 9.3 us period, which
-ngspice follows in 25 ns steps, so the bench does not finish in its 20 minutes
-(doc/notes/core-startup-splitter-swing.md).
+ngspice follows in 25 ns steps; one run did not finish in the bench's 20 minutes and the CI run
+stopped at 3.5 ms with a timestep too small on the input node (doc/notes/core-startup-splitter-swing.md).
 
 ## Use
 

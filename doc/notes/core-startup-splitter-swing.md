@@ -5,7 +5,8 @@
 On the extracted core the startup bench at ff_hot did not finish in its 20 minutes
 (`signoff sim signoff/channel.toml startup --corner ff_hot`). The cases from vss and from vdda
 ran through their 32 ms in 6.1 and 3.6 minutes; the case with the p lines at vss and the n lines at
-vdda did not. On the schematic the whole bench took about half a minute at ff_hot.
+vdda did not. In the clean-clone run of .ci/run the same case stopped at 3.54 ms with a timestep too
+small on the input node inp. On the schematic the whole bench took about half a minute at ff_hot.
 
 ## What was seen
 
