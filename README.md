@@ -34,7 +34,7 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
-| CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | | 1813 | 2120 | 213 Hz |
+| CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | 1962 | 1818 | 2124 | 218 Hz |
 | CF (ac.cf_hz) | 1600 to 2400 Hz | 1978 | 1817 | 2172 | 217 Hz |
 | Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.80 | 8.37 | 7.65 | 1.65 dB |
 | Dynamic range (dr.dr_db) | 55 dB or more | 57.96 | 56.73 | 56.55 | 1.55 dB |
