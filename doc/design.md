@@ -162,3 +162,42 @@ passes through the driver MAP and is the control block's largest draw at ff_hot.
 The sequencer synchronises en with two flip-flops, holds PRECHARGE for 4 periods of the 32.768 kHz
 clock and SETTLE for 1, then raises ready, so ready rises 7 to 8 periods after en. When en falls,
 ready falls with the synchronised enable and the bias goes off one period later.
+
+## Sequencer testbench
+
+tb/coch_seq_tb.sv runs coch_seq in Icarus with the channel's real-number model (coch_channel) on
+its outputs and a 32.768 kHz clock. A process in the testbench follows the sequencer's law from
+clk, rst_n and en alone: en passes two synchroniser flip-flops and the state acts on it at the
+next edge, PRECHARGE lasts 4 periods and SETTLE 1, ready follows the synchronised en, and rst_n
+clears everything at once and is released through two flip-flops. The outputs are compared with
+the law 1 ns after every rising edge and after every assertion of rst_n. Separate checks hold the
+law's own statements without that process:
+
+- the outputs change only on a rising clock edge or while rst_n is low
+- pre_en stays high for exactly 4 clock edges and ready rises on the edge after pre_en falls
+- the outputs are all low on the third edge after en falls, and ready falls before bias_en
+- ready is high only while the model is in READY, pre_en only while it is in PRECHARGE, and the
+  model is OFF whenever bias_en is low
+
+| Cases | Variants |
+|---|---|
+| wake from OFF, then en dropped in READY | en changed with the clock high and low |
+| en pulses in OFF | between two edges, and sampled by 1, 2 or 3 edges |
+| en dropped in PRECHARGE (each of its 4 periods), SETTLE and READY | both clock phases, en left low or raised again after 1 or 2 periods |
+| rst_n asserted in PRECHARGE, SETTLE and READY with the clock running | both phases, en low or high at the release |
+| rst_n asserted and released with the clock stopped | stopped high and low |
+| en held through a clock stop in each PRECHARGE period, SETTLE and READY | stopped high and low |
+| en dropped while the clock is stopped | |
+
+Every failure prints one line with the case, the time and what was expected, and the bench ends
+with `failures = N`. A run with fewer than 1000 checks counts as a failure.
+
+tb/coch_seq_reset_tb.sv drives X and Z on clk, en and rst_n until rst_n is asserted, keeps clk and
+en stepping through X, Z, 0 and 1 while it is low, then releases it with en low and a running
+clock and wakes the sequencer once. It counts every output bit that is X or Z 1 ns after each
+clock edge of the 20 periods after the release (unknown_outputs). Note that Verilog's
+X-optimism hides an unreset state, count or active_q register in this RTL (an unknown case
+selector takes the default branch, and ready is gated by the synchronised en, which the reset
+clears), so the
+test catches an unreset output register only. tb/run.sh compiles either bench with
+`iverilog -g2012` and fails when compilation or simulation fails or the figure is missing.
