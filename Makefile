@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots ac unit signoff pending test block crossings clean
+.PHONY: all netlists cosim layout extract plots ac flow unit signoff pending test block crossings clean
 
 all: netlists cosim layout extract ac
 
@@ -65,6 +65,11 @@ doc/core_layout.png: $(LAYOUT) layout/plot.py
 # TYPICAL RESPONSE
 ac: netlists cosim extract
 	signoff sim signoff/channel.toml ac --corner tt
+
+# SEQUENCER FLOW
+# the stock OpenROAD flow on coch_seq, under build/flow
+flow:
+	flow/run.sh
 
 # CHECKS
 unit:
