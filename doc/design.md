@@ -162,3 +162,35 @@ passes through the driver MAP and is the control block's largest draw at ff_hot.
 The sequencer synchronises en with two flip-flops, holds PRECHARGE for 4 periods of the 32.768 kHz
 clock and SETTLE for 1, then raises ready, so ready rises 7 to 8 periods after en. When en falls,
 ready falls with the synchronised enable and the bias goes off one period later.
+
+## Sequencer layout
+
+coch_seq goes through the stock OpenROAD flow for ihp-sg13g2 (`make flow`, configuration and
+constraints in flow/). The flow repairs both the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+Liberty corners, with a hold margin of 0.1 ns. The design is 13 flip-flops and about 20 gates, so
+the core is set by the platform's power grid rather than by the cells: a 60 um core in a 100 um die
+(doc/notes/seq-flow-floorplan.md). The following settings depart from the platform's defaults:
+
+- routing tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and a global
+  routing layer adjustment of 0.3
+- clock tree clusters of 8 sinks at most, for the Liberty fanout limit of 8
+- filler cells without decaps, placed before detailed routing so that the router sees them
+
+The constraints time the 32.768 kHz clock with 0.1 ns of uncertainty, a fifth of the period as
+input delay on en and rst_n and as output delay on bias_en, pre_en and ready (0 for hold), and
+derates of 5% early and late. en and the release of rst_n pass through their own two-stage
+synchronisers, so their timing only matters at the first stage.
+
+The figures are read from a separate OpenSTA session for each corner on the routed netlist and the
+flow's extracted SPEF, with the clock propagated.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Detailed routing violations | 0 | |
+| Worst setup slack | 24412.7 ns | slow |
+| Worst hold slack | 0.091 ns | fast |
+| Leakage | 27.6 nW | fast (-40 C) |
+
+These come from `signoff sim signoff/channel.toml seq_flow --corner tt` on the routed layout with
+the flow's extracted parasitics. Leakage at the slow corner (125 C) is 57.1 nW. The fast Liberty is
+characterised at -40 C, so its leakage understates the sequencer's at 70 C.
