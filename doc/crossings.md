@@ -29,18 +29,19 @@ ss with bcs capacitors too (2203 Hz, 8.93 dB).
 | core_ac, extracted: CF, peak gain | 1865 Hz, 8.10 dB | 2166 Hz, 7.82 dB | 2203 Hz, 8.93 dB | 1833 Hz, 7.79 dB | 1854 Hz, 8.68 dB |
 | core_ac, schematic: quiescent output current | 3.63 nA | 4.58 nA | 3.50 nA | 4.70 nA | 3.50 nA |
 | core_ac, schematic: splitter headroom | 25.8 UT | 8.78 UT | 25.7 UT | 8.81 UT | 25.7 UT |
-| env: pedestal, rise time | 0.236 nA, 0.85 ms | 0.351 nA, 0.61 ms | 0.220 nA, 0.62 ms | 0.374 nA, 0.83 ms | 0.219 nA, 0.84 ms |
+| env: pedestal, rise time | 0.236 nA, 0.85 ms | 0.354 nA, 0.61 ms | 0.220 nA, 0.62 ms | 0.378 nA, 0.83 ms | 0.219 nA, 0.84 ms |
 | env: rise over pedestal at a 1 nA tone | 1.87 | 1.20 | 1.92 | 1.17 | 1.91 |
-| env: smallest translinear gate | 12.8 UT | 4.57 UT | 12.8 UT | 4.59 UT | 12.8 UT |
+| env: smallest translinear gate | 12.8 UT | 4.54 UT | 12.8 UT | 4.59 UT | 12.8 UT |
 | env: Qe line over PTAT | 1.022 | 1.075 | 1.007 | 1.077 | 1.007 |
-| env: power-down current | 0.085 nA | 0.208 nA | 0.062 nA | 0.314 nA | 0.062 nA |
+| env: power-down current | 0.085 nA | 0.213 nA | 0.062 nA | 0.320 nA | 0.062 nA |
 | ctl: active and power-down current | 0.072, 0.008 nA | 0.458, 0.109 nA | 0.028, 0.004 nA | 0.926, 0.160 nA | 0.028, 0.004 nA |
 
 The core's bench takes its operating point from a settling transient through precharge in the same
 run, with the mirror bank inside the guessed instance, and prints nothing when the operating point
 leaves the settled state. In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C.
-The envelope's smallest translinear gate at the fast crossings is the smoother's diode MDB. The
-maximum cell's own gate reads 4.97 UT at ff, 70 C, 1.08 V and 5.02 UT at ff, 70 C, 1.32 V.
+The env rows are from `make block BENCH=env CORNER=...` with the twelve-high maximum cell, and
+the other rows from `make crossings` as above. The envelope's smallest translinear gate at the fast
+crossings is 4.54 UT, above the 4 UT kept for translinear devices.
 
 The schematic core at ss with bcs capacitors peaks 20.1% above 2 kHz. The CF row of the
 specification is judged on the extraction, which peaks at 2203 Hz there.
@@ -66,12 +67,12 @@ the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/ch
 
 ## Misses
 
-- The envelope's maximum cell runs at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C, 1.08 V,
-  below the 4 UT kept for translinear devices. A cell of sixteen-high input stacks reached 5 UT
-  (the env rows above at ff 70 C were read with it), but the channel benches failed numerically
-  with it in CI, so the four-high cell stays (doc/notes/env-max-cell-gate.md).
+None stands. The envelope's maximum cell ran at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C,
+1.08 V with four-high input stacks. A sixteen-high cell reached 5 UT but five channel runs failed
+numerically with it in CI. The twelve-high cell that replaced it keeps 4.54 UT, and the channel runs
+that had failed run through with it (doc/notes/env-max-cell-gate.md).
 
-The other misses are mended. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the
-extracted core, the core's bench the same, the env bench runs through its power-down edge at ss,
-0 C, 1.32 V with first-order Gear, and the schematic core's splitter headroom at ss with bcs
-capacitors reads 25.7 UT in the live state.
+The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the extracted core, the core's
+bench the same, the env bench runs through its power-down edge at ss, 0 C, 1.32 V with first-order
+Gear, and the schematic core's splitter headroom at ss with bcs capacitors reads 25.7 UT in the live
+state.

@@ -43,3 +43,24 @@ operating point failed with NaN on the inputs), wake at tt and dr at ss_cold (th
 ended in the state with no current in the core), wake at ss_cold (timestep too small on inp at
 275 us) and one of 30 offset samples (operating point failed). The cell went back to four-high
 stacks, and the gate of 2.9 UT at ff, 70 C stands in signoff/pending as the crossings item.
+
+## Twelve-high cell
+
+M1P and M1N are now 12 devices of 0.3 um by 0.13 um in series, a third of an nU, and M3 is the same
+stack in two fingers. Longer gates in a four-high stack were tried first in the env block bench at
+ff_hot and lost far more gate than they gained, because the threshold falls with length: 0.26 um
+gates left 0.31 UT on the gate of the maximum cell and 0.39 um gates 0.11 UT.
+
+| Env block bench, schematic (`make block BENCH=env CORNER=...`) | smallest translinear gate | rise over pedestal at 1 nA | rise time |
+|---|---|---|---|
+| ff_hot | 4.59 UT | 1.19 | 0.61 ms |
+| ff, 70 C, 1.08 V | 4.54 UT | 1.20 | 0.61 ms |
+| ff, 70 C, wcs capacitors | 4.59 UT | 1.17 | 0.83 ms |
+
+The smallest gate there is again the smoother's diode MDB or the cell itself, both above 4 UT.
+
+The four channel runs that had failed numerically with the sixteen-high cell ran through with the
+twelve-high one (`signoff sim signoff/channel.toml BENCH --corner C`, core extracted): step at tt
+(ring ratio 0.258), wake at tt (t_env 2.50 ms, rise 2.27 times the pedestal of 0.240 nA), wake at
+ss_cold (t_env 2.76 ms, rise 2.72 times) and dr at ss_cold (56.73 dB). Why the sixteen-high stacks
+failed was not found; they carry four more internal nodes each at a few picoamps.
