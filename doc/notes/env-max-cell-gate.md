@@ -64,3 +64,5 @@ twelve-high one (`signoff sim signoff/channel.toml BENCH --corner C`, core extra
 (ring ratio 0.258), wake at tt (t_env 2.50 ms, rise 2.27 times the pedestal of 0.240 nA), wake at
 ss_cold (t_env 2.76 ms, rise 2.72 times) and dr at ss_cold (56.73 dB). Why the sixteen-high stacks
 failed was not found; they carry four more internal nodes each at a few picoamps.
+The offset run at ss_cold with 30 samples ran through as well (offset sigma 9.40%, sigma of
+ln(Iq / design Iq) 0.103, `signoff sim signoff/channel.toml offset --corner ss_cold`).
