@@ -18,8 +18,10 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
 * First-order Gear (backward Euler), because the second-order method stalled with a NaN solution
 * at 0.885 ms at tt in the split case, when the two outputs cross and the envelope rectifier hands
-* over from one half to the other.
-.option method=gear maxord=1 reltol=1e-4
+* over from one half to the other. The voltage tolerance is 10 uV instead of 1 uV, because at ff_hot
+* on the extracted core the split case stopped at 3.5 ms with a timestep too small on inp while
+* LPF2's splitter rings at about 100 kHz.
+.option method=gear maxord=1 reltol=1e-4 vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,24 +31,19 @@ option noinit
 * The start-up cases begin from an operating point with the capacitors held at the rails, and
 * Newton reaches it only from a good guess for the rest of the channel, so the guess is the state
 * at the end of a power-on transient through precharge, in steps of at most 1 us (see ac.sp).
+shell rm -f startup_vss.dat startup_vdda.dat startup_split.dat
 save v(vdda)
 tran 5u 4m 0 1u
 wrnodev settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py held.cir --state settled.ic power_on=0 precharge=0
 
 * START-UP CASES
-source held.cir
-save i(vload_p) i(vload_n) i(vload_e)
-tran 10u 32m 0 50u
-wrdata startup_vss.dat i(vload_p) i(vload_n) i(vload_e)
-alterparam start_p = 1
-alterparam start_n = 1
-reset
-tran 10u 32m 0 50u
-wrdata startup_vdda.dat i(vload_p) i(vload_n) i(vload_e)
-alterparam start_p = 0
-reset
-tran 10u 32m 0 50u
-wrdata startup_split.dat i(vload_p) i(vload_n) i(vload_e)
+* Each case runs as an ngspice process of its own, and the three run side by side. On the extracted
+* core at ff_hot the split case rings through LPF2's splitter for about 2 ms at 25 ns steps, which
+* took 11 minutes of its own, and in one process after the other two cases it stopped with a
+* timestep too small. A case that stops leaves its record short, and the figure then fails.
+shell python3 $ROOT/benches/lib/settled_deck.py case_vss.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=0 --control $ROOT/benches/lib/startup_vss.spice
+shell python3 $ROOT/benches/lib/settled_deck.py case_vdda.cir --state settled.ic power_on=0 precharge=0 start_p=1 start_n=1 --control $ROOT/benches/lib/startup_vdda.spice
+shell python3 $ROOT/benches/lib/settled_deck.py case_split.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=1 --control $ROOT/benches/lib/startup_split.spice
+shell sh $ROOT/benches/lib/side_by_side.sh case_vss.cir case_vdda.cir case_split.cir
 .endc
 .end

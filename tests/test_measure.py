@@ -292,6 +292,15 @@ def test_figures_of_the_startup_bench_take_the_latest_case(tmp_path, capsys, slo
     assert printed_figures(capsys)["t_start_ms"] == pytest.approx(3 * math.log(9 / 0.1), rel=0.01)
 
 
+def test_figures_of_the_startup_bench_fail_on_a_case_that_stops_early(tmp_path, capsys):
+    write_startup(tmp_path, "vss")
+    time = np.linspace(0, 20e-3, 20001)
+    current = np.full_like(time, 4e-9)
+    write_record(tmp_path / "startup_split.dat", time, current, current, current)
+    assert figures.main(["startup", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 DR_SCALE = 42e-3
 DR_DENSITY = 1e-6
 DR_AMPLITUDES = (2e-3, 8e-3, 16e-3, 24e-3, 32e-3, 40e-3, 48e-3, 56e-3, 64e-3, 80e-3)

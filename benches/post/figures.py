@@ -134,10 +134,15 @@ def offset(folder):
     return {"offset_pct": 100 * (plus - minus) / iq, "iq_ratio": ratio, "iq_log": float(np.log(ratio))}
 
 
+STARTUP_STOP = 32e-3
+
+
 def startup(folder):
     latest = 0.0
     for rail in ("vss", "vdda", "split"):
         time, *signals = measure.load(os.path.join(folder, f"startup_{rail}.dat"), 4)
+        if time[-1] < STARTUP_STOP * (1 - 1e-6):
+            raise measure.MeasureError(f"the {rail} case stops at {time[-1]:g} s, before {STARTUP_STOP:g} s")
         latest = max(latest, measure.start_time(time, signals))
     return {"t_start_ms": 1e3 * latest}
 

@@ -1,0 +1,10 @@
+* START-UP CASE OF THE STARTUP BENCH: EVERY CAPACITOR FROM VDDA
+* The control block of one start-up case, which runs as an ngspice process of its own.
+.control
+set num_threads=1
+set wr_singlescale
+option noinit
+save i(vload_p) i(vload_n) i(vload_e)
+tran 10u 32m 0 50u
+wrdata startup_vdda.dat i(vload_p) i(vload_n) i(vload_e)
+.endc
