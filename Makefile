@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots ac flow unit signoff pending test block crossings clean
+.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings clean
 
 all: netlists cosim layout extract ac
 
@@ -61,6 +61,14 @@ plots: doc/core_layout.png
 
 doc/core_layout.png: $(LAYOUT) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
+
+# DATASHEET CURVES
+# from the records of the last `make test` (signoff run of the channel), with CF over temperature
+# from an ac run at tt
+datasheet: netlists cosim extract
+	@test -d $(BUILD)/signoff/channel/spec/ac || { echo "no channel run in $(BUILD)/signoff/channel: run make test first" >&2; exit 1; }
+	signoff sim signoff/channel.toml ac --corner tt --at temp=0,27,70 -j 3 --out $(BUILD)/datasheet/temperature
+	$(PYTHON) benches/post/datasheet.py --spec $(BUILD)/signoff/channel/spec --temperature $(BUILD)/datasheet/temperature/spec --out doc
 
 # TYPICAL RESPONSE
 ac: netlists cosim extract
