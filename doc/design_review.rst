@@ -29,7 +29,9 @@ covers it.
      - Sub-nanoamp lines are pMOS; every diode-connected and translinear device keeps Vgs and Vds of
        4 UT or more at ff_hot; nMOS sinks are series stacks of short devices.
      - ``make block BENCH=bias`` at every corner (line ratios to iref, Vgs over UT of each diode);
-       the ac bench at ff_hot.
+       ``make block BENCH=env`` (smallest translinear gate; the envelope's maximum cell keeps 2.9 UT at
+       ff, 70 C, listed in signoff/pending); the ac
+       bench at ff_hot.
    * - 3
      - With consecutive extrema, the nominal resonator reads 0.495 against the 0.5 limit and b = 21
        fails.
@@ -178,9 +180,10 @@ signoff/pending.
      - The tone sits at the CF of an ac pass in the same deck (tone, power, wake, pd); each tone
        of the selectivity bench follows its own silence; compression is taken with the diode
        loads of the next stage; start-up adds a case with the p lines at vss and the n lines at
-       vdda.
+       vdda, each case an ngspice process of its own.
      - the benches at every corner; tests/test_measure.py has a known answer for every bench's
-       figures.
+       figures. On the extracted core at ff_hot the split start-up case rings through LPF2's
+       splitter for about 2 ms before it settles (doc/notes/core-startup-splitter-swing.md).
    * - 19
      - ienv dipped to -0.2 nA at the bias_en edge, and coch_ctl drew 15.4 nA while active at
        ff_hot.

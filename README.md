@@ -78,6 +78,8 @@ stopped at 3.5 ms with a timestep too small on the input node (doc/notes/core-st
 | `make plots` | makes doc/core_layout.png from the drawn core |
 | `make block BENCH=... CORNER=...` | one block bench (benches/blocks) at one corner of benches/corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
+| `make flow` | runs the kit's stock OpenROAD flow on coch_seq under build/flow and prints the routing violations, the worst setup and hold slack of the slow and fast corners and the fast corner's leakage |
+| `make datasheet` | draws the datasheet's curves into doc/ from the records of the last `make test`, with an ac run over temperature |
 
 The sign-off tool `signoff` is a tool that this project needs; it must be on the PATH. Only
 SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands
@@ -114,6 +116,8 @@ design failure met, with its cause and fix.
 ## Tools
 
 ngspice 45 with the kit's OSDI models, xschem, Verilator (through `ngspice vlnggen` for d_cosim),
-KLayout, Magic and netgen (through `signoff`), Python 3 with NumPy and pytest, and `signoff`.
-`.ci/run` installs make, g++ and patch from Debian where they are missing and the Python packages
-from PyPI, and checks for the rest.
+Icarus Verilog (the sequencer's testbench and reset test), OpenROAD, Yosys and OpenSTA (the
+sequencer's flow, from the stock OpenROAD-flow-scripts in $FLOW_HOME), KLayout, Magic and netgen
+(through `signoff`), Python 3 with NumPy and pytest (matplotlib for `make datasheet`), and
+`signoff`. `.ci/run` installs make, g++ and patch from Debian where they are missing and the Python
+packages from PyPI, and checks for the rest.

@@ -39,9 +39,11 @@ ss with bcs capacitors too (2203 Hz, 8.93 dB).
 The core's bench takes its operating point from a settling transient through precharge in the same
 run, with the mirror bank inside the guessed instance, and prints nothing when the operating point
 leaves the settled state. In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C.
-The env rows are from `make block BENCH=env CORNER=...` with the twelve-high maximum cell, and
-the other rows from `make crossings` as above. The envelope's smallest translinear gate at the fast
-crossings is 4.54 UT, above the 4 UT kept for translinear devices.
+The env rows are from `make block BENCH=env CORNER=...` with a twelve-high maximum cell that was
+later withdrawn, and the other rows from `make crossings` as above. With the four-high cell that the
+channel keeps, the env bench at ff_hot reads 2.97 UT on the maximum cell's gate, a pedestal of
+0.410 nA and a rise of 1.19 (0.376 nA and 1.19 with the twelve-high cell), and 2.92 UT at ff, 70 C,
+1.08 V.
 
 The schematic core at ss with bcs capacitors peaks 20.1% above 2 kHz. The CF row of the
 specification is judged on the extraction, which peaks at 2203 Hz there.
@@ -67,12 +69,13 @@ the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/ch
 
 ## Misses
 
-None stands. The envelope's maximum cell ran at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C,
-1.08 V with four-high input stacks. A sixteen-high cell reached 5 UT but five channel runs failed
-numerically with it in CI. The twelve-high cell that replaced it keeps 4.54 UT, and the channel runs
-that had failed run through with it (doc/notes/env-max-cell-gate.md).
+- The envelope's maximum cell runs at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C, 1.08 V,
+  below the 4 UT kept for translinear devices. Cells of sixteen-high and twelve-high input stacks
+  reached 5.0 and 4.5 UT (the env rows above at ff, 70 C were read with the twelve-high cell), but
+  the channel benches lost their operating point with them in CI, so the four-high cell stays
+  (doc/notes/env-max-cell-gate.md).
 
-The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the extracted core, the core's
-bench the same, the env bench runs through its power-down edge at ss, 0 C, 1.32 V with first-order
-Gear, and the schematic core's splitter headroom at ss with bcs capacitors reads 25.7 UT in the live
-state.
+The other misses are mended. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the
+extracted core, the core's bench the same, the env bench runs through its power-down edge at ss,
+0 C, 1.32 V with first-order Gear, and the schematic core's splitter headroom at ss with bcs
+capacitors reads 25.7 UT in the live state.

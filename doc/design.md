@@ -132,10 +132,9 @@ ff_hot, schematic), which must be at least 1 at every corner.
 - The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv is
   therefore zero during PRECHARGE and the steps of the smoother node never reach it.
 - In power-down MFU ties the foot of the splitter and its mirrors to vdda, so that every node there
-  rests at vdda instead of floating on femtoamps.
-- The maximum cell's input stacks are twelve devices of 0.3 um by 0.13 um in series, a third of an
-  nU, so that they keep 4.5 UT of gate at a quarter of Iu at ff_hot. Longer gates would lose more
-  threshold than they gain in W/L (doc/notes/env-max-cell-gate.md).
+  rests at vdda instead of floating on femtoamps. The maximum cell's 1 nU stacks run near 3 UT of
+  gate at ff_hot, which only shifts com, because M3 copies them at the same gate
+  (doc/notes/env-max-cell-gate.md).
 
 The pedestal is a small difference of mirror currents, so it is sensitive to mismatch of the k and e
 stacks (sigma Vt near 2.8 mV each). No row bounds it, and no mismatch run of the envelope was made.

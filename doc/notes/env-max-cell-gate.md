@@ -44,7 +44,7 @@ ended in the state with no current in the core), wake at ss_cold (timestep too s
 275 us) and one of 30 offset samples (operating point failed). The cell went back to four-high
 stacks, and the gate of 2.9 UT at ff, 70 C stands in signoff/pending as the crossings item.
 
-## Twelve-high cell
+## Twelve-high cell, tried and withdrawn
 
 M1P and M1N are now 12 devices of 0.3 um by 0.13 um in series, a third of an nU, and M3 is the same
 stack in two fingers. Longer gates in a four-high stack were tried first in the env block bench at
@@ -66,3 +66,11 @@ ss_cold (t_env 2.76 ms, rise 2.72 times) and dr at ss_cold (56.73 dB). Why the s
 failed was not found; they carry four more internal nodes each at a few picoamps.
 The offset run at ss_cold with 30 samples ran through as well (offset sigma 9.40%, sigma of
 ln(Iq / design Iq) 0.103, `signoff sim signoff/channel.toml offset --corner ss_cold`).
+
+In the next clean-clone run of .ci/run with the twelve-high cell (core extracted), every channel run
+gave its figure except the ac bench at ss_cold: after its 8 ms settling pass, Newton failed from the
+settled state (gmin and source stepping both failed) and ngspice's transient fallback left the core
+in the state with no current, so the response peaked at the edge of the sweep. With the four-high
+cell the same bench converges directly. The sixteen- and twelve-high cells both add sub-nanoamp
+internal nodes that the settled guesses do not hold, and the cell went back to four-high stacks.
+The gate of 2.9 UT at ff, 70 C stands in signoff/pending as the crossings item, after two attempts.
