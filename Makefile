@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots ac unit signoff pending test block crossings clean
+.PHONY: all netlists cosim layout extract plots ac unit signoff pending test block crossings model model-curves clean
 
 all: netlists cosim layout extract ac
 
@@ -125,6 +125,17 @@ crossings: netlists cosim extract
 	done
 	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
 	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
+
+# CHANNEL MODEL
+# make model CORNER=ss_cold runs the model bench at one corner; model-curves runs it at tt and draws
+# doc/model_level.png and doc/model_ladder.png from its parameters, with transistor spot checks
+model: netlists extract
+	signoff sim signoff/channel.toml model --corner $(CORNER)
+
+model-curves: netlists extract
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/channel.toml model --corner tt
+	$(PYTHON) model/curves.py --spot
 
 clean:
 	rm -rf $(BUILD)
