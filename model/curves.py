@@ -84,11 +84,7 @@ def model_levels(folder, parameters_text, frequency, iref, vdda):
                     f"-Pcoch_level.levels={len(LEVELS)}", f"-Pcoch_level.frequency={frequency}",
                     f"-Pcoch_level.iref={iref}", f"-Pcoch_level.vdda={vdda}", bench.MODEL, LEVEL], check=True)
     output = subprocess.run(["vvp", "-n", binary], cwd=folder, check=True, capture_output=True, text=True).stdout
-    rows = sorted(tuple(float(word) for word in line.split()[1:]) for line in output.splitlines()
-                  if line.startswith("level "))
-    if len(rows) != len(LEVELS):
-        raise fit.MeasureError(f"expected {len(LEVELS)} levels, read {len(rows)}")
-    amplitude, out, envelope, supply = (np.array(column) for column in zip(*rows))
+    amplitude, out, envelope, supply = fit.model_levels(output, len(LEVELS))
     return amplitude, out, envelope, supply * vdda
 
 

@@ -207,6 +207,26 @@ def model_response(text, tones):
     return frequency[1:], gain[1:], float(gain[0])
 
 
+def model_levels(text, levels):
+    """Input amplitude, output amplitude, mean envelope and mean supply current of each level line."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("level "):
+            try:
+                rows.append(tuple(float(word) for word in line.split()[1:5]))
+            except ValueError as error:
+                raise MeasureError(f"unreadable line {line!r}") from error
+            if len(rows[-1]) != 4:
+                raise MeasureError(f"unreadable line {line!r}")
+    if len(rows) != levels:
+        raise MeasureError(f"expected {levels} levels, read {len(rows)}")
+    rows.sort()
+    columns = [np.array(column) for column in zip(*rows)]
+    if not all(np.all(np.isfinite(column)) for column in columns) or np.any(columns[0] <= 0):
+        raise MeasureError("a level line holds a value that is not finite, or no input")
+    return columns
+
+
 def cf_error_pct(model_cf, channel_cf):
     """Distance of the model's CF from the channel's, in percent of the channel's."""
     if not (model_cf > 0 and channel_cf > 0):

@@ -296,6 +296,21 @@ def test_model_response_rejects_missing_or_garbled_lines(text):
         fit.model_response(text, 2)
 
 
+def test_model_levels_sorts_by_input():
+    text = "level 1e-2 8e-9 5e-9 3.8e-7\nlevel 1e-3 9e-10 7e-10 1.4e-7\n"
+    amplitude, output, envelope, supply = fit.model_levels(text, 2)
+    assert list(amplitude) == [1e-3, 1e-2] and list(output) == [9e-10, 8e-9]
+    assert list(envelope) == [7e-10, 5e-9] and list(supply) == [1.4e-7, 3.8e-7]
+
+
+@pytest.mark.parametrize("text", ["level 1e-2 8e-9 5e-9 3.8e-7\n", "level 1e-2 8e-9 5e-9\nlevel 1e-3 9e-10 7e-10 1e-7\n",
+                                  "level 1e-2 8e-9 5e-9 nan\nlevel 1e-3 9e-10 7e-10 1e-7\n",
+                                  "level 1e-2 8e-9 x 1e-7\nlevel 1e-3 9e-10 7e-10 1e-7\n"])
+def test_model_levels_reject_missing_or_garbled_lines(text):
+    with pytest.raises(fit.MeasureError):
+        fit.model_levels(text, 2)
+
+
 def test_cf_error_in_both_directions():
     assert fit.cf_error_pct(2100.0, 2000.0) == pytest.approx(5.0)
     assert fit.cf_error_pct(1900.0, 2000.0) == pytest.approx(5.0)
@@ -304,3 +319,65 @@ def test_cf_error_in_both_directions():
         fit.cf_error_pct(2000.0, 0.0)
     with pytest.raises(fit.MeasureError):
         fit.cf_error_pct(float("nan"), 2000.0)
+
+
+# PARAMETERS FROM THE BLOCK RECORDS
+
+def write_block_records(folder, act_high=False):
+    """Records of the block runs with known parameters, as the decks write them."""
+    frequency = np.geomspace(100, 10e3, 41)
+    s = 2j * np.pi * frequency
+    iin = 178e-9 / (1 + s * 5e-6)
+    lpf1 = -iin * 19.8 / ((1 + s * 330e-6) * (1 + s * 1.5e-6))
+    lpf2 = iin * 0.995 / ((1 + s * 346e-6) * (1 + s * 1.1e-6))
+    np.savetxt(folder / "response.dat", np.column_stack(
+        [frequency, iin.real, iin.imag, lpf1.real, lpf1.imag, lpf2.real, lpf2.imag]))
+    np.savetxt(folder / "gm_ac.dat", np.column_stack([frequency, iin.real, iin.imag]))
+    voltage = np.arange(-0.25, 0.2501, 0.002)
+    np.savetxt(folder / "transfer.dat", np.column_stack([voltage, 178e-9 * 0.066 * np.tanh(voltage / 0.066)]))
+    (folder / "gm_rest.txt").write_text("i(vread_gin_p) = 1.96e-09\ni(vread_gin_n) = 1.94e-09\n")
+    (folder / "rest.txt").write_text(
+        "i(vunit_g1_p) = 5.1e-10\ni(vunit_g1_n) = 4.9e-10\n"
+        "i(vheld_s2_p) = 1.0e-08\ni(vheld_s2_n) = 1.0e-08\ni(vheld_k2_p) = 1.0e-08\ni(vheld_k2_n) = 1.0e-08\n"
+        "i(vload_p) = 4.0e-09\ni(vload_n) = 4.1e-09\n")
+    time = np.linspace(0, 3.5e-3, 3501)
+    supply = np.select([time < 162e-6, time < 200e-6], [390e-9, 155e-9], 175e-9)
+    envelope = np.full_like(time, 0.25e-9)
+    # the stepped envelope: rest 0.25 nA, a line step of 1 nA through a tap of 0.5, tau 450 us
+    larger = 0.25e-9 + math.hypot(0.25e-9, 0.125e-9)
+    step = np.where(time < 1.5e-3, 0.25e-9, 2 * larger - (2 * larger - 0.25e-9) * np.exp(-(time - 1.5e-3) / 450e-6))
+    line = np.where(time < 1.5e-3, 0.0, 1e-9)
+    np.savetxt(folder / "settle.dat", np.column_stack([time, supply, envelope, step, line]))
+    off_time = np.linspace(0, 2e-3, 201)
+    act = np.full_like(off_time, 1.2 if act_high else 1e-6)
+    np.savetxt(folder / "powerdown.dat", np.column_stack([off_time, np.full_like(off_time, 0.57e-9), act]))
+
+
+def test_block_parameters_from_known_records(tmp_path):
+    import bench
+    write_block_records(tmp_path)
+    parameters = bench.block_parameters(str(tmp_path))
+    expected = {
+        "gm": 178e-9, "vlin": 0.066, "iqs": math.sqrt(1.96e-9 * 1.94e-9), "split_in": 5e-6,
+        "tau1": 330e-6, "split1": 1.5e-6, "b": 20.0, "gain1": 19.8 / 20.0, "iq1": 0.5e-9,
+        "tau2": 346e-6, "split2": 1.1e-6, "gain2": 0.995, "iq2": math.sqrt(4.0e-9 * 4.1e-9),
+        "env_pedestal": 0.25e-9, "env_tau": 450e-6, "env_tap": 0.5,
+        "i_precharge": 390e-9, "i_settle": 155e-9, "i_ready": 175e-9, "i_off": 0.57e-9,
+    }
+    for name, value in expected.items():
+        assert parameters[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_block_parameters_fail_when_the_bias_stays_on(tmp_path):
+    import bench
+    write_block_records(tmp_path, act_high=True)
+    with pytest.raises(fit.MeasureError):
+        bench.block_parameters(str(tmp_path))
+
+
+def test_block_parameters_fail_without_a_record(tmp_path):
+    import bench
+    write_block_records(tmp_path)
+    (tmp_path / "rest.txt").unlink()
+    with pytest.raises(OSError):
+        bench.block_parameters(str(tmp_path))

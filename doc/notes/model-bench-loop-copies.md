@@ -1,0 +1,28 @@
+# Model bench: opening the b loop
+
+## Failure
+
+The first block deck closed the loop of the split core through ideal voltage copies of g1 and g2
+in its settling transient. At tt the transient stopped at 27 us and, with the envelope's stepped
+copy moved off those lines, at 29 us, each time with a timestep too small on the branch of a copy.
+Holding the open lines at voltages sampled at the end of the settling pass instead, the operating
+point of the open-loop pass ran for more than 3 minutes without converging.
+
+## Cause
+
+The copies add ideal branches to a loop whose nodes run at a few nA, and the supply ramp drives
+them hard. In the second form the lines were held 1 mV off the settled g1 (a 1e12 Ohm filter
+against the 1e15 Ohm shunts of every node), and g1 and the tap drains had other names in the open
+core than in the core, so the settled guess missed exactly the nodes of the loop.
+
+## Fix
+
+- The settling pass runs the core itself (coch_core_closed, the core with g1 and the loop taps'
+  drains as ports), so the transient is the channel's own.
+- The small-signal pass splits each loop tap. The open lines and the held drains copy their own
+  nodes through a buffer, 1 Ohm and 1e12 F, so the operating point is the closed loop's and the ac
+  analysis sees the loop open.
+- Both variants name g1, the drains and every inner node alike, so the settled guess covers them.
+
+The open-loop operating point then takes 20 s at tt, and re-closing the copies for ac gives
+1983 Hz against 1978 Hz for the channel.

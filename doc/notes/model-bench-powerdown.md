@@ -1,0 +1,19 @@
+# Model bench: power-down current
+
+## Failure
+
+The block deck first read the OFF current from an operating point with the bias and the reference
+off. At tt Newton failed, gmin and source stepping failed, and the transient fallback took 130 s.
+A transient that started from the settled active state with the bias off stopped at its first
+step.
+
+## Cause
+
+In power-down many nodes sit between off devices and carry femtoamps, which Newton cannot resolve
+from a cold start, and the settled active state is far from consistent once the bias is off.
+
+## Fix
+
+A third pass ramps the supplies up with the bias and the reference off and reads the mean supply
+current 1 to 2 ms later, as the pd bench reads its window. It costs about 55 s at tt and read
+0.57 nA.
