@@ -55,14 +55,14 @@ def ngspice(folder, deck, log):
 
 # BLOCK RUNS
 
-def run_blocks(folder, header, netlist):
-    """Run the transconductor deck and the block deck in folder."""
+def run_blocks(folder, header, netlist, channel_state):
+    """Run the transconductor deck and the block deck in folder, with the channel's settled state as guess."""
     text = open(netlist).read()
     core_text = blocks.closed_core(text) + blocks.open_core(text)
     with open(os.path.join(folder, "open_core.spice"), "w") as file:
         file.write(core_text)
     with open(os.path.join(folder, "blocks.sp"), "w") as file:
-        file.write(blocks.blocks_deck(header, netlist, "open_core.spice", ROOT, core_text))
+        file.write(blocks.blocks_deck(header, netlist, "open_core.spice", ROOT, core_text, channel_state))
     with open(os.path.join(folder, "gm.sp"), "w") as file:
         file.write(blocks.gm_deck(header, netlist, ROOT))
     ngspice(folder, "gm.sp", "gm.log")
@@ -201,12 +201,12 @@ def main():
 
     iref = REFERENCE_A * kelvin / REFERENCE_KELVIN
     try:
-        run_blocks(folder, header, netlist)
+        channel_cf, channel_peak = channel_centre(folder, header, netlist)
+        run_blocks(folder, header, netlist, os.path.join(folder, "channel", "settled.ic"))
         parameters = block_parameters(folder)
         parameters["iref_ref"] = iref
         text = model_parameters_text(parameters, iref)
         model_cf, model_peak = model_centre(folder, text, parameters, iref, vdda)
-        channel_cf, channel_peak = channel_centre(folder, header, netlist)
         error = fit.cf_error_pct(model_cf, channel_cf)
     except (BenchError, fit.MeasureError, OSError) as failure:
         print(f"model: {failure}", file=sys.stderr)

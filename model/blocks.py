@@ -1,6 +1,8 @@
 """Decks of the model bench: the channel's blocks with the resonator loop opened, and its power-down point."""
 
+import argparse
 import re
+import sys
 
 CORE = "coch_core"
 OPEN_CORE = "coch_core_open"
@@ -196,9 +198,10 @@ vunit_g1_n unit_g1_n hold_s2_n 0
 
 * ENVELOPE STEP
 * A second envelope reads a class AB pair from 8 pU diodes at the design Iq2 = 8 Iu, whose difference
-* steps from 0 to 2 Iu at 1.5 ms. Copies of the core's own lines stalled the supply ramp.
+* steps from 0 to 2 Iu at 1.5 ms. Copies of the core's own lines stalled the supply ramp. The pair
+* stays on in power-down, where a pair at zero current stalled the run in its square root.
 venv_step env_step 0 dc 0 pwl(0 0 1.5m 0 1.502m 1)
-benv_rest env_rest 0 v = 4e-9 * (temper + 273.15) / 300.15 * v(iref_on)
+benv_rest env_rest 0 v = 4e-9 * (temper + 273.15) / 300.15
 benv_diff env_diff 0 v = v(env_rest) / 4 * v(env_step)
 xenv_p env_p env_p vbench vbench sg13_lv_pmos w=8u l=8u ng=8
 xenv_n env_n env_n vbench vbench sg13_lv_pmos w=8u l=8u ng=8
@@ -230,8 +233,8 @@ if time[last] < {settle_end}
   echo "error: the settling pass stopped early"
   quit
 end
-wrnodev settled.ic
-shell python3 {root}/benches/lib/settled_deck.py open_loop.cir --state settled.ic line_mode=1
+shell python3 {root}/benches/lib/settled_deck.py open_loop.cir line_mode=1
+shell python3 {root}/model/blocks.py open_loop.cir {channel_state}
 shell python3 {root}/benches/lib/settled_deck.py powerdown.cir bias_on=0
 
 * OPEN LOOP AT REST
@@ -258,11 +261,14 @@ let lpf2_im = imag(lpf2)
 wrdata response.dat iin_re iin_im lpf1_re lpf1_im lpf2_re lpf2_im
 
 * POWER-DOWN
-* The supplies ramp up with the bias and the reference off, and the current is read 1 to 2 ms later.
-* Neither the operating point in power-down nor a start from the settled state converged.
+* The supplies ramp up with the bias and the reference off from every node at 0 V (uic), and the
+* current is read 1 to 2 ms later, with second-order Gear as in the power bench's run from 0 V.
+* Neither the operating point in power-down nor a start from the settled state converged, and at
+* ss_cold neither did the first point of the ramp without uic.
 source powerdown.cir
 save i(vdda) v(xdut.act)
-tran 10u 2m 0 20u
+option maxord=2
+tran 5u 2m 0 5u uic
 let off_supply = -i(vdda)
 let off_act = v(xdut.act)
 wrdata powerdown.dat off_supply off_act
@@ -274,7 +280,7 @@ SETTLE_TIME = "3.5m"
 SETTLE_END = "3.49m"
 
 
-def blocks_deck(header, netlist, open_core_path, root, open_core_text):
+def blocks_deck(header, netlist, open_core_path, root, open_core_text, channel_state):
     """The model bench's block deck around a coch_core_open written to open_core_path."""
     ports = open_core_ports(open_core_text)
     held = [port for port in ports if port.startswith("held_")]
@@ -296,7 +302,7 @@ def blocks_deck(header, netlist, open_core_path, root, open_core_text):
         held_sources="* HELD DRAINS OF THE LOOP TAPS\n" + sources, drains=" ".join(drains),
         holds=" ".join(f"hold_{drain}" for drain in drains),
         drain_holds="* each held drain sits at the voltage of the node that it feeds in the core\n" + drain_holds, held_currents=currents, lpf1_output=lpf1,
-        open_core_name=OPEN_CORE, closed_core_name=CLOSED_CORE, settle_time=SETTLE_TIME, settle_end=SETTLE_END)
+        channel_state=channel_state, open_core_name=OPEN_CORE, closed_core_name=CLOSED_CORE, settle_time=SETTLE_TIME, settle_end=SETTLE_END)
 
 
 GM_DECK = """Model parameters: transconductor with its lines loaded as in the core
@@ -366,3 +372,53 @@ wrdata transfer.dat transfer
 def gm_deck(header, netlist, root):
     """The model bench's transconductor deck."""
     return GM_DECK.format(header=header, netlist=netlist, root=root)
+
+
+def channel_guesses(state_text):
+    """Guesses for the open-loop pass, from the settled state of the channel's own ac deck.
+
+    The block deck's own settling pass of 3.5 ms left Newton short of the live state at ss_cold,
+    and so did a guess that holds no value for the copies, so the guesses come from the channel
+    after its 8 ms settling pass, whose blocks carry the same instance names. g1, the loop taps'
+    drains and the input lines are renamed to where this deck has them, the second envelope takes
+    the first one's values, and the buffers, filters, open lines and held drains take the values
+    of the nodes that they copy.
+    """
+    values = {}
+    for line in state_text.splitlines():
+        match = re.fullmatch(r"\.ic\s+v\((xdut\.[^)]+)\)\s*=\s*(\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    renamed = {f"xdut.xcore.{node}": f"xdut.{node}" for node in ["g1_p", "g1_n"] + LOOP_DRAINS}
+    renamed.update({"xdut.gin_p": "gin_p", "xdut.gin_n": "gin_n"})
+    guesses = {}
+    for name, value in values.items():
+        guesses[renamed.get(name, name)] = value
+        if name.startswith("xdut.xenv."):
+            guesses["xdut.xenv2." + name[len("xdut.xenv."):]] = value
+    for node in ["g1_p", "g1_n", "g2_p", "g2_n"] + LOOP_DRAINS:
+        if f"xdut.{node}" not in guesses:
+            raise DeckError(f"the settled state holds no value for {node}")
+        value = guesses[f"xdut.{node}"]
+        copy = f"open_{node}" if node.startswith("g") else f"hold_{node}"
+        for name in (f"xdut.buffer_{node}", f"xdut.filter_{node}", copy):
+            guesses[name] = value
+    return [f".nodeset v({name}) = {value:.6g}" for name, value in guesses.items()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="add the channel's settled state as guesses to an open-loop deck")
+    parser.add_argument("deck")
+    parser.add_argument("state")
+    arguments = parser.parse_args(argv)
+    guesses = channel_guesses(open(arguments.state).read())
+    lines = open(arguments.deck).read().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SystemExit(f"blocks: {arguments.deck} does not end with .end")
+    with open(arguments.deck, "w") as file:
+        file.write("\n".join(lines[:-1] + ["* SETTLED STATE OF THE CHANNEL"] + guesses + [".end", ""]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

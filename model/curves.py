@@ -90,6 +90,7 @@ def model_levels(folder, parameters_text, frequency, iref, vdda):
 
 def spot_checks(folder, run_folder, frequency):
     """Transistor runs of the channel at the spot levels, with the figures of the model's curve."""
+    folder, run_folder = os.path.abspath(folder), os.path.abspath(run_folder)
     spot = os.path.join(folder, "spot")
     os.makedirs(spot, exist_ok=True)
     shutil.copy(os.path.join(run_folder, ".spiceinit"), spot)

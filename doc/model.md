@@ -66,7 +66,9 @@ LPF figure comes from the extracted core, and the other blocks from their schema
   original of each tap keeps its gate on g1 or g2, so each LPF output carries its load as in the
   core, and its drain is held at the DC voltage of the node that it feeds and read there. A copy on
   that node takes its gate from an open line. A settling transient runs the core itself through
-  precharge, and the small-signal pass opens the loop for ac alone (doc/notes/model-bench-loop-copies.md).
+  precharge, and the small-signal pass opens the loop for ac alone. Newton starts that pass from
+  the settled state of the channel's own ac deck, which the bench runs first
+  (doc/notes/model-bench-loop-copies.md).
   - tau1 and split1: two-pole fit of LPF1's open-loop response (b taps over -Iin), 100 Hz to 10 kHz;
     gain1 is its DC gain over b.
   - tau2, split2 and gain2: the same for LPF2 (output copies over Iin).
@@ -78,13 +80,13 @@ LPF figure comes from the extracted core, and the other blocks from their schema
     165 to 190 us (after release) and over the last 0.5 ms of the 3.5 ms settling pass.
   - i_off: a pass that ramps the supplies with the bias and the reference off, read 1 to 2 ms later
     (doc/notes/model-bench-powerdown.md).
-- No parameter comes from the channel's CF or peak gain. The bench then finds the model's CF from
-  a coarse and a fine sweep of 16 small tones (0.5 mV) each in Icarus, runs a deck with the content
-  of benches/ac.sp on the channel, and prints cf_err_pct = 100 |model CF - channel CF| / channel CF
-  with every parameter.
+- No parameter comes from the channel's CF or peak gain: the channel's ac deck (the content of
+  benches/ac.sp) runs first only because its settled state is the open-loop pass's guess. The bench
+  then finds the model's CF from a coarse and a fine sweep of 16 small tones (0.5 mV) each in
+  Icarus, and prints cf_err_pct = 100 |model CF - channel CF| / channel CF with every parameter.
 
-A run takes about 6 minutes of one core at tt: 3.4 for the block deck, 0.5 for Icarus and 2 for
-the channel's ac.
+A run takes about 6 minutes of one core at tt: 2 for the channel's ac, 3.4 for the block deck and
+0.5 for Icarus.
 
 ## Results
 

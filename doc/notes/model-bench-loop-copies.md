@@ -26,3 +26,10 @@ core than in the core, so the settled guess missed exactly the nodes of the loop
 
 The open-loop operating point then takes 20 s at tt, and re-closing the copies for ac gives
 1983 Hz against 1978 Hz for the channel.
+
+At ss_cold the guess from the block deck's own settling pass of 3.5 ms was not enough: Newton,
+gmin and source stepping failed for the closed core as well as for the open one, and the transient
+fallback landed in the state with no current (line currents near 1e-18 A). The channel's ac deck
+settles for 8 ms for the same reason (doc/notes/core-block-bench-settling.md). The bench therefore
+runs the channel's ac first and takes its settled state as the guess, renamed where the block deck
+holds a node elsewhere, with the copies guessed at the values of the nodes that they copy.

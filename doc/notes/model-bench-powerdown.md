@@ -17,3 +17,9 @@ from a cold start, and the settled active state is far from consistent once the 
 A third pass ramps the supplies up with the bias and the reference off and reads the mean supply
 current 1 to 2 ms later, as the pd bench reads its window. It costs about 55 s at tt and read
 0.57 nA.
+
+At ss_cold the first point of that ramp did not converge either, and with every node started at
+0 V (uic) and second-order Gear, as in the power bench, the run stopped at 0.42 ms with a timestep
+too small on the bench's second envelope: its input pair was fed from the reference, so in
+power-down its square-root law sat at zero current. The pair now stays on, since it sits on the
+bench's own supply.
