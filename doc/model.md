@@ -93,17 +93,58 @@ A run takes about 6 minutes of one core at tt: 2 for the channel's ac, 3.4 for t
 | Corner | Model CF (Hz) | Model peak (dB) | Channel CF (Hz) | Channel peak (dB) | cf_err_pct |
 |---|---|---|---|---|---|
 | tt | 2047.1 | 8.16 | 1977.9 | 7.80 | 3.50 |
+| ss_cold | no figure | | 1816.8 | 8.37 | no figure |
+| ff_hot | 2253.3 | 8.05 | 2172.4 | 7.65 | 3.72 |
 
 Each row is one run of `signoff sim signoff/channel.toml model --corner C` (model against the
-channel with the extracted core). The model sits above the channel because the extraction couples
-LPF1 to LPF2 outside the b taps (doc/notes/model-cf-open-loop.md).
+channel with the extracted core). The model sits above the channel at tt and ff_hot because the
+extraction couples LPF1 to LPF2 outside the b taps (doc/notes/model-cf-open-loop.md). At ss_cold the
+block deck found no live operating point for its open-loop pass, so the bench stops with no figure
+(doc/notes/model-bench-ss-cold.md); the channel's CF in that table row comes from the same run.
+The figures below are the parameters as the bench prints them (SI units scaled as named, model).
+
+| Parameter | tt | ff_hot |
+|---|---|---|
+| gm_ns | 178.44 | 191.03 |
+| vlin_mv | 65.968 | 76.188 |
+| iqs_na | 1.9479 | 2.4099 |
+| split_in_us | 4.9925 | 4.8769 |
+| tau1_us | 331.71 | 294.2 |
+| split1_us | 1.5402 | 1.4712 |
+| gain1 | 0.99463 | 0.97674 |
+| iq1_na | 0.50261 | 0.59976 |
+| b | 19.999 | 19.998 |
+| tau2_us | 347.81 | 314.98 |
+| split2_us | 1.0894 | 1.0156 |
+| gain2 | 0.99413 | 0.98435 |
+| iq2_na | 4.0252 | 4.882 |
+| env_pedestal_na | 0.25076 | 0.33524 |
+| env_tau_us | 454.46 | 386.81 |
+| env_tap | 0.48597 | 0.49545 |
+| i_off_na | 0.56844 | 4.9538 |
+| i_precharge_na | 391.33 | 509.04 |
+| i_settle_na | 155.78 | 195.28 |
+| i_ready_na | 174.84 | 212.22 |
 
 ## Curves
 
 `make model-curves` runs the model bench at tt and then model/curves.py, which draws
 doc/model_level.png (output at CF, envelope and supply power against input level, from the model,
 with transistor spot checks at three levels) and doc/model_ladder.png (four channels whose
-reference steps by root 2, so that their I-tau forms an exponential ladder). The spot checks run the
+reference steps by root 2, so that their I-tau forms an exponential ladder; every other current
+of a channel follows its reference too, so the low-frequency gain steps with it). The model's tones
+sit at the model's CF and the spot checks at the channel's (2047 and 1978 Hz at tt). The spot checks run the
 channel held active as in the ac bench, settle it for 8 ms, then apply a tone at the channel's CF
 for 6 ms and read the tone's amplitude in Io+ - Io-, the mean ienv and the mean vdda power over the
-last 1 ms.
+last 1 ms. At tt they read:
+
+| Input, peak differential | Io+ - Io- at the tone | ienv | vdda power |
+|---|---|---|---|
+| 2.8 mV | 1.157 nA | 0.778 nA | 228 nW |
+| 14 mV | 5.51 nA | 3.52 nA | 412 nW |
+| 35 mV | 12.90 nA | 8.57 nA | 809 nW |
+
+These are transistor figures (extracted core), from model/curves.py --spot after the tt run above.
+The power bench reads 221 nW at the 2.8 mV test tone with the sequencer, so the spot check agrees
+with it. Power grows with level mostly through the b taps, which copy LPF1's class A common mode
+twenty times.

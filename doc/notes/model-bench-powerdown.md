@@ -22,4 +22,6 @@ At ss_cold the first point of that ramp did not converge either, and with every 
 0 V (uic) and second-order Gear, as in the power bench, the run stopped at 0.42 ms with a timestep
 too small on the bench's second envelope: its input pair was fed from the reference, so in
 power-down its square-root law sat at zero current. The pair now stays on, since it sits on the
-bench's own supply.
+bench's own supply, and the pass then runs through at ss_cold in 44 s and reads 0.12 nA (a run of
+the pass alone, from the block deck of the ss_cold run). The model bench at ff_hot read 4.95 nA,
+beside 4.92 nA from the pd bench.
