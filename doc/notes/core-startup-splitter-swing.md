@@ -34,8 +34,8 @@ Each attempt was run on the split case at ff_hot with the extracted core.
    to 3 ms: 0.5 pF from each of s2_p and s2_n to vdda, 0.5 pF from LPF2's vq to vss, and twice the
    bias current of the follower that drives the splitter's diode (sg). The swing starts at 2.2 to
    2.6 ms in every case, with the same amplitude, so none of these loops sets it alone.
-3. The three cases of the startup bench as ngspice processes of their own, so that the split case
-   starts from the settled state with no history of the other two. It stopped at exactly
+3. The three cases of the startup bench as ngspice processes of their own, side by side, so that the
+   split case starts from the settled state with no history of the other two. It stopped at exactly
    the same point (3.545 ms, timestep too small on inp). With a step limit of 5 us it stopped at
    2.61 ms, with reltol 1e-3 at 0.25 ms, and second-order Gear stopped at 0.22 ms. With a voltage
    tolerance (vntol) of 10 uV instead of 1 uV it ran through the swing, which lasted from 2.2 to
@@ -43,13 +43,12 @@ Each attempt was run on the split case at ff_hot with the extracted core.
 
 ## Fix
 
-The startup bench runs with vntol = 10 uV, a third of a thousandth of UT, and each of its three
-cases runs as an ngspice process of its own. The split case then ends and the row reads 9.54 ms at
+The startup bench runs with vntol = 10 uV, a third of a thousandth of UT, and its three cases run as
+ngspice processes of their own, side by side. The split case then ends and the row reads 9.54 ms at
 ff_hot, 13.02 ms at tt and 12.25 ms at ss_cold (`signoff sim signoff/channel.toml startup --corner C`,
-core extracted, with the three processes run side by side), against 13.04 and 12.29 ms with 1 uV in
-one process. At ff_hot the split case took 11 minutes and the cases from vss and from vdda about 2
-minutes each, against 6 and 4 in one process. In CI the cases run one after the other, so that each
-bench run keeps to one core. The figure now fails when any case stops before
+core extracted), against 13.04 and 12.29 ms with 1 uV in one process. The bench took 12 minutes at
+ff_hot, of which the split case took 11; the cases from vss and from vdda took about 2 minutes each,
+against 6 and 4 one after the other in one process. The figure now fails when any case stops before
 32 ms, instead of being read from a short record.
 
 The swing itself is a property of the drawn core in this abnormal start, and it ends by itself. A
