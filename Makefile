@@ -64,11 +64,13 @@ doc/core_layout.png: $(LAYOUT) layout/plot.py
 
 # DATASHEET CURVES
 # from the records of the last `make test` (signoff run of the channel), with CF over temperature
-# from an ac run at tt
+# from an ac run at tt; the model bench gives no response at ss_cold
+MODEL_CORNERS ?= tt,ff_hot
 datasheet: netlists cosim extract
 	@test -d $(BUILD)/signoff/channel/spec/ac || { echo "no channel run in $(BUILD)/signoff/channel: run make test first" >&2; exit 1; }
 	signoff sim signoff/channel.toml ac --corner tt --at temp=0,27,70 -j 3 --out $(BUILD)/datasheet/temperature
-	$(PYTHON) benches/post/datasheet.py --spec $(BUILD)/signoff/channel/spec --temperature $(BUILD)/datasheet/temperature/spec --out doc
+	$(PYTHON) benches/post/datasheet.py --spec $(BUILD)/signoff/channel/spec --temperature $(BUILD)/datasheet/temperature/spec \
+	  --model $(BUILD)/signoff/channel/spec/model --model-corners $(MODEL_CORNERS) --out doc
 
 # TYPICAL RESPONSE
 ac: netlists cosim extract

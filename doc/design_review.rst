@@ -158,7 +158,8 @@ signoff/pending.
      - minor
      - Power against input level belongs in the datasheet, from the model with a transistor spot
        check.
-     - Not covered yet: the model and datasheet are listed in signoff/pending.
+     - ``make model-curves`` (doc/model_level.png: model at tt with transistor spot checks at 2.8,
+       14 and 35 mV, 228, 412 and 809 nW); doc/datasheet.md.
    * - 16
      - The splitters' Iq sinks hung far above the drain at which vbn is set, so the lines ran 21%
        to 36% above PTAT when hot.
@@ -171,7 +172,9 @@ signoff/pending.
      - The core's loop gain and second time constant depart from the section's (29 and 1.4 tau).
      - minor
      - The model takes tau1, tau2 and b from each LPF as loaded in the core.
-     - Not covered yet: the model bench is listed in signoff/pending.
+     - The model bench at every corner (block runs on the extracted core with its b loop opened;
+       cf_err_pct 3.50 at tt and 3.72 at ff_hot, no figure at ss_cold, listed in signoff/pending);
+       the datasheet's response plot shows the model beside the extracted core.
    * - 18
      - The test tone sat at 2 kHz, the 4 CF tone followed the CF tone without silence,
        compression was taken on resistor loads, start-up ran only with every capacitor at one

@@ -59,3 +59,44 @@ def test_offsets_read_every_sample(tmp_path):
 def test_offsets_fail_without_samples(tmp_path):
     with pytest.raises(measure.MeasureError):
         datasheet.offsets(tmp_path)
+
+
+def write_search(folder, coarse, fine):
+    (folder / "coarse.log").write_text("".join(f"response {f:.9e} {m:.9e}\n" for f, m in coarse))
+    (folder / "fine.log").write_text("".join(f"response {f:.9e} {m:.9e}\n" for f, m in fine))
+
+
+def test_model_response_is_over_dc_and_sorted(tmp_path):
+    write_search(tmp_path, [(0.0, 1e-7), (2000.0, 2e-7), (1000.0, 1.5e-7)], [(0.0, 1e-7), (1900.0, 2.1e-7)])
+    frequency, gain = datasheet.model_response(tmp_path)
+    assert list(frequency) == [1000.0, 1900.0, 2000.0]
+    assert gain == pytest.approx(20 * np.log10([1.5, 2.1, 2.0]))
+
+
+def test_model_response_fails_without_dc(tmp_path):
+    write_search(tmp_path, [(2000.0, 2e-7), (1000.0, 1.5e-7)], [(1900.0, 2.1e-7)])
+    with pytest.raises(measure.MeasureError):
+        datasheet.model_response(tmp_path)
+
+
+def test_model_response_fails_on_a_garbled_line(tmp_path):
+    write_search(tmp_path, [(0.0, 1e-7), (2000.0, 2e-7)], [(1900.0, 2.1e-7)])
+    with open(tmp_path / "fine.log", "a") as log:
+        log.write("Error: no such vector\n")
+    with pytest.raises(measure.MeasureError):
+        datasheet.model_response(tmp_path)
+
+
+def test_model_response_fails_on_a_missing_log(tmp_path):
+    write_search(tmp_path, [(0.0, 1e-7), (2000.0, 2e-7)], [(1900.0, 2.1e-7)])
+    (tmp_path / "fine.log").unlink()
+    with pytest.raises(OSError):
+        datasheet.model_response(tmp_path)
+
+
+def test_model_response_passes_over_the_simulator_finish_line(tmp_path):
+    write_search(tmp_path, [(0.0, 1e-7), (2000.0, 2e-7)], [(1900.0, 2.1e-7)])
+    with open(tmp_path / "coarse.log", "a") as log:
+        log.write("model/coch_response.sv:101: $finish called at 8205027974 (1ps)\n")
+    frequency, gain = datasheet.model_response(tmp_path)
+    assert list(frequency) == [1900.0, 2000.0]

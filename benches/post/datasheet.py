@@ -33,28 +33,48 @@ def save(plt, figure, path):
 
 # RESPONSE
 
-def response(spec, model_folder=None):
-    """Differential response over its DC value at each corner, with the model's where it ran."""
+def model_response(folder):
+    """The model's tone responses over its DC response, from the frequency search of a model run."""
+    points = {}
+    for name in ("coarse.log", "fine.log"):
+        with open(os.path.join(folder, name)) as log:
+            for line in log:
+                fields = line.split()
+                if "$finish called at" in line:
+                    continue
+                if len(fields) != 3 or fields[0] != "response":
+                    raise measure.MeasureError(f"{folder}/{name}: unread line '{line.strip()}'")
+                frequency, magnitude = float(fields[1]), float(fields[2])
+                if not np.isfinite(magnitude) or magnitude <= 0:
+                    raise measure.MeasureError(f"{folder}/{name}: response {magnitude} at {frequency} Hz")
+                points[frequency] = magnitude
+    if 0.0 not in points or len(points) < 3:
+        raise measure.MeasureError(f"{folder}: no DC response or fewer than two tones")
+    dc = points.pop(0.0)
+    frequency = np.array(sorted(points))
+    return frequency, 20 * np.log10(np.array([points[f] for f in frequency]) / dc)
+
+
+def response(spec, model_folder=None, model_corners=CORNERS):
+    """Differential response over its DC value at each corner, and the model's at model_corners."""
     curves = {}
     for corner in CORNERS:
         frequency, magnitude = measure.load(os.path.join(spec, "ac", corner, "ac.dat"), 2)
         curves[corner] = (frequency, 20 * np.log10(magnitude / magnitude[0]))
     models = {}
     if model_folder:
-        for corner in CORNERS:
-            path = os.path.join(model_folder, corner, "model_response.dat")
-            frequency, magnitude = measure.load(path, 2)
-            models[corner] = (frequency, 20 * np.log10(magnitude / magnitude[0]))
+        for corner in model_corners:
+            models[corner] = model_response(os.path.join(model_folder, corner))
     return curves, models
 
 
-def draw_response(plt, spec, model_folder, path):
-    curves, models = response(spec, model_folder)
+def draw_response(plt, spec, model_folder, path, model_corners=CORNERS):
+    curves, models = response(spec, model_folder, model_corners)
     figure, axes = plt.subplots(figsize=(4.6, 3.0))
     for corner, (frequency, gain) in curves.items():
         axes.semilogx(frequency, gain, color=COLOURS[corner], label=f"{corner}, extracted core")
     for corner, (frequency, gain) in models.items():
-        axes.semilogx(frequency, gain, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+        axes.semilogx(frequency, gain, "o", markersize=2.5, color=COLOURS[corner], label=f"{corner}, model")
     axes.set_xlim(100, 20e3)
     axes.set_ylim(-30, 12)
     axes.set_xlabel("Frequency (Hz)")
@@ -180,17 +200,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/channel/spec")
     parser.add_argument("--temperature", default="build/datasheet/temperature/spec")
-    parser.add_argument("--model", default=None)
+    parser.add_argument("--model", default=None, help="folder of the model bench's runs, one folder a corner")
+    parser.add_argument("--model-corners", default=",".join(CORNERS))
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     plt = pyplot()
     try:
-        draw_response(plt, arguments.spec, arguments.model, os.path.join(arguments.out, "datasheet_response.png"))
+        draw_response(plt, arguments.spec, arguments.model, os.path.join(arguments.out, "datasheet_response.png"),
+                      arguments.model_corners.split(","))
         draw_level(plt, arguments.spec, os.path.join(arguments.out, "datasheet_level.png"))
         draw_wake(plt, arguments.spec, os.path.join(arguments.out, "datasheet_wake.png"))
         draw_offset(plt, arguments.spec, os.path.join(arguments.out, "datasheet_offset.png"))
         draw_temperature(plt, arguments.temperature, os.path.join(arguments.out, "datasheet_temperature.png"))
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -46,14 +46,24 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.04 | 0.24 ms |
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.3 | pending | 17.0 ms at tt and ss_cold |
-| Model CF against transistors | 5% or less | | | | pending: no model yet |
-| Sequencer bench, reset test, flow | | | | | pending: not built yet |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
+| Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.50 | MODELSS | 3.72 | MODELMARGIN |
+| Sequencer testbench failures (seq_tb.failures) | 0 | 0 | | | |
+| Unknown outputs after reset (seq_reset.unknown_outputs) | 0 | 0 | | | |
+| Routing violations of the sequencer (seq_flow.route_violations) | 0 | 0 | | | |
+| Worst setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | 24412.7, 0.091 | | | 0.091 ns |
+| Sequencer leakage at the fast corner (stretch, not counted) | | 27.6 nW | | | |
 
-Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
-on signoff/core.toml and signoff/channel.toml), on the final drawing with the splitter wiring
-shortened (doc/notes/layout-splitter-wiring.md); single `signoff sim` runs made while designing
-gave the same figures. The core is 0.139 mm2 drawn.
+The transistor figures come from a clean-clone run of .ci/run on this machine (`make test`:
+`signoff run` on signoff/core.toml and signoff/channel.toml) before the model bench joined it; the
+model's figures come from `signoff sim signoff/channel.toml model --corner C` on the same circuits,
+and the sequencer's from the same clean-clone run (testbench and reset test in Icarus, the flow on
+the stock OpenROAD flow). The flow took 65 s of wall time. The core is 0.139 mm2 drawn. The model
+(model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
+the transconductor and the envelope at the same corner and none from the channel's CF; it reads
+2047 and 2253 Hz against the channel's 1978 and 2172 Hz at tt and ff_hot, because the extraction
+couples LPF1's output to LPF2's capacitor nodes outside the b taps (doc/notes/model-cf-open-loop.md).
+MODELSSTEXT
 
 The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
@@ -62,10 +72,11 @@ that of the tone bench 14.03 mV, 20 dB and 6 dB below the ss_cold compression po
 rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The stretch rows read
 57.96 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down against 2 nA.
 
-Start-up at ff_hot is pending: on the extracted core, the case that starts with the p lines at vss
-and the n lines at vdda runs into a swing of LPF2's splitter nodes with a 9.3 us period, which
-ngspice follows in 25 ns steps; one run did not finish in the bench's 20 minutes and the CI run
-stopped at 3.5 ms with a timestep too small on the input node (doc/notes/core-startup-splitter-swing.md).
+On the extracted core at ff_hot the start-up case with the p lines at vss and the n lines at vdda
+rings through LPF2's splitter for about 2 ms before it settles. The startup bench runs each case as
+an ngspice process of its own at a voltage tolerance of 10 uV, and the split case then takes 11
+minutes (doc/notes/core-startup-splitter-swing.md). With it, a whole clean-clone run of .ci/run took
+about 32 minutes on 8 cores, over the 30 minutes aimed at.
 
 ## Use
 
@@ -79,6 +90,8 @@ stopped at 3.5 ms with a timestep too small on the input node (doc/notes/core-st
 | `make block BENCH=... CORNER=...` | one block bench (benches/blocks) at one corner of benches/corners, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
 | `make flow` | runs the kit's stock OpenROAD flow on coch_seq under build/flow and prints the routing violations, the worst setup and hold slack of the slow and fast corners and the fast corner's leakage |
+| `make model CORNER=...` | the model bench at one corner: block runs, the model's CF in Icarus and the channel's ac |
+| `make model-curves` | the model's output and supply power against input level, with transistor spot checks, and a four-channel ladder (doc/model_level.png, doc/model_ladder.png) |
 | `make datasheet` | draws the datasheet's curves into doc/ from the records of the last `make test`, with an ac run over temperature |
 
 The sign-off tool `signoff` is a tool that this project needs; it must be on the PATH. Only
