@@ -47,7 +47,7 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
 | Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
-| Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.50 | MODELSS | 3.72 | MODELMARGIN |
+| Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.50 | no figure | 3.72 | 1.28% at tt and ff_hot, pending at ss_cold |
 | Sequencer testbench failures (seq_tb.failures) | 0 | 0 | | | |
 | Unknown outputs after reset (seq_reset.unknown_outputs) | 0 | 0 | | | |
 | Routing violations of the sequencer (seq_flow.route_violations) | 0 | 0 | | | |
@@ -57,13 +57,15 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 The transistor figures come from a clean-clone run of .ci/run on this machine (`make test`:
 `signoff run` on signoff/core.toml and signoff/channel.toml) before the model bench joined it; the
 model's figures come from `signoff sim signoff/channel.toml model --corner C` on the same circuits,
-and the sequencer's from the same clean-clone run (testbench and reset test in Icarus, the flow on
-the stock OpenROAD flow). The flow took 65 s of wall time. The core is 0.139 mm2 drawn. The model
+the testbench's from `signoff sim signoff/channel.toml seq_tb` with the model, and the reset test's
+and the flow's from the same clean-clone run (Icarus, and the stock OpenROAD flow, which took 65 s). The core is 0.139 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
 the transconductor and the envelope at the same corner and none from the channel's CF; it reads
-2047 and 2253 Hz against the channel's 1978 and 2172 Hz at tt and ff_hot, because the extraction
-couples LPF1's output to LPF2's capacitor nodes outside the b taps (doc/notes/model-cf-open-loop.md).
-MODELSSTEXT
+2047 and 2253 Hz against the channel's 1978 and 2172 Hz at tt and ff_hot, mostly because the
+extraction couples LPF1's output to LPF2's capacitor nodes outside the b taps, which the open-loop
+block runs cannot carry (doc/notes/model-cf-open-loop.md).
+At ss_cold the model bench gives no figure: its block deck finds no live operating point for the
+open-loop pass (doc/notes/model-bench-ss-cold.md), so the model_cf row stands in signoff/pending.
 
 The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
@@ -77,6 +79,13 @@ rings through LPF2's splitter for about 2 ms before it settles. The startup benc
 an ngspice process of its own at a voltage tolerance of 10 uV, and the split case then takes 11
 minutes (doc/notes/core-startup-splitter-swing.md). With it, a whole clean-clone run of .ci/run took
 about 32 minutes on 8 cores, over the 30 minutes aimed at.
+
+Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
+to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
+units (cf), the b taps at half their fingers in schematic and drawing alike (peak gain, with the
+model's CF moving from 2047 to 1433 Hz at tt, doc/notes/fault-core-b-taps.md), and the sequencer's
+precharge one clock period short (seq_bench, 270 failures). doc/datasheet.md is the macro's
+datasheet.
 
 ## Use
 
