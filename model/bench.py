@@ -55,14 +55,14 @@ def ngspice(folder, deck, log):
 
 # BLOCK RUNS
 
-def run_blocks(folder, header, netlist, channel_state):
-    """Run the transconductor deck and the block deck in folder, with the channel's settled state as guess."""
+def run_blocks(folder, header, netlist):
+    """Run the transconductor deck and the block deck in folder."""
     text = open(netlist).read()
     core_text = blocks.closed_core(text) + blocks.open_core(text)
     with open(os.path.join(folder, "open_core.spice"), "w") as file:
         file.write(core_text)
     with open(os.path.join(folder, "blocks.sp"), "w") as file:
-        file.write(blocks.blocks_deck(header, netlist, "open_core.spice", ROOT, core_text, channel_state))
+        file.write(blocks.blocks_deck(header, netlist, "open_core.spice", ROOT, core_text))
     with open(os.path.join(folder, "gm.sp"), "w") as file:
         file.write(blocks.gm_deck(header, netlist, ROOT))
     ngspice(folder, "gm.sp", "gm.log")
@@ -202,7 +202,7 @@ def main():
     iref = REFERENCE_A * kelvin / REFERENCE_KELVIN
     try:
         channel_cf, channel_peak = channel_centre(folder, header, netlist)
-        run_blocks(folder, header, netlist, os.path.join(folder, "channel", "settled.ic"))
+        run_blocks(folder, header, netlist)
         parameters = block_parameters(folder)
         parameters["iref_ref"] = iref
         text = model_parameters_text(parameters, iref)

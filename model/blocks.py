@@ -176,7 +176,11 @@ eopen_g2_p open_g2_p vss filter_g2_p vss 1
 eopen_g2_n open_g2_n vss filter_g2_n vss 1
 .endif
 xenv vdda vss vbp vbn act act_b pre pre_b g2_p g2_n ienv coch_env
+* The stepped envelope serves the settling pass alone. Newton did not converge with it in the
+* open-loop pass at ss_cold, where its input pair sits at rest while its guess is the stepped state.
+.if (line_mode == 0)
 xenv2 vbench vss vbp vbn act act_b pre pre_b env_p env_n ienv2 coch_env
+.endif
 .ends
 xdut vdda vbench 0 iref bias_en pre_en inp inn gin_p gin_n iout_p iout_n ienv
 + open_g1_p open_g1_n open_g2_p open_g2_n {held} {holds} env_p env_n ienv2 model_blocks
@@ -233,8 +237,9 @@ if time[last] < {settle_end}
   echo "error: the settling pass stopped early"
   quit
 end
+wrnodev settled.ic
 shell python3 {root}/benches/lib/settled_deck.py open_loop.cir line_mode=1
-shell python3 {root}/model/blocks.py open_loop.cir {channel_state}
+shell python3 {root}/model/blocks.py open_loop.cir settled.ic
 shell python3 {root}/benches/lib/settled_deck.py powerdown.cir bias_on=0
 
 * OPEN LOOP AT REST
@@ -280,7 +285,7 @@ SETTLE_TIME = "3.5m"
 SETTLE_END = "3.49m"
 
 
-def blocks_deck(header, netlist, open_core_path, root, open_core_text, channel_state):
+def blocks_deck(header, netlist, open_core_path, root, open_core_text):
     """The model bench's block deck around a coch_core_open written to open_core_path."""
     ports = open_core_ports(open_core_text)
     held = [port for port in ports if port.startswith("held_")]
@@ -302,7 +307,7 @@ def blocks_deck(header, netlist, open_core_path, root, open_core_text, channel_s
         held_sources="* HELD DRAINS OF THE LOOP TAPS\n" + sources, drains=" ".join(drains),
         holds=" ".join(f"hold_{drain}" for drain in drains),
         drain_holds="* each held drain sits at the voltage of the node that it feeds in the core\n" + drain_holds, held_currents=currents, lpf1_output=lpf1,
-        channel_state=channel_state, open_core_name=OPEN_CORE, closed_core_name=CLOSED_CORE, settle_time=SETTLE_TIME, settle_end=SETTLE_END)
+        open_core_name=OPEN_CORE, closed_core_name=CLOSED_CORE, settle_time=SETTLE_TIME, settle_end=SETTLE_END)
 
 
 GM_DECK = """Model parameters: transconductor with its lines loaded as in the core
@@ -374,28 +379,18 @@ def gm_deck(header, netlist, root):
     return GM_DECK.format(header=header, netlist=netlist, root=root)
 
 
-def channel_guesses(state_text):
-    """Guesses for the open-loop pass, from the settled state of the channel's own ac deck.
+def settled_guesses(state_text):
+    """Guesses for the open-loop pass, from the state at the end of the block deck's settling pass.
 
-    The block deck's own settling pass of 3.5 ms left Newton short of the live state at ss_cold,
-    and so did a guess that holds no value for the copies, so the guesses come from the channel
-    after its 8 ms settling pass, whose blocks carry the same instance names. g1, the loop taps'
-    drains and the input lines are renamed to where this deck has them, the second envelope takes
-    the first one's values, and the buffers, filters, open lines and held drains take the values
-    of the nodes that they copy.
+    Every node inside xdut but the stepped envelope, which the open-loop pass leaves out, keeps its
+    settled value. The buffers, filters, open lines and held drains, which the settling pass does
+    not have, take the values of the nodes that they copy.
     """
-    values = {}
+    guesses = {}
     for line in state_text.splitlines():
         match = re.fullmatch(r"\.ic\s+v\((xdut\.[^)]+)\)\s*=\s*(\S+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    renamed = {f"xdut.xcore.{node}": f"xdut.{node}" for node in ["g1_p", "g1_n"] + LOOP_DRAINS}
-    renamed.update({"xdut.gin_p": "gin_p", "xdut.gin_n": "gin_n"})
-    guesses = {}
-    for name, value in values.items():
-        guesses[renamed.get(name, name)] = value
-        if name.startswith("xdut.xenv."):
-            guesses["xdut.xenv2." + name[len("xdut.xenv."):]] = value
+        if match and not match.group(1).startswith("xdut.xenv2."):
+            guesses[match.group(1)] = float(match.group(2))
     for node in ["g1_p", "g1_n", "g2_p", "g2_n"] + LOOP_DRAINS:
         if f"xdut.{node}" not in guesses:
             raise DeckError(f"the settled state holds no value for {node}")
@@ -407,16 +402,16 @@ def channel_guesses(state_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="add the channel's settled state as guesses to an open-loop deck")
+    parser = argparse.ArgumentParser(description="add the settled state as guesses to an open-loop deck")
     parser.add_argument("deck")
     parser.add_argument("state")
     arguments = parser.parse_args(argv)
-    guesses = channel_guesses(open(arguments.state).read())
+    guesses = settled_guesses(open(arguments.state).read())
     lines = open(arguments.deck).read().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise SystemExit(f"blocks: {arguments.deck} does not end with .end")
     with open(arguments.deck, "w") as file:
-        file.write("\n".join(lines[:-1] + ["* SETTLED STATE OF THE CHANNEL"] + guesses + [".end", ""]))
+        file.write("\n".join(lines[:-1] + ["* SETTLED STATE"] + guesses + [".end", ""]))
     return 0
 
 

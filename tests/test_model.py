@@ -383,20 +383,20 @@ def test_block_parameters_fail_without_a_record(tmp_path):
         bench.block_parameters(str(tmp_path))
 
 
-def test_channel_guesses_rename_and_copy():
+def test_settled_guesses_keep_and_copy():
     nodes = ["g1_p", "g1_n", "g2_p", "g2_n"] + blocks.LOOP_DRAINS
-    state = "\n".join(f".ic v(xdut.{'' if node.startswith('g2') else 'xcore.'}{node}) = {0.5 + index / 100}"
-                      for index, node in enumerate(nodes))
-    state += "\n.ic v(xdut.gin_p) = 0.97\n.ic v(xdut.xenv.c) = 0.95\n.ic v(inp) = 0.4\n"
-    lines = blocks.channel_guesses(state)
+    state = "\n".join(f".ic v(xdut.{node}) = {0.5 + index / 100}" for index, node in enumerate(nodes))
+    state += "\n.ic v(xdut.xenv.c) = 0.95\n.ic v(xdut.xenv2.c) = 0.81\n.ic v(inp) = 0.4\n.ic v(open_g1_p) = 1.08\n"
+    lines = blocks.settled_guesses(state)
     assert ".nodeset v(xdut.g1_p) = 0.5" in lines and ".nodeset v(open_g1_p) = 0.5" in lines
     assert ".nodeset v(xdut.filter_g1_p) = 0.5" in lines and ".nodeset v(open_g2_n) = 0.53" in lines
     assert ".nodeset v(xdut.k1_n) = 0.54" in lines and ".nodeset v(hold_k1_n) = 0.54" in lines
-    assert ".nodeset v(gin_p) = 0.97" in lines
-    assert ".nodeset v(xdut.xenv.c) = 0.95" in lines and ".nodeset v(xdut.xenv2.c) = 0.95" in lines
-    assert not any("xcore.g1_p" in line or "v(inp)" in line for line in lines)
+    assert ".nodeset v(xdut.xenv.c) = 0.95" in lines
+    assert not any("xenv2" in line or "v(inp)" in line or "1.08" in line for line in lines)
 
 
-def test_channel_guesses_need_every_copied_node():
+def test_settled_guesses_need_every_copied_node():
     with pytest.raises(blocks.DeckError):
-        blocks.channel_guesses(".ic v(xdut.xcore.g1_p) = 0.97\n")
+        blocks.settled_guesses(".ic v(xdut.g1_p) = 0.97\n")
+    with pytest.raises(blocks.DeckError):
+        blocks.settled_guesses("")

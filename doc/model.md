@@ -67,8 +67,8 @@ LPF figure comes from the extracted core, and the other blocks from their schema
   core, and its drain is held at the DC voltage of the node that it feeds and read there. A copy on
   that node takes its gate from an open line. A settling transient runs the core itself through
   precharge, and the small-signal pass opens the loop for ac alone. Newton starts that pass from
-  the settled state of the channel's own ac deck, which the bench runs first
-  (doc/notes/model-bench-loop-copies.md).
+  the state at the end of the settling pass, and the second envelope below is left out of it
+  (doc/notes/model-bench-loop-copies.md, doc/notes/model-bench-ss-cold.md).
   - tau1 and split1: two-pole fit of LPF1's open-loop response (b taps over -Iin), 100 Hz to 10 kHz;
     gain1 is its DC gain over b.
   - tau2, split2 and gain2: the same for LPF2 (output copies over Iin).
@@ -80,51 +80,51 @@ LPF figure comes from the extracted core, and the other blocks from their schema
     165 to 190 us (after release) and over the last 0.5 ms of the 3.5 ms settling pass.
   - i_off: a pass that ramps the supplies with the bias and the reference off, read 1 to 2 ms later
     (doc/notes/model-bench-powerdown.md).
-- No parameter comes from the channel's CF or peak gain: the channel's ac deck (the content of
-  benches/ac.sp) runs first only because its settled state is the open-loop pass's guess. The bench
-  then finds the model's CF from a coarse and a fine sweep of 16 small tones (0.5 mV) each in
+- No parameter comes from the channel's CF or peak gain. The channel's ac deck (the content of
+  benches/ac.sp) gives the channel's CF alone. The bench then finds the model's CF from a coarse and a fine sweep of 16 small tones (0.5 mV) each in
   Icarus, and prints cf_err_pct = 100 |model CF - channel CF| / channel CF with every parameter.
 
-A run takes about 6 minutes of one core at tt: 2 for the channel's ac, 3.4 for the block deck and
-0.5 for Icarus.
+A run takes about 4 minutes of one core at tt, 3 at ff_hot and 4.5 at ss_cold.
 
 ## Results
 
 | Corner | Model CF (Hz) | Model peak (dB) | Channel CF (Hz) | Channel peak (dB) | cf_err_pct |
 |---|---|---|---|---|---|
-| tt | 2047.1 | 8.16 | 1977.9 | 7.80 | 3.50 |
-| ss_cold | no figure | | 1816.8 | 8.37 | no figure |
-| ff_hot | 2253.3 | 8.05 | 2172.4 | 7.65 | 3.72 |
+| tt | 2047.7 | 8.15 | 1977.9 | 7.80 | 3.53 |
+| ss_cold | 1874.8 | 8.75 | 1816.8 | 8.37 | 3.19 |
+| ff_hot | 2254.1 | 8.05 | 2172.4 | 7.65 | 3.76 |
 
 Each row is one run of `signoff sim signoff/channel.toml model --corner C` (model against the
 channel with the extracted core). The model sits above the channel at tt and ff_hot because the
-extraction couples LPF1 to LPF2 outside the b taps (doc/notes/model-cf-open-loop.md). At ss_cold the
-block deck found no live operating point for its open-loop pass, so the bench stops with no figure
-(doc/notes/model-bench-ss-cold.md); the channel's CF in that table row comes from the same run.
+extraction couples LPF1 to LPF2 outside the b taps (doc/notes/model-cf-open-loop.md). It sits
+above at ss_cold too, which was not traced separately. Since the second envelope left the
+open-loop pass, the model's CF reads 0.6 Hz higher at tt and 0.8 Hz higher at ff_hot (cf_err_pct
+3.50 and 3.72 before). tau2 and gain2 moved by about 1e-4, the operating point's reltol, and we did
+not separate that from the gate load of the envelope that left.
 The figures below are the parameters as the bench prints them (SI units scaled as named, model).
 
-| Parameter | tt | ff_hot |
-|---|---|---|
-| gm_ns | 178.44 | 191.03 |
-| vlin_mv | 65.968 | 76.188 |
-| iqs_na | 1.9479 | 2.4099 |
-| split_in_us | 4.9925 | 4.8769 |
-| tau1_us | 331.71 | 294.2 |
-| split1_us | 1.5402 | 1.4712 |
-| gain1 | 0.99463 | 0.97674 |
-| iq1_na | 0.50261 | 0.59976 |
-| b | 19.999 | 19.998 |
-| tau2_us | 347.81 | 314.98 |
-| split2_us | 1.0894 | 1.0156 |
-| gain2 | 0.99413 | 0.98435 |
-| iq2_na | 4.0252 | 4.882 |
-| env_pedestal_na | 0.25076 | 0.33524 |
-| env_tau_us | 454.46 | 386.81 |
-| env_tap | 0.48597 | 0.49545 |
-| i_off_na | 0.56844 | 4.9538 |
-| i_precharge_na | 391.33 | 509.04 |
-| i_settle_na | 155.78 | 195.28 |
-| i_ready_na | 174.84 | 212.22 |
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_ns | 178.44 | 169.09 | 191.03 |
+| vlin_mv | 65.968 | 60.595 | 76.188 |
+| iqs_na | 1.9479 | 1.6882 | 2.4099 |
+| split_in_us | 4.9925 | 5.0243 | 4.8769 |
+| tau1_us | 331.69 | 360.94 | 294.19 |
+| split1_us | 1.5402 | 3.0228 | 1.4711 |
+| gain1 | 0.99465 | 0.97873 | 0.97673 |
+| iq1_na | 0.50266 | 0.4256 | 0.59979 |
+| b | 19.999 | 19.983 | 19.998 |
+| tau2_us | 347.75 | 376.1 | 315 |
+| split2_us | 1.0893 | 2.7805 | 1.0155 |
+| gain2 | 0.99404 | 0.98702 | 0.98447 |
+| iq2_na | 4.0251 | 3.5123 | 4.883 |
+| env_pedestal_na | 0.25076 | 0.18986 | 0.33524 |
+| env_tau_us | 454.46 | 501.19 | 386.81 |
+| env_tap | 0.48597 | 0.43779 | 0.49545 |
+| i_off_na | 0.56844 | 0.11812 | 4.9538 |
+| i_precharge_na | 391.33 | 276.28 | 509.04 |
+| i_settle_na | 155.78 | 109.28 | 195.28 |
+| i_ready_na | 174.84 | 152.55 | 212.22 |
 
 ## Curves
 

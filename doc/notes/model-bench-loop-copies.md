@@ -33,3 +33,7 @@ fallback landed in the state with no current (line currents near 1e-18 A). The c
 settles for 8 ms for the same reason (doc/notes/core-block-bench-settling.md). The bench therefore
 runs the channel's ac first and takes its settled state as the guess, renamed where the block deck
 holds a node elsewhere, with the copies guessed at the values of the nodes that they copy.
+
+That guess is gone again. The settling pass failed Newton at ss_cold because of the bench's second
+envelope, not because of its length, and with that envelope left out of the open-loop pass the
+block deck's own end state serves (doc/notes/model-bench-ss-cold.md).
