@@ -173,8 +173,8 @@ signoff/pending.
      - minor
      - The model takes tau1, tau2 and b from each LPF as loaded in the core.
      - The model bench at every corner (block runs on the extracted core with its b loop opened;
-       cf_err_pct 3.50 at tt and 3.72 at ff_hot, no figure at ss_cold, listed in signoff/pending);
-       the datasheet's response plot shows the model beside the extracted core.
+       cf_err_pct 3.53, 3.19 and 3.76 at tt, ss_cold and ff_hot); the datasheet's response plot
+       shows the model beside the extracted core.
    * - 18
      - The test tone sat at 2 kHz, the 4 CF tone followed the CF tone without silence,
        compression was taken on resistor loads, start-up ran only with every capacitor at one

@@ -47,7 +47,7 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
 | Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
-| Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.50 | no figure | 3.72 | 1.28% at tt and ff_hot, pending at ss_cold |
+| Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.53 | 3.19 | 3.76 | 1.24% |
 | Sequencer testbench failures (seq_tb.failures) | 0 | 0 | | | |
 | Unknown outputs after reset (seq_reset.unknown_outputs) | 0 | 0 | | | |
 | Routing violations of the sequencer (seq_flow.route_violations) | 0 | 0 | | | |
@@ -61,11 +61,10 @@ the testbench's from `signoff sim signoff/channel.toml seq_tb` with the model, a
 and the flow's from the same clean-clone run (Icarus, and the stock OpenROAD flow, which took 65 s). The core is 0.139 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
 the transconductor and the envelope at the same corner and none from the channel's CF; it reads
-2047 and 2253 Hz against the channel's 1978 and 2172 Hz at tt and ff_hot, mostly because the
-extraction couples LPF1's output to LPF2's capacitor nodes outside the b taps, which the open-loop
-block runs cannot carry (doc/notes/model-cf-open-loop.md).
-At ss_cold the model bench gives no figure: its block deck finds no live operating point for the
-open-loop pass (doc/notes/model-bench-ss-cold.md), so the model_cf row stands in signoff/pending.
+2048, 1875 and 2254 Hz against the channel's 1978, 1817 and 2172 Hz at tt, ss_cold and ff_hot. At
+tt and ff_hot most of the gap comes from the extraction's coupling of LPF1's output to LPF2's
+capacitor nodes outside the b taps, which the open-loop block runs cannot carry
+(doc/notes/model-cf-open-loop.md); at ss_cold it was not traced.
 
 The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
 (ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and

@@ -98,7 +98,7 @@ estimated wire loads. The model's come from `signoff sim signoff/channel.toml mo
 | Envelope pedestal, no tone | 0.19 | 0.25 | 0.34 | nA | extracted core |
 | Envelope rise at the test tone (2.80 mV at CF) | 0.52 | 0.56 | 0.60 | nA | extracted core |
 | Start-up with precharge skipped, capacitors at the rails | 9.54 | 13.0 | 13.0 | ms | extracted core |
-| Model CF against the transistors | 3.50 | 3.50 | 3.72 | % | model and extracted core (tt and ff_hot; no figure at ss_cold) |
+| Model CF against the transistors | 3.19 | 3.53 | 3.76 | % | model and extracted core |
 | Supply current in PRECHARGE, SETTLE and READY, no tone, tt | | 391, 156, 175 | | nA | block runs of the model bench |
 | Sequencer: routing violations, worst setup and hold slack | | 0, 24412.7 ns, 0.091 ns | | | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 | Sequencer leakage, fast Liberty corner (-40 C) | | 27.6 | | nW | OpenROAD flow, not counted |
@@ -118,9 +118,9 @@ named in the table above, with CF over temperature from `signoff sim signoff/cha
 ![Response at the three corners](datasheet_response.png)
 
 The differential response iout_p - iout_n over its DC value at each corner, with the model's tone
-responses at tt and ff_hot beside it. The model peaks 3.5 to 3.7% higher, because the extraction
-couples LPF1's output to LPF2's capacitor nodes outside the b taps, which the model's open-loop
-block runs cannot carry (doc/notes/model-cf-open-loop.md).
+responses beside it. The model peaks 3.2 to 3.8% higher. At tt and ff_hot most of that comes from
+the extraction's coupling of LPF1's output to LPF2's capacitor nodes outside the b taps, which the
+model's open-loop block runs cannot carry (doc/notes/model-cf-open-loop.md).
 
 ![Output and noise against level](datasheet_level.png)
 
@@ -155,8 +155,6 @@ The drawn resonator core, 0.139 mm2, with the 4 by 4 common-centroid capacitor a
 
 - The stretch rows are missed: the dynamic range reaches 57.96 dB at best against 65 dB, and the
   power-down current reads 4.92 nA against 2 nA.
-- The model bench gives no figure at ss_cold: its block deck finds no live operating point there
-  (doc/notes/model-bench-ss-cold.md).
 - The envelope's maximum cell keeps 2.9 UT of gate at ff, 70 C, below the 4 UT kept for
   translinear devices. No row fails with it (doc/crossings.md).
 - Only the resonator core is drawn. The transconductor, bias bank, envelope and control blocks are

@@ -7,7 +7,9 @@ extraction (`make layout extract`) and reruns the peak gain row, which must fail
 
 The patch was applied to a clean copy of the project and run at tt with `signoff sim
 signoff/channel.toml ac --corner tt` and `signoff sim signoff/channel.toml model --corner tt`,
-against the same commands on the unpatched project.
+against the same commands on the unpatched project, with the model bench as it stood before its
+open-loop pass took the block deck's own settled state as its guess (that change moved the model's
+CF at tt from 2047.1 to 2047.7 Hz).
 
 | Figure at tt | Without the patch | With the patch |
 |---|---|---|
