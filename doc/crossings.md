@@ -72,7 +72,8 @@ the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/ch
 - The envelope's maximum cell runs at 2.97 UT of gate at ff_hot and 2.92 UT at ff, 70 C, 1.08 V,
   below the 4 UT kept for translinear devices. Cells of sixteen-high and twelve-high input stacks
   reached 5.0 and 4.5 UT (the env rows above at ff, 70 C were read with the twelve-high cell), but
-  the channel benches lost their operating point with them in CI, so the four-high cell stays
+  the channel's ac bench at ss_cold lost its operating point with them, also when its transient
+  fallback started from powered supplies, so the four-high cell stays after three attempts
   (doc/notes/env-max-cell-gate.md).
 
 The other misses are mended. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the

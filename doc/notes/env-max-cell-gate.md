@@ -74,3 +74,15 @@ in the state with no current, so the response peaked at the edge of the sweep. W
 cell the same bench converges directly. The sixteen- and twelve-high cells both add sub-nanoamp
 internal nodes that the settled guesses do not hold, and the cell went back to four-high stacks.
 The gate of 2.9 UT at ff, 70 C stands in signoff/pending as the crossings item, after two attempts.
+
+## Third attempt: twelve-high cell with the ac bench's fallback powered
+
+The small-signal deck of the ac bench kept power_on = 1, so ngspice's transient fallback, where
+Newton fails, started from supplies at 0 V (the same cause was found in the model bench,
+doc/notes/model-bench-ss-cold.md). With the twelve-high cell and the small-signal deck given
+power_on = 0 and precharge = 0, `signoff sim signoff/channel.toml ac --corner C` read 1977.9 Hz and
+7.80 dB at tt and 2172.4 Hz and 7.65 dB at ff_hot, as with the four-high cell. At ss_cold Newton,
+gmin stepping and source stepping still failed from the settled state, and the transient fallback,
+now from powered supplies, again ended in the state with no current in the core (response peaking
+at the edge of the sweep). Neither change was kept. After three attempts the envelope's maximum cell
+stays at 2.9 UT of gate at ff, 70 C, and the item stays in signoff/pending.
