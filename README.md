@@ -86,6 +86,14 @@ model's CF moving from 2047 to 1433 Hz at tt, doc/notes/fault-core-b-taps.md), a
 precharge one clock period short (seq_bench, 270 failures). doc/datasheet.md is the macro's
 datasheet.
 
+## Release
+
+No release is cut. signoff/pending still holds one item after three recorded attempts: the
+envelope's maximum cell keeps 2.9 UT of gate at ff, 70 C, below the 4 UT that the design keeps for
+translinear devices (doc/notes/env-max-cell-gate.md, doc/crossings.md). No row of the specification
+fails with it, but the release waits until that item is mended, so `signoff run ... --release` was
+not run on either configuration.
+
 ## Use
 
 | Command | What it does |
