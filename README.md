@@ -77,7 +77,9 @@ On the extracted core at ff_hot the start-up case with the p lines at vss and th
 rings through LPF2's splitter for about 2 ms before it settles. The startup bench runs each case as
 an ngspice process of its own at a voltage tolerance of 10 uV, and the split case then takes 11
 minutes (doc/notes/core-startup-splitter-swing.md). With it, a whole clean-clone run of .ci/run took
-about 32 minutes on 8 cores, over the 30 minutes aimed at.
+32 minutes on 8 cores before the model bench (about 4 minutes of one core at each corner) and two
+more planted faults joined it, over the 30 minutes aimed at. signoff starts the runs in the order of
+the rows, so startup, the longest, starts late.
 
 Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
 to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
