@@ -54,11 +54,10 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Worst setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | 24412.7, 0.091 | | | 0.091 ns |
 | Sequencer leakage at the fast corner (stretch, not counted) | | 27.6 nW | | | |
 
-The transistor figures come from a clean-clone run of .ci/run on this machine (`make test`:
-`signoff run` on signoff/core.toml and signoff/channel.toml) before the model bench joined it; the
-model's figures come from `signoff sim signoff/channel.toml model --corner C` on the same circuits,
-the testbench's from `signoff sim signoff/channel.toml seq_tb` with the model, and the reset test's
-and the flow's from the same clean-clone run (Icarus, and the stock OpenROAD flow, which took 65 s). The core is 0.139 mm2 drawn. The model
+Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
+on signoff/core.toml and signoff/channel.toml), which ended SIGNOFF PASS for both configurations:
+the transistor rows with the core extracted, the model bench, the sequencer's testbench and reset
+test in Icarus, and its stock OpenROAD flow (65 s). The core is 0.139 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
 the transconductor and the envelope at the same corner and none from the channel's CF; it reads
 2048, 1875 and 2254 Hz against the channel's 1978, 1817 and 2172 Hz at tt, ss_cold and ff_hot. At
@@ -75,11 +74,15 @@ rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The str
 
 On the extracted core at ff_hot the start-up case with the p lines at vss and the n lines at vdda
 rings through LPF2's splitter for about 2 ms before it settles. The startup bench runs each case as
-an ngspice process of its own at a voltage tolerance of 10 uV, and the split case then takes 11
-minutes (doc/notes/core-startup-splitter-swing.md). With it, a whole clean-clone run of .ci/run took
-32 minutes on 8 cores before the model bench (about 4 minutes of one core at each corner) and two
-more planted faults joined it, over the 30 minutes aimed at. signoff starts the runs in the order of
-the rows, so startup, the longest, starts late.
+an ngspice process of its own at a voltage tolerance of 10 uV. The split case then takes 11 minutes
+when it runs alone, and the whole bench took 8.5 minutes at ff_hot in CI, with its three cases side
+by side (doc/notes/core-startup-splitter-swing.md).
+
+A whole clean-clone run of .ci/run took 28.6 minutes on 8 cores, with 153 minutes of bench runs in
+all (wall time of each run, 8 runs sharing the 8 cores): dr 6 to 11 minutes a corner, wake 6.5 to
+8.5, tone 6 to 7, startup 3.5 to 8.5, model 3.5 to 5.5, power and pd 3 to 4, ac and step 1 to 2.5,
+the 30 offset samples 36 in all, the flow 1, and the three planted faults of the channel 4.4
+minutes of signoff's own time.
 
 Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
 to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
