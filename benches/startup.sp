@@ -37,10 +37,10 @@ tran 5u 4m 0 1u
 wrnodev settled.ic
 
 * START-UP CASES
-* Each case runs as an ngspice process of its own, and the three run side by side. On the extracted
-* core at ff_hot the split case rings through LPF2's splitter for about 2 ms at 25 ns steps, which
-* took 11 minutes of its own, and in one process after the other two cases it stopped with a
-* timestep too small. A case that stops leaves its record short, and the figure then fails.
+* Each case runs as an ngspice process of its own, and the three run side by side, because on the
+* extracted core at ff_hot the split case rings through LPF2's splitter for about 2 ms at 25 ns
+* steps and takes 11 minutes alone. A case that stops leaves its record short, and the figure then
+* fails.
 shell python3 $ROOT/benches/lib/settled_deck.py case_vss.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=0 --control $ROOT/benches/lib/startup_vss.spice
 shell python3 $ROOT/benches/lib/settled_deck.py case_vdda.cir --state settled.ic power_on=0 precharge=0 start_p=1 start_n=1 --control $ROOT/benches/lib/startup_vdda.spice
 shell python3 $ROOT/benches/lib/settled_deck.py case_split.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=1 --control $ROOT/benches/lib/startup_split.spice
