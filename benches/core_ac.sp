@@ -1,25 +1,22 @@
 Resonator core alone, driven by bench taps
 .include $ROOT/benches/lib/supplies.spice
-.param power_on = 1
 
 * CONTROLS HELD ACTIVE
-* The bench currents come up with the supply ramp and the capacitors are precharged for
-* four clock periods, as in the channel; the operating point sees the dc values.
-von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)
 bact act 0 v = v(vdda)
 vactb act_b 0 0
-vpre pre 0 dc 0 pwl(0 0 40u 0 40.02u {vdd*power_on} 162u {vdd*power_on} 162.02u 0)
-bpreb pre_b 0 v = v(vdda) - v(pre)
+vpre pre 0 0
+bpreb pre_b 0 v = v(vdda)
+bkelvin kelvin 0 v = temper + 273.15
 
 * BIAS LINE
 * A pU diode fed one unit of the PTAT reference stands in for coch_bias.
-bunit_p vbp 0 i = {0.5n/300.15} * (temper + 273.15) * v(iref_on)
+bunit_p vbp 0 i = {0.5n/300.15} * (temper + 273.15)
 xdiode_p vbp vbp vdda vdda sg13_lv_pmos w=1u l=8u
 
 * INPUT LINES
 * 4 pU splitter diodes at Iqs = 4 Iu, with a differential AC current of 1 nA
-bgin_p gin_p 0 i = {2n/300.15} * (temper + 273.15) * v(iref_on)
-bgin_n gin_n 0 i = {2n/300.15} * (temper + 273.15) * v(iref_on)
+bgin_p gin_p 0 i = {2n/300.15} * (temper + 273.15)
+bgin_n gin_n 0 i = {2n/300.15} * (temper + 273.15)
 iac_p gin_p 0 dc 0 ac 0.5n
 iac_n gin_n 0 dc 0 ac 0.5n 180
 xgin_p gin_p gin_p vdda vdda sg13_lv_pmos w=4u l=8u ng=4
@@ -38,24 +35,17 @@ vload_n iout_n load_n 0
 xload_p load_p load_p 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload_n load_n load_n 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-* first-order Gear, because the second-order method stalled with a NaN solution at the edges of
-* the settling pass, in runs that change from one commit to the next
-.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
-option noinit
 
-* SETTLING PASS
-* Newton finds the live state only from a good guess, so the guess is the state at the end of a
-* power-on transient through precharge in the same run.
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
+* OPERATING POINT
+* Newton, gmin or source stepping only: a transient fallback of 2 ps cannot converge, so a failed
+* point stops the run instead of becoming a transient one.
+optran 1 1 1 1p 2p 0
+op
+wrdata op.dat i(vload_p) i(vload_n) v(kelvin)
 
-* SMALL-SIGNAL PASS
-source small_signal.cir
 save i(vload_p) i(vload_n)
 ac dec 40 10 20k
 let response = mag(i(vload_p) - i(vload_n))

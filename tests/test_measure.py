@@ -212,13 +212,52 @@ def test_load_rejects_missing_and_garbled_files(tmp_path):
         measure.load(str(short), 2)
 
 
-def test_figures_print_the_ac_figures(tmp_path, capsys):
+def test_load_point_reads_one_operating_point(tmp_path):
+    (tmp_path / "op.dat").write_text(" 1.0e+00 4.0e-09 3.5e-09 3.0015e+02\n")
+    assert measure.load_point(str(tmp_path / "op.dat"), 3) == pytest.approx([4e-9, 3.5e-9, 300.15])
+
+
+@pytest.mark.parametrize("text", ["", "1 4e-9 3.5e-9\n", "1 4e-9 nan 300\n", "1 4e-9 4e-9 300\n2 4e-9 4e-9 300\n", "1 a b c\n"])
+def test_load_point_rejects_other_records(tmp_path, text):
+    (tmp_path / "op.dat").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_point(str(tmp_path / "op.dat"), 3)
+
+
+def write_ac(folder, plus=4e-9, minus=4e-9, kelvin=300.15):
     frequency = np.geomspace(10, 20e3, 400)
-    np.savetxt(tmp_path / "ac.dat", np.column_stack([frequency, resonator(frequency)]))
+    np.savetxt(folder / "ac.dat", np.column_stack([frequency, resonator(frequency)]))
+    np.savetxt(folder / "op.dat", [[1.0, plus, minus, kelvin]])
+
+
+def test_figures_print_the_ac_figures(tmp_path, capsys):
+    write_ac(tmp_path, 4.4e-9, 3.6e-9)
     assert figures.main(["ac", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["cf_hz"]) == pytest.approx(2000, rel=0.01)
     assert float(printed["peak_gain_db"]) == pytest.approx(7.6, abs=0.1)
+    assert float(printed["iq_ratio"]) == pytest.approx(math.sqrt(4.4 * 3.6) / 4, rel=1e-3)
+
+
+def test_the_ac_figures_take_the_design_iq_at_the_run_temperature(tmp_path, capsys):
+    # 3.64 nA is the design Iq at 0 C, and 91% of it at 27 C
+    write_ac(tmp_path, 3.64e-9, 3.64e-9, kelvin=273.15)
+    assert figures.ac(str(tmp_path))["iq_ratio"] == pytest.approx(1.0, rel=1e-3)
+    write_ac(tmp_path, 3.64e-9, 3.64e-9, kelvin=300.15)
+    assert figures.ac(str(tmp_path))["iq_ratio"] == pytest.approx(0.91, rel=1e-3)
+
+
+@pytest.mark.parametrize("plus, minus", [(8e-12, 1.6e-14), (1.6e-14, 8e-12), (20e-9, 20e-9), (4e-9, 0.0)])
+def test_the_ac_figures_fail_off_the_live_state(tmp_path, plus, minus):
+    write_ac(tmp_path, plus, minus)
+    with pytest.raises(measure.MeasureError):
+        figures.ac(str(tmp_path))
+
+
+def test_the_ac_figures_fail_without_the_operating_point(tmp_path):
+    write_ac(tmp_path)
+    (tmp_path / "op.dat").unlink()
+    assert figures.main(["ac", "--folder", str(tmp_path)]) == 1
 
 
 # FIGURES OF EACH BENCH
@@ -344,13 +383,8 @@ def test_figures_of_the_dynamic_range_bench_need_three_tones(tmp_path):
     assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
 
 
-def write_ac(folder):
-    frequency = np.geomspace(10, 20e3, 400)
-    write_record(folder / "ac.dat", frequency, resonator(frequency))
-
-
 WRITERS = {
-    "ac": (write_ac, ["ac.dat"]),
+    "ac": (write_ac, ["ac.dat", "op.dat"]),
     "step": (write_step, ["step.dat"]),
     "power": (write_power, ["power.dat"]),
     "tone": (write_tone, ["tone.dat"]),

@@ -14,7 +14,8 @@ import measure
 def ac(folder):
     frequency, response = measure.load(os.path.join(folder, "ac.dat"), 2)
     cf, peak = measure.centre_frequency(frequency, response)
-    return {"cf_hz": cf, "peak_gain_db": peak}
+    ratio = live_ratio(os.path.join(folder, "op.dat"))
+    return {"cf_hz": cf, "peak_gain_db": peak, "iq_ratio": ratio}
 
 
 def step(folder):
@@ -122,14 +123,30 @@ def design_iq(kelvin):
     return IQ_OVER_REFERENCE * REFERENCE_A * kelvin / REFERENCE_KELVIN
 
 
-def offset(folder):
-    time, positive, negative, kelvin = measure.load(os.path.join(folder, "offset.dat"), 4)
-    start = time[-1] - 1e-3
-    plus = measure.window_mean(time, positive, start, time[-1])
-    minus = measure.window_mean(time, negative, start, time[-1])
+def quiescent(path):
+    """Output currents of an operating point record (iout_p, iout_n, kelvin) and the design Iq."""
+    plus, minus, kelvin = measure.load_point(path, 3)
     if plus <= 0 or minus <= 0:
         raise measure.MeasureError("an output current is not positive")
-    iq = design_iq(float(np.mean(kelvin)))
+    return plus, minus, design_iq(kelvin)
+
+
+# An operating point whose outputs sit a factor of 4 or more from the design Iq is not the live
+# state: the state with no current in the core has picoamps there.
+LIVE_LIMIT = 4.0
+
+
+def live_ratio(path):
+    """Geometric mean of the output currents over the design Iq, which must be the live state's."""
+    plus, minus, iq = quiescent(path)
+    ratio = float(np.sqrt(plus * minus) / iq)
+    if not 1 / LIVE_LIMIT < ratio < LIVE_LIMIT:
+        raise measure.MeasureError(f"the operating point is not the live state (outputs at {ratio:.3g} of the design Iq)")
+    return ratio
+
+
+def offset(folder):
+    plus, minus, iq = quiescent(os.path.join(folder, "offset.dat"))
     ratio = np.sqrt(plus * minus) / iq
     return {"offset_pct": 100 * (plus - minus) / iq, "iq_ratio": ratio, "iq_log": float(np.log(ratio))}
 

@@ -24,6 +24,19 @@ def load(path, columns):
     return [data[:, index] for index in range(columns)]
 
 
+def load_point(path, values):
+    """Read the one-row wrdata file of an operating point (its scale, then one value per vector)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape != (1, values + 1):
+        raise MeasureError(f"{path}: expected one row of {values + 1} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return [float(value) for value in data[0, 1:]]
+
+
 def window_mean(time, value, start, stop):
     """Time-weighted mean of value over [start, stop]."""
     if stop <= start or start < time[0] or stop > time[-1]:
