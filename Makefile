@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings model model-curves clean
+.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings dead-state model model-curves clean
 
 all: netlists cosim layout extract ac
 
@@ -140,6 +140,13 @@ crossings: netlists cosim extract
 	done
 	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
 	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
+
+# DEAD STATE
+# 30 ms of the channel from every node at 0 V with precharge skipped, at the two extreme corners,
+# outside CI (benches/records.toml)
+dead-state: netlists cosim extract
+	signoff sim benches/records.toml dead_state --corner ss_cold --out $(BUILD)/records/dead_state_ss_cold
+	signoff sim benches/records.toml dead_state --corner ff_hot --out $(BUILD)/records/dead_state_ff_hot
 
 # CHANNEL MODEL
 # make model CORNER=ss_cold runs the model bench at one corner; model-curves runs it at tt and draws

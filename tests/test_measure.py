@@ -410,3 +410,33 @@ def test_figures_fail_on_a_garbled_record(tmp_path, capsys, bench, name):
     (tmp_path / name).write_text("\n".join(lines) + "\n")
     assert figures.main([bench, "--folder", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# DEAD STATE
+
+def write_dead_state(folder, stop=30e-3, slow=0):
+    time = np.linspace(0, stop, 3001)
+    rises = [1 - np.exp(-time / tau) for tau in (0.3e-3, 0.3e-3, 0.3e-3)]
+    rises[slow] = 1 - np.exp(-time / 0.6e-3)
+    write_record(folder / "dead_state.dat", time, 3.5e-9 * rises[0], 3.5e-9 * rises[1], 0.19e-9 * rises[2])
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_the_dead_state_figure_takes_the_slowest_output(tmp_path, capsys, slow):
+    write_dead_state(tmp_path, slow=slow)
+    assert figures.main(["dead_state", "--folder", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["t_live_ms"] == pytest.approx(0.6 * math.log(100), rel=0.02)
+    assert printed["iout_p_na"] == pytest.approx(3.5, rel=1e-3)
+    assert printed["ienv_na"] == pytest.approx(0.19, rel=1e-3)
+
+
+def test_the_dead_state_figure_fails_on_a_short_run(tmp_path):
+    write_dead_state(tmp_path, stop=20e-3)
+    assert figures.main(["dead_state", "--folder", str(tmp_path)]) == 1
+
+
+def test_the_dead_state_figure_fails_on_an_output_that_stays_at_zero(tmp_path):
+    time = np.linspace(0, 30e-3, 3001)
+    write_record(tmp_path / "dead_state.dat", time, np.full_like(time, 8e-12), np.full_like(time, 3.5e-9), np.zeros_like(time))
+    assert figures.main(["dead_state", "--folder", str(tmp_path)]) == 1

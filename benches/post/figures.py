@@ -164,6 +164,22 @@ def startup(folder):
     return {"t_start_ms": 1e3 * latest}
 
 
+DEAD_STATE_STOP = 30e-3
+
+
+def dead_state(folder):
+    time, plus, minus, envelope = measure.load(os.path.join(folder, "dead_state.dat"), 4)
+    if time[-1] < DEAD_STATE_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"the run stops at {time[-1]:g} s, before {DEAD_STATE_STOP:g} s")
+    final = [measure.window_mean(time, value, time[-1] - 1e-3, time[-1]) for value in (plus, minus, envelope)]
+    return {
+        "t_live_ms": 1e3 * measure.start_time(time, [plus, minus, envelope], tolerance=0.01),
+        "iout_p_na": 1e9 * final[0],
+        "iout_n_na": 1e9 * final[1],
+        "ienv_na": 1e9 * final[2],
+    }
+
+
 def dynamic_range(folder):
     frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
     gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
@@ -200,6 +216,7 @@ BENCHES = {
     "tone": tone,
     "step": step,
     "startup": startup,
+    "dead_state": dead_state,
 }
 
 
