@@ -1,7 +1,7 @@
 Resonator core, small-signal response and supply current
 .include corner.spice
 .include cells.spice
-.option method=gear reltol=1e-4 itl1=5000
+.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15 itl1=5000
 
 * SUPPLIES AND CONTROLS
 * The core has its own supply so that its current is read alone.
@@ -57,29 +57,25 @@ vln iout_n 0 0.5
 .control
 set num_threads=1
 
-* SETTLING PASS
-* Newton from no guess lands in the state with no current in the core at ss, 0 C, so the guess is
-* the state at the end of a power-on transient through precharge in the same run. The extracted
-* core at ss, 0 C, 1.32 V found no operating point from the state at 4 ms, so the pass runs 8 ms.
-save v(vdda) v(g2_p)
-tran 5u 8m 0 1u
-let settled_g2 = v(g2_p)[length(v(g2_p)) - 1]
-set settled_g2 = $&settled_g2
-wrnodev settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py small_signal.cir --state settled.ic
-source small_signal.cir
 save v(vdda) v(g2_p) i(vcore) v(act) v(ut) i(vlp) i(vln) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n)
 
 * QUIESCENT STATE
-* A failed operating point falls back to a transient one from zero, so the figures are printed
-* only if the point stays within 5 mV of the settled state on g2_p.
+* Newton, gmin or source stepping only: a transient fallback of 2 ps cannot converge, so a failed
+* point stops the run. The figures are printed only if the outputs sit within a factor of 4 of the
+* design Iq (0.4 iref), because the state with no current has picoamps there.
+optran 1 1 1 1p 2p 0
 op
 let supply = v(vdda)
 set supply = $&supply
-let drift_mv = 1000*abs(v(g2_p) - $settled_g2)
+let design_iq = 0.4*10n*(v(ut)/8.617333e-5)/300.15
+let iq_ratio = sqrt(abs(i(vlp)*i(vln)))/design_iq
 set live = 0
-if drift_mv < 5
-  set live = 1
+if iq_ratio > 0.25
+  if iq_ratio < 4
+    set live = 1
+  end
+end
+if $live = 1
   let i_active_na = -i(vcore)*1e9
   echo "i_active_na = $&i_active_na"
   let iq_out_na = 1e9*sqrt(abs(i(vlp)*i(vln)))
@@ -97,7 +93,7 @@ if drift_mv < 5
   let splitter_headroom_ut = (v(vdda) - vs)/v(ut)
   echo "splitter_headroom_ut = $&splitter_headroom_ut"
 else
-  echo "operating point $&drift_mv mV away from the settled state"
+  echo "operating point with outputs at $&iq_ratio of the design Iq"
 end
 
 * RESPONSE
@@ -126,7 +122,10 @@ if cf_hz > 0 and $live > 0
 end
 
 * POWER-DOWN
+* The power-down point keeps ngspice's default transient fallback, because nodes between off
+* devices carry under a femtoamp there.
 reset
+optran 1 1 1 100n 10u 0
 alter vactoff dc=-$supply
 alter vactboff dc=$supply
 alter vrefon dc=0
