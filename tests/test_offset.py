@@ -96,6 +96,13 @@ def test_offset_fails_on_a_dead_output(tmp_path):
         figures.offset(str(tmp_path))
 
 
+def test_offset_fails_on_a_point_with_no_current(tmp_path):
+    # equal outputs far below the design Iq would pass the offset alone
+    write_record(tmp_path, 8e-12, 8e-12)
+    with pytest.raises(measure.MeasureError):
+        figures.offset(str(tmp_path))
+
+
 def test_offset_fails_on_a_missing_temperature(tmp_path):
     write_record(tmp_path, IQ_COLD, IQ_COLD, kelvin=0.0)
     with pytest.raises(measure.MeasureError):

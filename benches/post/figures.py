@@ -146,8 +146,9 @@ def live_ratio(path):
 
 
 def offset(folder):
-    plus, minus, iq = quiescent(os.path.join(folder, "offset.dat"))
-    ratio = np.sqrt(plus * minus) / iq
+    path = os.path.join(folder, "offset.dat")
+    plus, minus, iq = quiescent(path)
+    ratio = live_ratio(path)
     return {"offset_pct": 100 * (plus - minus) / iq, "iq_ratio": ratio, "iq_log": float(np.log(ratio))}
 
 
