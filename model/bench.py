@@ -196,6 +196,8 @@ def main():
     vdda = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     pdk_root = os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    # the control lines that the ac deck includes name the project's root as $ROOT
+    os.environ.setdefault("ROOT", ROOT)
     os.environ["PDK"] = "ihp-sg13g2"
     shutil.copy(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
 

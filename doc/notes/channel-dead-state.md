@@ -3,18 +3,20 @@
 ## Failure
 
 A plain `op` of the ac bench's deck (controls held active, no guess) failed Newton iteration,
-dynamic and true gmin stepping and source stepping at tt, and ngspice's transient fallback then
-returned outputs of 0.1 pA and 0.01 pA, against about 4 nA live. The earlier records called that
-point the state with no current in the core. Looser abstol and vntol, a node shunt of 1 TOhm,
-more gmin or source steps, KLU and a smaller pivot tolerance gave the same result.
+dynamic and true gmin stepping and source stepping at tt and ss_cold, and ngspice's transient
+fallback then returned outputs of 0.1 pA and 0.01 pA, against about 4 nA live. The earlier records
+called that point the state with no current in the core. Looser abstol and vntol, a node shunt of
+1 TOhm, more gmin or source steps, KLU and a smaller pivot tolerance gave the same result.
 
 ## What the point is
 
 The same run printed vdda, vddd, vbp and every core node within 5 mV of 0 V. The fallback point is
 the all-zero start of ngspice's transient operating point, with the supplies still at 0 V, and not
-a solution of the powered channel.
+a solution of the powered channel. With the fallback cut to 2 ps (`optran 1 1 1 1p 2p 0`) the same
+point can still come back as a converged one, so the benches check the outputs of every operating
+point against the design Iq.
 
-Two runs show that the powered channel has no such resting state:
+Two runs show that the powered channel has no resting state without current:
 
 - `make dead-state` runs 30 ms of the channel (extracted core, other blocks on schematic) from every
   node at 0 V, with the supplies ramping up in 20 us and precharge skipped. Every output is within
@@ -23,22 +25,38 @@ Two runs show that the powered channel has no such resting state:
 - The core with the bias bank alone (extracted core, bench input lines) was given four guesses with
   no current in it: every capacitor node at vdda, with and without the splitter nodes at vdda, and
   each LPF's capacitors at vdda with the other's at vss. At tt and ff_hot Newton went from each to
-  the live state (3.996 and 4.667 nA at the outputs); at ss_cold it did not converge from them, and
-  reached the live state (3.507 nA) without a guess.
+  the live state (3.996 and 4.667 nA at the outputs). At ss_cold it did not converge from them, and
+  it reached the live state (3.507 nA) without a guess.
 
 Each half's splitter draws Iq^2 / x from its node while the Iq line runs from vbp, so x cannot
-vanish while the bias is on, and no loop of the core has a solution with no current.
+vanish while the bias is on, and no loop of the core has a solution with no current. No start-up
+aid was added to the core, because there is no such solution for it to remove.
 
-## Cause of the failed operating point
+## Why Newton fails
 
-The same plain `op` converges at tt (dynamic gmin stepping, 19 to 35 s) with the envelope removed,
-with its four g2 taps removed, or with the envelope reading bench lines at Iq2 instead of the core's.
-The envelope alone fails for g2 held at 0.1 to 0.4 V, a range that the core's g2 lines pass through
-during gmin stepping, and at 0 V and 0.6 V it rests with a few picoamps at ienv. The fix is in the
-envelope (see the note on the envelope's operating point).
+Newton does not land in a second state: it fails to converge at all. The failures depend on the
+whole deck rather than on one loop.
+
+- At tt the envelope's g2 taps are the cause. The channel converges (dynamic gmin stepping, 19 to
+  35 s) with the envelope removed, with its four g2 taps removed, or with the envelope reading bench
+  lines at Iq2. The envelope alone fails for g2 held at 0.1 to 0.4 V, which the core's g2 lines pass
+  through during gmin stepping (see the note on the channel's operating point without guesses,
+  which lists the aids tried in the envelope).
+- At ss_cold the channel fails with the envelope removed too. The core with the bias bank converges
+  with a bench reference that is an ideal current and fails with the bench's cascoded nMOS mirror,
+  with the transconductor and the control block each moving the result. At ss, 0 C, 1.32 V the core
+  with the bias bank fails, converges with the bias bank's series switch MCLOSE replaced by 1 Ohm,
+  and the core alone fails whenever vbp is held within 0.15 V of vdda.
+- At ff_hot the channel converges by source stepping (61.6 s).
 
 ## Benches
 
-The ac, core_ac and offset benches now take their point from `op` alone, with ngspice's transient
-fallback cut to 2 ps so that a failed point stops the run. The ac figures fail when the outputs
-sit more than a factor of 4 from the design Iq, so a point with no current can never give a CF.
+The small-signal benches of the channel (ac, offset) take their guess from 3 ms of the channel
+from every node at 0 V with precharge skipped, in steps of up to 20 us, and then run the operating
+point with the transient fallback cut. This replaces the 8 ms power-on transient through precharge
+in steps of 1 us. The resonator core alone (core_ac, in the core's configuration and as a block
+bench) converges by Newton from no guess at tt, ss_cold, ff_hot and ss, 0 C, 1.32 V, and takes its
+point from `op` alone.
+
+The ac figures and the offset figures fail when the outputs sit more than a factor of 4 from the
+design Iq, so a point with no current can never give a CF or an offset.
