@@ -44,13 +44,15 @@ def test_temperature_fails_on_a_missing_table(tmp_path):
 
 
 def test_offsets_read_every_sample(tmp_path):
+    time = np.linspace(0, 3e-3, 301)
+    kelvin = np.full_like(time, 273.15)
     design = datasheet.figures.design_iq(273.15)
     for index, offset in enumerate((5.0, -10.0)):
         folder = tmp_path / "offset" / f"ss_cold_sample_{index + 1}"
         folder.mkdir(parents=True)
-        plus = design * (1 + offset / 200)
-        minus = design * (1 - offset / 200)
-        np.savetxt(folder / "offset.dat", [[1.0, plus, minus, 273.15]])
+        plus = np.full_like(time, design * (1 + offset / 200))
+        minus = np.full_like(time, design * (1 - offset / 200))
+        np.savetxt(folder / "offset.dat", np.column_stack([time, plus, minus, kelvin]))
     assert sorted(datasheet.offsets(tmp_path)) == pytest.approx([-10.0, 5.0])
 
 

@@ -14,9 +14,11 @@ COLD = 273.15
 IQ_COLD = 0.4 * 10e-9 * COLD / 300.15  # 3.640 nA
 
 
-def write_record(folder, plus, minus, kelvin=COLD):
-    # one operating point as wrdata writes it: the scale, then iout_p, iout_n and the temperature
-    np.savetxt(os.path.join(folder, "offset.dat"), [[1.0, plus, minus, kelvin]])
+def write_record(folder, plus, minus, kelvin=COLD, rows=401, ripple=0.0):
+    time = np.linspace(0, 4e-3, rows)
+    wobble = ripple * np.sin(2 * np.pi * 2e3 * time)
+    data = np.column_stack([time, plus + wobble, minus - wobble, np.full(rows, kelvin)])
+    np.savetxt(os.path.join(folder, "offset.dat"), data)
 
 
 # DESIGN IQ
@@ -36,7 +38,7 @@ def test_design_iq_rejects_a_bad_temperature(kelvin):
 
 def test_offset_divides_by_the_design_iq_not_by_the_sample(tmp_path):
     # Both outputs sit at twice the design Iq, 0.364 nA apart: 10% of the design Iq, 5% of their own mean.
-    write_record(tmp_path, 2 * IQ_COLD + 0.182e-9, 2 * IQ_COLD - 0.182e-9)
+    write_record(tmp_path, 2 * IQ_COLD + 0.182e-9, 2 * IQ_COLD - 0.182e-9, ripple=0.05e-9)
     result = figures.offset(str(tmp_path))
     assert result["offset_pct"] == pytest.approx(10.0, rel=1e-3)
     assert result["iq_ratio"] == pytest.approx(2.0, rel=1e-3)
@@ -64,11 +66,12 @@ def test_the_design_iq_scales_with_the_run_temperature(tmp_path):
     assert figures.offset(str(tmp_path))["offset_pct"] == pytest.approx(5.0, rel=1e-3)
 
 
-def test_offset_fails_on_a_transient_record(tmp_path):
+def test_offset_reads_only_the_last_millisecond(tmp_path):
     time = np.linspace(0, 4e-3, 401)
-    np.savetxt(tmp_path / "offset.dat", np.column_stack([time, np.full(401, 3e-9), np.full(401, 3e-9), np.full(401, COLD)]))
-    with pytest.raises(measure.MeasureError):
-        figures.offset(str(tmp_path))
+    plus = np.where(time < 2.9e-3, 10e-9, IQ_COLD + 0.1e-9)
+    minus = np.where(time < 2.9e-3, 1e-9, IQ_COLD - 0.1e-9)
+    np.savetxt(tmp_path / "offset.dat", np.column_stack([time, plus, minus, np.full(401, COLD)]))
+    assert figures.offset(str(tmp_path))["offset_pct"] == pytest.approx(100 * 0.2 / 3.640, rel=1e-3)
 
 
 # BAD RECORDS
@@ -78,14 +81,15 @@ def test_offset_fails_without_a_record(tmp_path):
         figures.offset(str(tmp_path))
 
 
-def test_offset_fails_on_a_record_without_the_temperature(tmp_path):
-    np.savetxt(tmp_path / "offset.dat", [[1.0, 3e-9, 3e-9]])
+def test_offset_fails_on_the_old_three_column_record(tmp_path):
+    time = np.linspace(0, 4e-3, 401)
+    np.savetxt(tmp_path / "offset.dat", np.column_stack([time, np.full(401, 3e-9), np.full(401, 3e-9)]))
     with pytest.raises(measure.MeasureError):
         figures.offset(str(tmp_path))
 
 
 def test_offset_fails_on_a_garbled_record(tmp_path):
-    (tmp_path / "offset.dat").write_text("1 1e-9 nan 273.15\n")
+    (tmp_path / "offset.dat").write_text("0 1e-9 1e-9 273.15\nnot a number\n")
     with pytest.raises(measure.MeasureError):
         figures.offset(str(tmp_path))
 
@@ -96,9 +100,15 @@ def test_offset_fails_on_a_dead_output(tmp_path):
         figures.offset(str(tmp_path))
 
 
-def test_offset_fails_on_a_point_with_no_current(tmp_path):
+def test_offset_fails_on_outputs_with_no_current(tmp_path):
     # equal outputs far below the design Iq would pass the offset alone
     write_record(tmp_path, 8e-12, 8e-12)
+    with pytest.raises(measure.MeasureError):
+        figures.offset(str(tmp_path))
+
+
+def test_offset_fails_on_outputs_far_above_the_design_iq(tmp_path):
+    write_record(tmp_path, 1.7e-6, 0.15e-6)
     with pytest.raises(measure.MeasureError):
         figures.offset(str(tmp_path))
 

@@ -146,9 +146,16 @@ def live_ratio(path):
 
 
 def offset(folder):
-    path = os.path.join(folder, "offset.dat")
-    plus, minus, iq = quiescent(path)
-    ratio = live_ratio(path)
+    time, positive, negative, kelvin = measure.load(os.path.join(folder, "offset.dat"), 4)
+    start = time[-1] - 1e-3
+    plus = measure.window_mean(time, positive, start, time[-1])
+    minus = measure.window_mean(time, negative, start, time[-1])
+    if plus <= 0 or minus <= 0:
+        raise measure.MeasureError("an output current is not positive")
+    iq = design_iq(float(np.mean(kelvin)))
+    ratio = np.sqrt(plus * minus) / iq
+    if not 1 / LIVE_LIMIT < ratio < LIVE_LIMIT:
+        raise measure.MeasureError(f"the outputs are not in the live state ({ratio:.3g} of the design Iq)")
     return {"offset_pct": 100 * (plus - minus) / iq, "iq_ratio": ratio, "iq_log": float(np.log(ratio))}
 
 

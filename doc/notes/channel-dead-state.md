@@ -51,12 +51,25 @@ whole deck rather than on one loop.
 
 ## Benches
 
-The small-signal benches of the channel (ac, offset) take their guess from 3 ms of the channel
-from every node at 0 V with precharge skipped, in steps of up to 20 us, and then run the operating
-point with the transient fallback cut. This replaces the 8 ms power-on transient through precharge
-in steps of 1 us. The resonator core alone (core_ac, in the core's configuration and as a block
-bench) converges by Newton from no guess at tt, ss_cold, ff_hot and ss, 0 C, 1.32 V, and takes its
-point from `op` alone.
+Newton does reach the PRECHARGE state from no guess (dynamic gmin stepping at tt, ss_cold, ff_hot
+and ss, 0 C, 1.32 V), because there every filter and smoother capacitor is tied to a replica of its
+resting voltage. The channel's small-signal benches (ac, offset) therefore take the operating
+point with precharge on, hold every channel node at it through 1.5 ms of SETTLE with precharge
+released (steps of up to 20 us), and give that end state to the operating point as its guess. This
+is the sequence of the sequencer itself, and it replaces the 8 ms power-on transient through
+precharge in steps of 1 us. Both operating points run with the transient fallback cut to 2 ps.
+
+Two shorter routes were tried and not kept:
+
+- The operating point with precharge off, from the PRECHARGE state as its guess, failed Newton and
+  gmin stepping at tt, ss_cold and ss, 0 C, 1.32 V.
+- 3 ms from every node at 0 V with precharge skipped as the guess gave the ac figures at the three
+  corners and the six crossings, but the operating point from it failed in 2 of the first 18
+  offset samples at ss_cold.
+
+The resonator core alone (core_ac, in the core's configuration and as a block bench) converges by
+Newton from no guess at tt, ss_cold, ff_hot and ss, 0 C, 1.32 V, and takes its point from `op`
+alone.
 
 The ac figures and the offset figures fail when the outputs sit more than a factor of 4 from the
 design Iq, so a point with no current can never give a CF or an offset.
