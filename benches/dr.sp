@@ -55,21 +55,8 @@ set centre = "$&centre"
 echo "centre frequency of the tones: $centre Hz"
 * a peak at the edge of the sweep leaves no tone records, so the figures fail
 let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
-if inside = 0
-  set amplitudes = ( )
-else
-  set amplitudes = ( 2m 8m 16m 24m 32m 40m 48m 56m )
-end
-set tone = 0
-foreach amplitude $amplitudes
-  alter @vd[sin] = [ 0 $amplitude $centre ]
-  save v(vd) i(vload_p) i(vload_n)
-  tran 2u 3m 0 2u
-  let output = i(vload_p) - i(vload_n)
-  set file = tone{$tone}.dat
-  wrdata $file v(vd) output
-  let next = $tone + 1
-  set tone = "$&next"
+if inside = 1
+.include $ROOT/benches/lib/compression.spice
 end
 .endc
 .end

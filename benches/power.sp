@@ -28,17 +28,29 @@ option noinit
 
 .include $ROOT/benches/lib/centre_frequency.spice
 
-* SEQUENCED RUN
+* COMPRESSION AT CF
+* The test tone lies 20 dB below the compression that the run finds from a copy of the deck at rest.
+set compression = 0
 if inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state held.ic power_on=0 precharge=0 clock_periods=1
+  source at_rest.cir
+.include $ROOT/benches/lib/compression.spice
+end
+let tone_wake = $compression * 0.1
+set tone_wake = "$&tone_wake"
+
+* SEQUENCED RUN
+if $compression gt 0
+  shell python3 $ROOT/benches/lib/settled_deck.py sequenced.cir bench_hold=0 tone_hz=$centre tone_wake=$tone_wake clock_periods=20
   source sequenced.cir
   option maxord=2
   * The sequenced run starts from every node at 0 V under the supply ramp (uic), because Newton
   * does not converge in power-down, where many nodes between off devices carry under a
   * femtoamp. It runs second-order Gear (see the sequencer's library file).
-  save v(ready_out) v(vdda) i(vdda)
+  save v(ready_out) v(vdda) i(vdda) v(vd)
   tran 2u 2.5m 0 5u uic
   wrdata power.dat v(ready_out) v(vdda) i(vdda)
+  wrdata drive.dat v(vd)
 end
 .endc
 .end

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "pos
 
 import figures  # noqa: E402
 import measure  # noqa: E402
+from tone_records import COMPRESSION, tanh_compression_point, write_tone_records  # noqa: E402
 
 TAU = 348e-6
 B = 20
@@ -147,17 +148,6 @@ def test_tone_amplitude():
 
 # DYNAMIC RANGE
 
-def tanh_compression_point():
-    low, high = 0.1, 2.0
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if 20 * math.log10(math.tanh(middle) / middle) > -1:
-            low = middle
-        else:
-            high = middle
-    return low
-
-
 @pytest.mark.parametrize("reverse", [False, True])
 def test_compression_point_of_a_tanh_in_either_order(reverse):
     scale = 42e-3
@@ -173,6 +163,26 @@ def test_compression_point_fails_when_the_sweep_never_compresses():
     amplitudes = [1e-3, 2e-3, 4e-3]
     with pytest.raises(measure.MeasureError):
         measure.compression_point(amplitudes, amplitudes)
+
+
+def square_law_outputs(amplitudes, point=30e-3):
+    # gain exactly 1 at the reference and (A / point)^2 dB down at every other tone
+    return [a if a == min(amplitudes) else a * 10 ** (-((a / point) ** 2) / 20) for a in amplitudes]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compression_point_follows_a_power_law_across_a_wide_bracket(reverse):
+    amplitudes = [2e-3, 20e-3, 45e-3]
+    outputs = square_law_outputs(amplitudes)
+    if reverse:
+        amplitudes, outputs = amplitudes[::-1], outputs[::-1]
+    assert measure.compression_point(amplitudes, outputs) == pytest.approx(30e-3, rel=1e-6)
+
+
+def test_compression_point_fails_when_only_the_reference_lies_below_the_point():
+    amplitudes = [2e-3, 40e-3, 50e-3]
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(amplitudes, square_law_outputs(amplitudes))
 
 
 def test_integrated_noise_of_a_flat_density():
@@ -251,6 +261,7 @@ def write_power(folder):
     supply = np.full_like(time, 1.2)
     current = np.where(time >= 0.33e-3, -250e-9, -1e-6)
     write_record(folder / "power.dat", time, ready, supply, current)
+    write_tone_records(folder, stop=2.5e-3)
 
 
 def test_figures_of_the_power_bench_start_at_ready(tmp_path, capsys):
@@ -352,7 +363,7 @@ def write_ac(folder):
 WRITERS = {
     "ac": (write_ac, ["ac.dat"]),
     "step": (write_step, ["step.dat"]),
-    "power": (write_power, ["power.dat"]),
+    "power": (write_power, ["power.dat", "drive.dat", "tone1.dat"]),
     "tone": (write_tone, ["tone.dat"]),
     "startup": (lambda folder: write_startup(folder, "split"), [f"startup_{rail}.dat" for rail in STARTUP_RAILS]),
     "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat"]),

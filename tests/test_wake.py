@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "pos
 
 import figures  # noqa: E402
 import measure  # noqa: E402
+from tone_records import COMPRESSION, TONE_HZ, write_compression, write_drive, write_tone_records  # noqa: E402
 
 ENABLE = 0.2e-3
 TAU = 0.5e-3
@@ -42,6 +43,7 @@ def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD), op_names=None):
     names = op_names or [f"n{index}" for index in range(len(op_values))]
     (folder / "wake_state.ic").write_text(
         "* Intermediate Transient Solution\n" + "".join(f".ic v({name}) = {value}\n" for name, value in zip(names, op_values)))
+    write_tone_records(folder, stop=time[-1])
 
 
 def printed(capsys):
@@ -114,6 +116,48 @@ def test_wake_figures_of_known_records(tmp_path, capsys):
     assert result["iref_off_v"] == pytest.approx(0.02, abs=1e-3)
     assert result["pd_node_min_v"] == 0.0
     assert result["pd_node_max_v"] == VDD
+    assert result["compression_mv"] == pytest.approx(1e3 * COMPRESSION, rel=0.01)
+    assert result["tone_mv"] == pytest.approx(1e3 * COMPRESSION / 10, rel=1e-3)
+
+
+# TEST TONE AGAINST THE RUN'S OWN COMPRESSION
+
+@pytest.mark.parametrize("below_db", [14.0, 26.0, 19.5, 20.5])
+def test_wake_fails_on_a_tone_away_from_20_db_below_compression(tmp_path, capsys, below_db):
+    write_wake(tmp_path)
+    write_drive(tmp_path, COMPRESSION * 10 ** (-below_db / 20), stop=6.8e-3)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "below the compression point" in capsys.readouterr().err
+
+
+def test_wake_passes_a_tone_within_the_tolerance(tmp_path, capsys):
+    write_wake(tmp_path)
+    write_drive(tmp_path, COMPRESSION * 10 ** (-20.1 / 20), stop=6.8e-3)
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    assert printed(capsys)["tone_mv"] == pytest.approx(1e3 * COMPRESSION * 10 ** (-20.1 / 20), rel=1e-3)
+
+
+def test_wake_fails_on_a_tone_at_another_frequency(tmp_path, capsys):
+    write_wake(tmp_path)
+    time = np.arange(0, 6.8e-3, 2e-6)
+    drive = COMPRESSION / 10 * np.sin(2 * np.pi * 1.5 * TONE_HZ * time)
+    np.savetxt(tmp_path / "drive.dat", np.column_stack([time, drive]))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["drive.dat", "tone0.dat", "tone2.dat"])
+def test_wake_fails_without_a_tone_record(tmp_path, capsys, name):
+    write_wake(tmp_path)
+    (tmp_path / name).unlink()
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_compression_fails_on_tones_at_different_frequencies(tmp_path, capsys):
+    write_wake(tmp_path)
+    write_compression(tmp_path, frequencies=(TONE_HZ, TONE_HZ, 1.01 * TONE_HZ))
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 1
+    assert "one frequency" in capsys.readouterr().err
 
 
 def test_wake_fails_without_the_no_tone_record(tmp_path, capsys):
@@ -198,6 +242,7 @@ def test_powerdown_figures_take_each_window(tmp_path, capsys):
     reference = np.where(reference_on > 0.5, 0.05, 1.1)
     supply = np.full_like(time, VDD)
     np.savetxt(tmp_path / "pd.dat", np.column_stack([time, enable, supply, current, logic, reference_on, reference]))
+    write_tone_records(tmp_path, stop=4.2e-3)
     assert figures.main(["pd", "--folder", str(tmp_path)]) == 0
     result = printed(capsys)
     assert result["i_pd_na"] == pytest.approx(4, rel=0.01)
@@ -214,4 +259,5 @@ def test_powerdown_fails_when_the_reference_never_returns(tmp_path):
     columns = [time, enable, np.full_like(time, VDD), np.full_like(time, -4e-9), np.zeros_like(time), reference_on,
                np.zeros_like(time)]
     np.savetxt(tmp_path / "pd.dat", np.column_stack(columns))
+    write_tone_records(tmp_path, stop=4.2e-3)
     assert figures.main(["pd", "--folder", str(tmp_path)]) == 1

@@ -2,15 +2,15 @@
 * clk, rst_n and en are bench nodes; the sequencer outputs reach the channel through kit buffers on vddd.
 * With bench_hold = 1 bench sources stand in for the sequencer and hold the channel active, with
 * the timing of active.spice, so that an operating point and an ac analysis of the active channel
-* can run in the same deck.
+* can run in the same deck, and with precharge = 0 as well they start from rest without precharge.
 * A run with the sequencer loaded must use second-order Gear (option maxord=2 in the control section
 * after the deck is sourced). With maxord=1 ngspice grows only three of its four state vectors when
 * the dac_bridge allocates its analog state, and the copy into the short one overruns the heap, which
 * aborted runs at random ("corrupted size vs. prev_size", "free(): invalid pointer").
-.param bench_hold = 0
+.param bench_hold = 0 precharge = 1
 .if (bench_hold == 1)
 bhold_bias seq_bias_en 0 v = v(vddd)
-vhold_pre seq_pre_en 0 dc 0 pwl(0 0 40u 0 40.02u {vddd} 162u {vddd} 162.02u 0)
+vhold_pre seq_pre_en 0 dc 0 pwl(0 0 40u 0 40.02u {vddd*precharge} 162u {vddd*precharge} 162.02u 0)
 bhold_ready ready 0 v = v(vddd)
 .else
 .model seq_adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)

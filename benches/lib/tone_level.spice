@@ -1,9 +1,11 @@
 * TEST TONE
-* Peak differential amplitudes 20 dB (tone_wake) and 6 dB (tone_select) below the smallest 1 dB
-* compression point of the three corners. The dr bench with the next-stage loads found 34.94 mV at
-* tt, 27.99 mV at ss_cold and 31.99 mV at ff_hot on the extracted core (signoff sim dr, one run a
-* corner after the splitter wiring was shortened), so both follow ss_cold.
-.param tone_wake = 2.80m
+* Peak differential amplitudes. The wake, power and power-down benches set tone_wake 20 dB below the
+* 1 dB compression point that each finds at its own corner, so a deck that leaves it at zero has no
+* tone and its figures fail. tone_select lies 6 dB below the smallest compression point of the
+* three corners, 27.99 mV at ss_cold, which the dr bench read with the next-stage loads on the
+* extracted core over the last four periods of each tone (one run a corner after the splitter
+* wiring was shortened).
+.param tone_wake = 0
 .param tone_select = 14.03m
 * Benches with a CF pass replace this by the CF of their own ac analysis.
 .param tone_hz = 2k

@@ -6,6 +6,6 @@ set wr_singlescale
 option noinit
 option maxord=2
 save i(vload_e)
-tran 2u 6.8m 0 5u
+tran 2u 6.3m 0 5u
 wrdata wake_quiet.dat i(vload_e)
 .endc

@@ -2,6 +2,7 @@
 
 import argparse
 import glob
+import math
 import os
 import re
 import sys
@@ -44,6 +45,7 @@ def wake(folder):
         "env_pedestal_na": 1e9 * pedestal,
         "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, enable_time - 100e-6, enable_time - 10e-6),
         "iref_off_v": measure.window_mean(time, reference, enable_time - 100e-6, enable_time - 10e-6),
+        **tone_against_compression(folder, WAKE_TONE_DB),
     }
 
 
@@ -92,7 +94,7 @@ def power(folder):
     time, ready, supply, current = measure.load(os.path.join(folder, "power.dat"), 4)
     start = measure.crossing_time(time, ready, 0.5 * np.max(supply), time[0] - 1)
     watts = measure.window_mean(time, -supply * current, start, start + 2e-3)
-    return {"p_active_nw": 1e9 * watts}
+    return {"p_active_nw": 1e9 * watts, **tone_against_compression(folder, WAKE_TONE_DB)}
 
 
 def powerdown(folder):
@@ -105,6 +107,7 @@ def powerdown(folder):
         "iref_pd_v": measure.window_mean(time, reference, off + 1e-3, off + 2e-3),
         "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, back_on + 0.5e-3, back_on + 1e-3),
         "iref_pd_ref_on_v": measure.window_mean(time, reference, back_on + 0.5e-3, back_on + 1e-3),
+        **tone_against_compression(folder, WAKE_TONE_DB),
     }
 
 
@@ -147,30 +150,68 @@ def startup(folder):
     return {"t_start_ms": 1e3 * latest}
 
 
+COMPRESSION_PERIODS = 2
+
+
+def compression(folder):
+    """1 dB compression point of the tone records tone0.dat, tone1.dat, ... and their frequency.
+
+    Each gain is taken over the last COMPRESSION_PERIODS periods of its record, which is where the
+    reference tone has settled.
+    """
+    amplitudes, outputs, frequencies = [], [], []
+    index = 0
+    while os.path.exists(os.path.join(folder, f"tone{index}.dat")):
+        time, drive, output = measure.load(os.path.join(folder, f"tone{index}.dat"), 3)
+        tone_hz = measure.tone_frequency(time, drive)
+        amplitudes.append(measure.tone_amplitude(time, drive, tone_hz, COMPRESSION_PERIODS))
+        outputs.append(measure.tone_amplitude(time, output, tone_hz, COMPRESSION_PERIODS))
+        frequencies.append(tone_hz)
+        index += 1
+    if index < 3:
+        raise measure.MeasureError(f"found {index} tone records, need 3 or more")
+    if len(glob.glob(os.path.join(folder, "tone[0-9]*.dat"))) != index:
+        raise measure.MeasureError(f"the tone records after tone{index}.dat are not numbered in sequence")
+    if np.ptp(frequencies) > 1e-3 * np.mean(frequencies):
+        raise measure.MeasureError("the tone records are not all at one frequency")
+    return measure.compression_point(amplitudes, outputs), float(np.mean(frequencies))
+
+
 def dynamic_range(folder):
     frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
     gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
     cf, _ = measure.centre_frequency(gain_frequency, gain)
     gain_at_cf = float(np.interp(np.log(cf), np.log(gain_frequency), gain))
     noise = measure.integrated_noise(frequency, density, 100.0, 10e3)
-    amplitudes, outputs = [], []
-    index = 0
-    while os.path.exists(os.path.join(folder, f"tone{index}.dat")):
-        time, drive, output = measure.load(os.path.join(folder, f"tone{index}.dat"), 3)
-        tone_hz = measure.tone_frequency(time, drive)
-        amplitudes.append(measure.tone_amplitude(time, drive, tone_hz))
-        outputs.append(measure.tone_amplitude(time, output, tone_hz))
-        index += 1
-    if index < 3:
-        raise measure.MeasureError(f"found {index} tone records, need 3 or more")
-    if len(glob.glob(os.path.join(folder, "tone[0-9]*.dat"))) != index:
-        raise measure.MeasureError(f"the tone records after tone{index}.dat are not numbered in sequence")
-    peak = measure.compression_point(amplitudes, outputs)
+    peak, _ = compression(folder)
     return {
         "dr_db": measure.dynamic_range_db(peak, noise, gain_at_cf),
         "compression_mv": 1e3 * peak,
         "noise_in_uv": 1e6 * noise / gain_at_cf,
     }
+
+
+# The wake, power and power-down benches take their tone 20 dB below the compression that their
+# own run finds.
+WAKE_TONE_DB = 20.0
+TONE_TOLERANCE_DB = 0.2
+
+
+def tone_against_compression(folder, below_db):
+    """Compression of the run and the amplitude of its test tone in drive.dat, in mV.
+
+    The tone is taken over the last periods of the record at the frequency of the compression
+    tones, and must lie below_db under the compression point within TONE_TOLERANCE_DB.
+    """
+    peak, tone_hz = compression(folder)
+    time, drive = measure.load(os.path.join(folder, "drive.dat"), 2)
+    tone = measure.tone_amplitude(time, drive, tone_hz)
+    if tone <= 0:
+        raise measure.MeasureError("the test tone is missing from drive.dat")
+    below = 20 * math.log10(peak / tone)
+    if abs(below - below_db) > TONE_TOLERANCE_DB:
+        raise measure.MeasureError(f"the test tone lies {below:.2f} dB below the compression point, not {below_db:g}")
+    return {"compression_mv": 1e3 * peak, "tone_mv": 1e3 * tone}
 
 
 BENCHES = {

@@ -181,7 +181,12 @@ def tone_amplitude(time, value, frequency, periods=4):
 # DYNAMIC RANGE
 
 def compression_point(amplitudes, outputs, drop_db=1.0):
-    """Input amplitude at which the gain falls drop_db below the gain of the smallest input."""
+    """Input amplitude at which the gain falls drop_db below the gain of the smallest input.
+
+    The point is interpolated between the two tones that bracket it, as a power law of the loss
+    where the lower tone is compressed at all and linearly in log amplitude otherwise. A bracket
+    that reaches down to the smallest input, the reference, is too coarse and fails.
+    """
     amplitudes = np.asarray(amplitudes, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     order = np.argsort(amplitudes)
@@ -196,8 +201,14 @@ def compression_point(amplitudes, outputs, drop_db=1.0):
     upper = int(beyond[0])
     if upper == 0:
         raise MeasureError("the smallest input is already compressed")
+    if upper == 1:
+        raise MeasureError(f"no tone between the smallest input and the {drop_db} dB point")
     x0, x1 = np.log10(amplitudes[upper - 1]), np.log10(amplitudes[upper])
-    fraction = (drop_db - loss[upper - 1]) / (loss[upper] - loss[upper - 1])
+    low, high = loss[upper - 1], loss[upper]
+    if low > 0:
+        fraction = math.log(drop_db / low) / math.log(high / low)
+    else:
+        fraction = (drop_db - low) / (high - low)
     return float(10 ** (x0 + fraction * (x1 - x0)))
 
 

@@ -1,0 +1,43 @@
+# Compression tones: reference read before it settled
+
+## Failure
+
+The dr bench read its gains over the last four periods of eight 3 ms tone runs. Read over the
+last two periods instead, the same records moved the 1 dB compression point from 34.97 to
+34.11 mV at tt and from 32.06 to 31.05 mV at ff_hot (dr bench before this change, one run a
+corner), so the figure depended on the window by 0.2 to 0.3 dB.
+
+## Cause
+
+Every tone starts from rest, and the 2 mV reference, which sets the gain that the others are
+compared with, rises with the resonator's own tau of 348 us. Over the last four periods its gain
+read 0.070 dB (tt) and 0.023 dB (ff_hot) below its gain over the last two, against 0.027 to 0.037
+dB below and 0.003 to 0.005 dB above for the tones of 24 to 40 mV. The loss near the 1 dB point
+was therefore read short by about 0.03 dB, and because the loss grows nearly in proportion to the
+amplitude (0.26 dB at 8 mV and 0.93 dB at 32 mV at tt), the 1 dB point moved up by about 3%.
+
+The same tt records cut short show how each gain, over its last two periods, approaches its value
+at 3 ms:
+
+| Run length | Reference (2 mV) | Tones of 24 to 40 mV |
+|---|---|---|
+| 2.0 ms | -0.132 dB | -0.049 to -0.063 dB |
+| 2.5 ms | -0.024 dB | -0.006 to -0.013 dB |
+| 2.8 ms | -0.004 dB | +0.002 to +0.004 dB |
+
+## Fix
+
+Every tone still runs 3 ms, and its gain is read over the last two periods. Instead of a fixed
+ladder of eight levels, the search in benches/lib/compression.spice places each tone from the loss
+of the one before until two of them bracket the 1 dB point, and the figure interpolates between
+those two as a power law of the loss. A bracket that reaches down to the reference fails, because
+it is too coarse.
+
+## Integration method
+
+The tone runs keep the deck's first-order Gear with steps of 2 us. In a run at tt with the dr
+bench's settled state, that method read the 2 mV tone's gain 0.51 dB below the ac gain at the same
+frequency, and second-order Gear 0.07 dB below it (at 2 us and at 4 us steps alike). The
+first-order method's damping cancels in the ratio of the gains. Second-order Gear is not used,
+because at 32 mV it stopped with a timestep too small (at node reference_gate with 2 us steps, at
+node inp with 4 us).
