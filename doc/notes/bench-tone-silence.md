@@ -28,3 +28,10 @@ pedestal over its measured half, five times the rise under the 4 CF tone (about 
 The 4 CF tone now comes first (silence 0 to 4.5 ms, 4 CF 4.5 to 7 ms, silence 7 to 8.5 ms, CF 8.5
 to 11 ms). Each tone is measured against the silence just before it, and the envelope barely moves
 under the 4 CF tone, so the short silence before CF is at its pedestal.
+
+## Shorter first silence
+
+The first silence now ends at 3.5 ms (4 CF 3.5 to 6 ms, silence 6 to 7.5 ms, CF 7.5 to 10 ms), so
+its measured half starts 1.4 ms after ready. In the tt and ff_hot runs with the 4.5 ms silence, the
+mean envelope over 1.75 to 3.5 ms differed from that over 2.25 to 4.5 ms by 0.1% and 0.3% of the
+rise at 4 CF, which moves the selectivity by less than 0.03 dB.
