@@ -36,7 +36,7 @@ shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic p
 source at_rest.cir
 option maxord=2
 save v(vd) i(vload_p) i(vload_n)
-tran 2u 4.5m 0 5u
+tran 2u 3.5m 0 5u
 let output = i(vload_p) - i(vload_n)
 wrdata step.dat v(vd) output
 .endc
