@@ -101,8 +101,8 @@ def level(spec, corner):
     for record in records:
         time, drive, output = measure.load(record, 3)
         tone_hz = measure.tone_frequency(time, drive)
-        amplitudes.append(measure.tone_amplitude(time, drive, tone_hz))
-        outputs.append(measure.tone_amplitude(time, output, tone_hz))
+        amplitudes.append(measure.tone_amplitude(time, drive, tone_hz, figures.COMPRESSION_PERIODS))
+        outputs.append(measure.tone_amplitude(time, output, tone_hz, figures.COMPRESSION_PERIODS))
     order = np.argsort(amplitudes)
     return np.array(amplitudes)[order], np.array(outputs)[order], noise_in
 
