@@ -16,7 +16,7 @@ Selectivity: the same tone at 4 CF and at CF, each after its own silence
 * after it is already back at the pedestal when the tone at CF starts.
 .param t_off = 3.5m t_quiet = 6m t_centre = 7.5m
 vmarker marker 0 pwl(0 0 {t_off} 0 {t_off + 10n} 1 {t_quiet} 1 {t_quiet + 10n} 2 {t_centre} 2 {t_centre + 10n} 3)
-bvd tone 0 v = {tone_select} * (time >= {t_off} && time < {t_quiet} ? sin(8*pi*{tone_hz}*(time - {t_off})) : (time >= {t_centre} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : 0))
+bvd tone 0 v = {tone_select * (1 - bench_hold)} * (time >= {t_off} && time < {t_quiet} ? sin(8*pi*{tone_hz}*(time - {t_off})) : (time >= {t_centre} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : 0))
 vd vd tone dc 0 ac 1
 
 von iref_on 0 dc 1 pwl(0 {1 - power_on} 20u 1)

@@ -35,3 +35,9 @@ The first silence now ends at 3.5 ms (4 CF 3.5 to 6 ms, silence 6 to 7.5 ms, CF 
 its measured half starts 1.4 ms after ready. In the tt and ff_hot runs with the 4.5 ms silence, the
 mean envelope over 1.75 to 3.5 ms differed from that over 2.25 to 4.5 ms by 0.1% and 0.3% of the
 rise at 4 CF, which moves the selectivity by less than 0.03 dB.
+
+The first run with the shorter silence printed no figure at tt: the 4 CF tone then started inside
+the 4 ms settling pass that holds the channel with bench sources, that pass ended mid-tone, Newton
+failed from its end state (gmin and source stepping), and the ac sweep peaked at its 8 kHz edge.
+The tone's amplitude is now multiplied by (1 - bench_hold), as in the other sequenced benches, so
+it is off in the settling pass whatever the segment times.
