@@ -6,12 +6,13 @@
 * because the loss grows nearly in proportion to the amplitude and a square law falls short. Every
 * tone writes tone{N}.dat (drive and output) for the figures, and $compression holds the deck's own
 * log-log interpolation of the bracket in V, which only sets the bench's test tones.
-* Every tone runs 3 ms and its gain is read over the last two periods, where the reference has
-* settled (see the design note on the compression tones). Every tone keeps the deck's first-order
+* The reference runs 4 ms and every later tone 3 ms, and each gain is read over the last two
+* periods, where the tone has settled (see the design note on the compression tones). Every tone keeps the deck's first-order
 * Gear and 2 us steps, whose damping at CF cancels in the ratio of the gains, because the
 * second-order method stopped with a timestep too small at 32 mV.
 set tone = 0
 set amplitude = 2e-3
+set tone_stop = 4m
 set reference = 0
 set lower = 0
 set lower_loss = 0
@@ -20,17 +21,21 @@ set upper_loss = 0
 repeat 6
   alter @vd[sin] = [ 0 $amplitude $centre ]
   save v(vd) i(vload_p) i(vload_n)
-  tran 2u 3m 0 2u
+  tran 2u $tone_stop 0 2u
   let output = i(vload_p) - i(vload_n)
   set file = tone{$tone}.dat
   wrdata $file v(vd) output
 
   * component at CF over the last two periods, on a uniform grid
+  * The 2 us grid spans no whole number of periods, so a Hann taper keeps the leakage that a plain
+  * mean would let in (0.01 dB) out of the estimate.
   linearize output
-  let window = time ge (time[length(time) - 1] - 2 / $centre)
+  let last = time[length(time) - 1]
+  let first = last - 2 / $centre
+  let taper = (time ge first) * (1 - cos(2 * pi * (time - first) / (last - first)))
   let phase = 2 * pi * $centre * time
-  let inphase = mean(window * output * cos(phase)) / mean(window)
-  let quadrature = mean(window * output * sin(phase)) / mean(window)
+  let inphase = mean(taper * output * cos(phase)) / mean(taper)
+  let quadrature = mean(taper * output * sin(phase)) / mean(taper)
   let gain = 2 * sqrt(inphase^2 + quadrature^2) / $amplitude
 
   if $tone = 0
@@ -61,6 +66,7 @@ repeat 6
     end
   end
   set amplitude = "$&next"
+  set tone_stop = 3m
   let step = $tone + 1
   set tone = "$&step"
   if ($lower gt 0) & ($upper gt 0)
