@@ -14,7 +14,7 @@ Selectivity: the same tone at 4 CF and at CF, each after its own silence
 * marker codes: 0 silence, 1 tone at 4 CF, 2 silence, 3 tone at CF
 * The tone at 4 CF comes first because the envelope barely moves under it, so the short silence
 * after it is already back at the pedestal when the tone at CF starts.
-.param t_off = 3.5m t_quiet = 6m t_centre = 7.5m
+.param t_off = 4.5m t_quiet = 7m t_centre = 8.5m
 vmarker marker 0 pwl(0 0 {t_off} 0 {t_off + 10n} 1 {t_quiet} 1 {t_quiet + 10n} 2 {t_centre} 2 {t_centre + 10n} 3)
 bvd tone 0 v = {tone_select * (1 - bench_hold)} * (time >= {t_off} && time < {t_quiet} ? sin(8*pi*{tone_hz}*(time - {t_off})) : (time >= {t_centre} ? sin(2*pi*{tone_hz}*(time - {t_centre})) : 0))
 vd vd tone dc 0 ac 1
@@ -43,7 +43,7 @@ if inside = 1
   * does not converge in power-down, where many nodes between off devices carry under a
   * femtoamp. It runs second-order Gear (see the sequencer's library file).
   save v(marker) i(vload_e)
-  tran 2u 10m 0 2.5u uic
+  tran 2u 11m 0 2.5u uic
   wrdata tone.dat v(marker) i(vload_e)
 end
 .endc

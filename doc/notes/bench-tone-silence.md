@@ -31,10 +31,12 @@ under the 4 CF tone, so the short silence before CF is at its pedestal.
 
 ## Shorter first silence
 
-The first silence now ends at 3.5 ms (4 CF 3.5 to 6 ms, silence 6 to 7.5 ms, CF 7.5 to 10 ms), so
-its measured half starts 1.4 ms after ready. In the tt and ff_hot runs with the 4.5 ms silence, the
-mean envelope over 1.75 to 3.5 ms differed from that over 2.25 to 4.5 ms by 0.1% and 0.3% of the
-rise at 4 CF, which moves the selectivity by less than 0.03 dB.
+A first silence ending at 3.5 ms (4 CF 3.5 to 6 ms, silence 6 to 7.5 ms, CF 7.5 to 10 ms) was
+tried to shorten the run. At tt and ff_hot the mean envelope over 1.75 to 3.5 ms differed from that
+over 2.25 to 4.5 ms (runs with the 4.5 ms silence) by 0.1% and 0.3% of the rise at 4 CF. At ss_cold
+the pedestal was still creeping up (0.181 nA at 1.75 ms, 0.190 nA at 3.5 ms), so the silence read
+about 0.002 nA low against a rise at 4 CF of 0.016 nA, and the selectivity read 45.2 dB. The
+silence therefore stays at 4.5 ms.
 
 The first run with the shorter silence printed no figure at tt: the 4 CF tone then started inside
 the 4 ms settling pass that holds the channel with bench sources, that pass ended mid-tone, Newton
