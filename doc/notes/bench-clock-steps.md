@@ -2,9 +2,9 @@
 
 ## Failure
 
-The wake bench took 6.4 minutes at tt, and its no-tone run alone 123 s for 6.8 ms. Raising that
-run's largest step from 5 us to 20 us took 103 s for 6.3 ms (8053 time points), so the steps were
-not set by the step limit.
+In a run at tt before this change, the wake bench took 6.4 minutes and its no-tone run alone 123 s
+for 6.8 ms. The same no-tone deck with its largest step raised from 5 us to 20 us took 103 s for
+6.3 ms (8053 time points), so the steps were not set by the step limit.
 
 ## Cause
 
