@@ -28,3 +28,18 @@ pedestal over its measured half, five times the rise under the 4 CF tone (about 
 The 4 CF tone now comes first (silence 0 to 4.5 ms, 4 CF 4.5 to 7 ms, silence 7 to 8.5 ms, CF 8.5
 to 11 ms). Each tone is measured against the silence just before it, and the envelope barely moves
 under the 4 CF tone, so the short silence before CF is at its pedestal.
+
+## Shorter first silence
+
+A first silence ending at 3.5 ms (4 CF 3.5 to 6 ms, silence 6 to 7.5 ms, CF 7.5 to 10 ms) was
+tried to shorten the run. At tt and ff_hot the mean envelope over 1.75 to 3.5 ms differed from that
+over 2.25 to 4.5 ms (runs with the 4.5 ms silence) by 0.1% and 0.3% of the rise at 4 CF. At ss_cold
+the pedestal was still creeping up (0.181 nA at 1.75 ms, 0.190 nA at 3.5 ms), so the silence read
+about 0.002 nA low against a rise at 4 CF of 0.016 nA, and the selectivity read 45.2 dB. The
+silence therefore stays at 4.5 ms.
+
+The first run with the shorter silence printed no figure at tt: the 4 CF tone then started inside
+the 4 ms settling pass that holds the channel with bench sources, that pass ended mid-tone, Newton
+failed from its end state (gmin and source stepping), and the ac sweep peaked at its 8 kHz edge.
+The tone's amplitude is now multiplied by (1 - bench_hold), as in the other sequenced benches, so
+it is off in the settling pass whatever the segment times.
