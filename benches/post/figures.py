@@ -173,6 +173,74 @@ def dynamic_range(folder):
     }
 
 
+
+# COMMON-MODE LOOPS
+# columns of both loops records after the time, and for each loop the nodes on which it is judged,
+# the time of its step and the window after it
+LOOP_NODES = ["gin_p", "gin_n", "s1_p", "s1_n", "sg1_p", "sg1_n", "s2_p", "s2_n", "sg2_p", "sg2_n",
+              "e_p", "e_n", "top", "vbn"]
+LOOPS = {
+    "gm": (["gin_p", "gin_n"], 5e-6, 40e-6),
+    "lpf1": (["s1_p", "s1_n", "sg1_p", "sg1_n"], 50e-6, 30e-6),
+    "lpf2": (["s2_p", "s2_n", "sg2_p", "sg2_n"], 85e-6, 30e-6),
+    "env": (["e_p", "e_n"], 120e-6, 60e-6),
+    "bias": (["top", "vbn"], 185e-6, 30e-6),
+}
+LOOP_STATES = ("rest", "tone")
+
+
+def largest(values):
+    """The node with the largest value of a {node: value} mapping, and that value."""
+    if not values:
+        raise measure.MeasureError("no node to judge")
+    node = max(sorted(values), key=lambda name: values[name])
+    return node, values[node]
+
+
+def loops(folder):
+    figures = {}
+    columns = 1 + len(LOOP_NODES)
+    for state in LOOP_STATES:
+        reference_time, *reference = measure.load(os.path.join(folder, f"loops_{state}_none.dat"), columns)
+        time, *values = measure.load(os.path.join(folder, f"loops_{state}_steps.dat"), columns)
+        for loop, (nodes, step_time, length) in LOOPS.items():
+            window = time <= step_time + length
+            if time[-1] < step_time + length:
+                raise measure.MeasureError(f"the {state} record ends at {time[-1]:g} s, before the {loop} window")
+            ratios = {}
+            for node in nodes:
+                index = LOOP_NODES.index(node)
+                response = measure.step_difference(time, values[index], reference_time, reference[index])
+                ratios[node] = measure.loop_ring_ratio(time[window], response[window], step_time)
+            node, ratio = largest(ratios)
+            print(f"loops: {loop} {state} rings most on {node} ({ratio:.3g})", file=sys.stderr)
+            figures[f"ring_{loop}_{state}"] = ratio
+    return figures
+
+
+# OVERLOAD
+OVERLOAD_NODES = ["gin_p", "gin_n", "s1_p", "s1_n", "s2_p", "s2_n", "vq1", "vq2", "e_p", "e_n"]
+OVERLOAD_REST = (150e-6, 10e-6)                # resting window of ienv, before the tone starts
+
+
+def overload(folder):
+    time, drive, envelope, *nodes = measure.load(os.path.join(folder, "overload.dat"), 3 + len(OVERLOAD_NODES))
+    loud = np.nonzero(np.abs(drive) >= 0.01 * np.max(np.abs(drive)))[0]
+    if len(loud) == 0 or np.max(np.abs(drive)) <= 0:
+        raise measure.MeasureError("the record holds no tone")
+    tone_on, tone_off = time[loud[0]], time[loud[-1]]
+    rest = measure.window_mean(time, envelope, tone_on - OVERLOAD_REST[0], tone_on - OVERLOAD_REST[1])
+    swings = {name: measure.fastest_swing(time, value) for name, value in zip(OVERLOAD_NODES, nodes)}
+    node, fastest = largest(swings)
+    print(f"overload: fastest swing on {node}, {fastest:.4g} Hz", file=sys.stderr)
+    return {
+        "swing_khz": 1e-3 * fastest,
+        "recovery_ms": 1e3 * measure.recovery_time(time, envelope, tone_off, rest),
+        "tone_ms": 1e3 * (tone_off - tone_on),
+        "ienv_rest_na": 1e9 * rest,
+    }
+
+
 BENCHES = {
     "ac": ac,
     "dr": dynamic_range,
@@ -183,6 +251,8 @@ BENCHES = {
     "tone": tone,
     "step": step,
     "startup": startup,
+    "loops": loops,
+    "overload": overload,
 }
 
 

@@ -265,3 +265,103 @@ def rail_excursion(values, low, high):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no operating point, or values that are not finite")
     return float(max(0.0, low - np.min(values), np.max(values) - high))
+
+
+# COMMON-MODE LOOPS
+
+def step_difference(time, value, reference_time, reference):
+    """A record with a step less the record of the same pass without it, on the first record's points."""
+    if reference_time[0] > time[0] or reference_time[-1] < time[-1]:
+        raise MeasureError("the record without the step does not cover the record with it")
+    return value - np.interp(time, reference_time, reference)
+
+
+def loop_ring_ratio(time, response, step_time, floor=0.02, final_share=0.2, minimum_change=1e-5):
+    """Second peak above the final value over the first, of a loop's response to a small step.
+
+    The final value is the mean of the last final_share of the record after step_time, and the
+    change is that value less the response at step_time. A peak is the largest excess over the
+    final value, in the direction of the change, between two crossings of it; peaks below floor
+    times the change are solver noise and are dropped, so a response with fewer than two peaks
+    left reads 0. A change below minimum_change means that the step never reached the node.
+    """
+    after = time >= step_time
+    t, y = time[after], response[after]
+    if len(t) < 10:
+        raise MeasureError("fewer than 10 points after the step")
+    final = window_mean(t, y, t[-1] - final_share * (t[-1] - t[0]), t[-1])
+    change = final - y[0]
+    if abs(change) < minimum_change:
+        raise MeasureError(f"the step moves the node by {change:.3g}, less than {minimum_change:g}")
+    excess = (y - final) * np.sign(change)
+    above = excess > 0
+    peaks, index = [], 0
+    while index < len(excess):
+        if not above[index]:
+            index += 1
+            continue
+        stop = index
+        while stop < len(excess) and above[stop]:
+            stop += 1
+        if stop == len(excess):
+            break
+        peak = float(np.max(excess[index:stop]))
+        if peak >= floor * abs(change):
+            peaks.append(peak)
+        index = stop
+    if len(peaks) < 2:
+        return 0.0
+    return peaks[1] / peaks[0]
+
+
+# OVERLOAD
+
+def reversals(value, hysteresis):
+    """Indices at which value turns, each turn at least hysteresis away from the one before."""
+    turns, direction = [], 0
+    high, low = 0, 0
+    for index in range(1, len(value)):
+        if value[index] > value[high]:
+            high = index
+        if value[index] < value[low]:
+            low = index
+        if direction >= 0 and value[index] < value[high] - hysteresis:
+            if direction > 0:
+                turns.append(high)
+            direction, low = -1, index
+        elif direction <= 0 and value[index] > value[low] + hysteresis:
+            if direction < 0:
+                turns.append(low)
+            direction, high = 1, index
+    return turns
+
+
+def fastest_swing(time, value, hysteresis=10e-3, half_periods=8):
+    """Frequency of the fastest stretch of half_periods successive swings of at least hysteresis,
+    or 0 where the record holds fewer."""
+    turns = time[reversals(value, hysteresis)]
+    if len(turns) <= half_periods:
+        return 0.0
+    spans = turns[half_periods:] - turns[:-half_periods]
+    return float(half_periods / (2 * np.min(spans)))
+
+
+def recovery_time(time, value, start, rest, band_db=1.0):
+    """Time from start until value stays within band_db of rest to the end of the record."""
+    if rest <= 0:
+        raise MeasureError(f"the resting value is not positive ({rest})")
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError(f"{start} lies outside the record {time[0]}..{time[-1]}")
+    low, high = rest * 10 ** (-band_db / 20), rest * 10 ** (band_db / 20)
+    after = time >= start
+    t, y = time[after], value[after]
+    outside = (y < low) | (y > high)
+    if outside[-1]:
+        raise MeasureError("the value is outside the band at the end of the record")
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    y0, y1 = y[last], y[last + 1]
+    edge = low if y0 < low else high
+    fraction = (edge - y0) / (y1 - y0)
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
