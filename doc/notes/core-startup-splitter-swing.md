@@ -3,54 +3,74 @@
 ## Failure
 
 On the extracted core the startup bench at ff_hot did not finish in its 20 minutes
-(`signoff sim signoff/channel.toml startup --corner ff_hot`). The cases from vss and from vdda
-ran through their 32 ms in 6.1 and 3.6 minutes; the case with the p lines at vss and the n lines at
-vdda did not. In the clean-clone run of .ci/run the same case stopped at 3.54 ms with a timestep too
-small on the input node inp. On the schematic the whole bench took about half a minute at ff_hot.
+(`signoff sim signoff/channel.toml startup --corner ff_hot`). The cases from vss and from vdda ran
+through their 32 ms; the case with the p lines at vss and the n lines at vdda did not. In the
+clean-clone run of .ci/run the same case stopped at 3.54 ms with a timestep too small on the input
+node inp. The bench was then run at a voltage tolerance of 10 uV instead of 1 uV, which carried
+the split case through a swing of LPF2's splitter from 2.2 to 3.9 ms in 11 minutes.
 
 ## What was seen
 
-The split case, run alone to 3.6 ms (extracted core, no other change), steps at about 25 ns from
-2 ms on. From then LPF2's splitter nodes and its vq swing with a period of about 9.3 us (s2_p
-0.81 to 1.28 V, s2_n 0.99 to 1.29 V, vq2 0.74 to 1.05 V) while the outputs carry 40 to 220 nA,
-ten to fifty times their rest current. LPF1's capacitors sit near 1.05 V and LPF2's near 1.1 V.
+Every run below is the split case at ff_hot on the extracted core, started from the bench's own
+settled state, with LPF2's single-ended nodes saved at steps of at most 1 us.
+
+- In the swing, s2_p snaps between about 0.85 and 1.27 V every 7 to 25 us, and vq jumps with it
+  (0.07 V for 0.35 V on s2_p), then relaxes at a few mV/us until the next snap.
+- The b taps carry 30 to 50 times Iq2 into k2 and s2 at that time, because g1 is still far from
+  rest. The k cascode MKC then needs so much gate drive that k2_p sits 30 to 60 mV below vdda
+  (1.26 to 1.29 V at 1.32 V), where the k taps run in triode.
+- The splitter's own foot stays at 5 mV, so the pair's return path plays no part.
 
 ## Cause
 
-Not found. With every wiring capacitor of the extraction removed, the same run to 2.6 ms shows no
-swing (s2_p moves 0.08 V after 2.2 ms) and takes 142 steps there instead of about 1,700. Removing
-the wiring capacitors of any one group alone leaves the swing in place: the s2 nets, LPF2's vq,
-all of LPF2's own nets with s2 and k2, vbp, the capacitor nodes g1 and g2, all of LPF1's own nets
-with s1 and k1, and the input, control and output nets. The swing therefore needs wiring on nets
-of more than one of these groups at once. The stop itself is numerical: with a looser voltage
-tolerance the same case runs through the swing and the channel settles (below).
+vq closes a positive loop through the k cascodes. With the k taps in triode, their current follows
+k2, and k2 follows vq through MKC, so a rise of vq cuts the current that the k mirror sinks from
+s2 and s2 rises. The pair MQP/MQN (64 um2 of gate each) couples s2 straight back into vq, which is
+held only by the reference diode MR2 at Iq2. When a half is near its crossover, s2 has almost no
+conductance, the loop gain exceeds one and s2 snaps to the other rail. vq, which the Iq sink can
+pull down only at Iq2, then relaxes until the next snap, so the swing is a relaxation
+oscillation of vq. It needs the wiring of several net groups because its gain is the product of
+the coupling into vq and the capacitance of s2 and k2, which is also why only a looser voltage
+tolerance carried the solver through it.
 
-## Attempts
+| Run | Steps | Swing | Time |
+|---|---|---|---|
+| as drawn, vntol 10 uV | 1 us | 2.2 to 2.3 ms, s2_p 0.77 to 1.25 V, vq 0.89 to 0.98 V | 2.6 min |
+| as drawn, default tolerance | 1 us | not finished, stopped by hand | over 18 min |
+| 0.5 pF from each s2 node to its sg, bypassing the follower | 1 us | from 2.6 ms, s2 0.86 to 1.27 V, vq 0.81 to 1.05 V | 3.5 min |
+| gates of both MKC held at 0.925 V by an ideal source | 1 us | none | 1.7 min |
+| 1.5 pF from vq to vdda | 1 us | none | 1.3 min |
+| 5 pF from vq to vdda | 1 us | none | 1.2 min |
 
-Each attempt was run on the split case at ff_hot with the extracted core.
-
-1. Wiring removed by groups of nets, as above. The swing needs wiring on more than one group.
-2. Compensation and bias of LPF2's splitter loop, each added to the extracted netlist by hand and run
-   to 3 ms: 0.5 pF from each of s2_p and s2_n to vdda, 0.5 pF from LPF2's vq to vss, and twice the
-   bias current of the follower that drives the splitter's diode (sg). The swing starts at 2.2 to
-   2.6 ms in every case, with the same amplitude, so none of these loops sets it alone.
-3. The three cases of the startup bench as ngspice processes of their own, side by side, so that the
-   split case starts from the settled state with no history of the other two. It stopped at exactly
-   the same point (3.545 ms, timestep too small on inp). With a step limit of 5 us it stopped at
-   2.61 ms, with reltol 1e-3 at 0.25 ms, and second-order Gear stopped at 0.22 ms. With a voltage
-   tolerance (vntol) of 10 uV instead of 1 uV it ran through the swing, which lasted from 2.2 to
-   3.9 ms while the outputs fell from 220 to 17 nA.
+The earlier runs with 0.5 pF from vq to vss, 0.5 pF on each s2 node or twice the follower feed
+left the swing in place, since none of them takes vq out of the loop.
 
 ## Fix
 
-The startup bench runs with vntol = 10 uV, a third of a thousandth of UT, and its three cases run as
-ngspice processes of their own, side by side. The split case then ends and the row reads 9.54 ms at
-ff_hot, 13.02 ms at tt and 12.25 ms at ss_cold (`signoff sim signoff/channel.toml startup --corner C`,
-core extracted), against 13.04 and 12.29 ms with 1 uV in one process. The bench took 12 minutes at
-ff_hot, of which the split case took 11; the cases from vss and from vdda took about 2 minutes each,
-against 6 and 4 one after the other in one process. The figure now fails when any case stops before
-32 ms, instead of being read from a short record.
+LPF2's splitter holds vq with nine cap_cmim units of 28.1 um (CQ1 to CQ9, 10.7 pF) from vq to
+vdda, drawn as a 3 by 3 array in the free corner right of the filter capacitors. Two smaller
+steps came first:
 
-The swing itself is a property of the drawn core in this abnormal start, and it ends by itself. A
-start-up aid that closes the precharge switch while a half carries far more than its Iq would take
-the capacitors to their replica voltage before the splitters see such currents; none was built.
+- 64 um2 of pMOS gate from vq to vdda (about 0.7 pF) was too small. The split case then stopped at
+  2.64 ms with a timestep too small on inp, and at steps of at most 1 us it swung from 2.62 ms.
+  With 9.3 pF or 15 pF of ideal capacitor added on vq in that drawing, it ran to 4.5 ms without a
+  swing at steps of at most 1 us and of at most 50 us.
+- A pMOS gate of 1008 um2 removed the swing, but its gate current raised vq at tt from 0.511 to
+  0.631 V, and the ac bench read 1998.7 Hz and 9.90 dB against 1977.9 Hz and 7.80 dB. The
+  capacitor is therefore MIM.
+
+The startup bench now runs at the default voltage tolerance, and every case ends at 32 ms. With
+the MIM capacitor drawn, the core keeps its figures: core_cf reads 1962.2, 1818.0 and 2124.2 Hz
+at tt, ss_cold and ff_hot (`signoff run signoff/core.toml`, which passes DRC and LVS), and the ac
+bench reads 1977.9 Hz and 7.803 dB at tt against 1977.9 Hz and 7.803 dB before.
+
+| Corner | t_start_ms | Bench | Split case |
+|---|---|---|---|
+| tt | 13.01 | 3.6 min | 70 s |
+| ss_cold | 12.26 | 10.3 min | 4.2 min |
+| ff_hot | 9.56 | 2.4 min | 74 s |
+
+The figures come from `signoff sim signoff/channel.toml startup --corner C` on the extracted core.
+At ff_hot the bench took 12 minutes before, of which the split case took 11. At ss_cold the case
+from vdda is now the slowest (8.8 minutes, against 3.8 from vss), on a machine shared with other
+runs.
