@@ -276,24 +276,28 @@ def step_difference(time, value, reference_time, reference):
     return value - np.interp(time, reference_time, reference)
 
 
-def loop_ring_ratio(time, response, step_time, floor=0.02, final_share=0.2, minimum_change=1e-5):
+def loop_ring_ratio(time, response, step_time, floor=0.02, final_share=0.2, minimum_swing=1e-5):
     """Second peak above the final value over the first, of a loop's response to a small step.
 
-    The final value is the mean of the last final_share of the record after step_time, and the
-    change is that value less the response at step_time. A peak is the largest excess over the
-    final value, in the direction of the change, between two crossings of it; peaks below floor
-    times the change are solver noise and are dropped, so a response with fewer than two peaks
-    left reads 0. A change below minimum_change means that the step never reached the node.
+    The final value is the mean of the last final_share of the record after step_time. A peak is
+    the largest excess over the final value, in the direction of the change, between two crossings
+    of it. The change is the final value less the response at step_time, or where a drift under a
+    tone leaves it small, the largest excursion from that response. Peaks below floor times the
+    largest excursion are solver noise and are dropped, so a response with fewer than two peaks
+    left reads 0. An excursion below minimum_swing means that the step never reached the node.
     """
     after = time >= step_time
     t, y = time[after], response[after]
     if len(t) < 10:
         raise MeasureError("fewer than 10 points after the step")
     final = window_mean(t, y, t[-1] - final_share * (t[-1] - t[0]), t[-1])
+    excursion = y - y[0]
+    largest = float(excursion[np.argmax(np.abs(excursion))])
+    if abs(largest) < minimum_swing:
+        raise MeasureError(f"the step moves the node by at most {abs(largest):.3g}, less than {minimum_swing:g}")
     change = final - y[0]
-    if abs(change) < minimum_change:
-        raise MeasureError(f"the step moves the node by {change:.3g}, less than {minimum_change:g}")
-    excess = (y - final) * np.sign(change)
+    direction = np.sign(change) if abs(change) >= 0.2 * abs(largest) else np.sign(largest)
+    excess = (y - final) * direction
     above = excess > 0
     peaks, index = [], 0
     while index < len(excess):
@@ -306,7 +310,7 @@ def loop_ring_ratio(time, response, step_time, floor=0.02, final_share=0.2, mini
         if stop == len(excess):
             break
         peak = float(np.max(excess[index:stop]))
-        if peak >= floor * abs(change):
+        if peak >= floor * abs(largest):
             peaks.append(peak)
         index = stop
     if len(peaks) < 2:
