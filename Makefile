@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings model model-curves clean
+.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings model model-curves overload clean
 
 all: netlists cosim layout extract ac
 
@@ -140,6 +140,11 @@ crossings: netlists cosim extract
 	done
 	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
 	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
+
+# OVERLOAD
+# a CF tone 20 dB above compression for 5 ms, then silence, at ff_hot and ss_cold, outside CI
+overload: netlists cosim extract
+	signoff sim signoff/overload.toml overload --corner ff_hot,ss_cold -j 2
 
 # CHANNEL MODEL
 # make model CORNER=ss_cold runs the model bench at one corner; model-curves runs it at tt and draws
