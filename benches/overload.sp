@@ -25,9 +25,10 @@ option noinit
 
 * SETTLING PASS
 * Newton finds the active state only from a good guess, so the guess is the state at the end of
-* a power-on transient through precharge, in steps of at most 1 us (see ac.sp).
+* a power-on transient through precharge, in steps of at most 1 us (see ac.sp). It lasts 8 ms,
+* because from the state at 4 ms Newton failed at ss_cold in this deck.
 save v(vdda)
-tran 5u 4m 0 1u
+tran 5u 8m 0 1u
 wrnodev settled.ic
 shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic power_on=0 precharge=0
 
@@ -52,6 +53,15 @@ if $inside = 1
   save v(vd) i(vload_e) v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n) v(xdut.xcore.xlpf1_vq) v(xdut.xcore.xlpf2_vq) v(xdut.xenv.e_p) v(xdut.xenv.e_n)
   tran 0.5u 10.5m 0 0.5u
   wrdata overload.dat v(vd) i(vload_e) v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n) v(xdut.xcore.xlpf1_vq) v(xdut.xcore.xlpf2_vq) v(xdut.xenv.e_p) v(xdut.xenv.e_n)
+
+  * QUIET PASS
+  * The same run without the tone gives the resting ienv at every time, because the envelope is
+  * still rising from its operating point when the tone starts.
+  alterparam tone_amp = 0
+  reset
+  save i(vload_e)
+  tran 5u 10.5m 0 5u
+  wrdata overload_quiet.dat i(vload_e)
 end
 .endc
 .end

@@ -188,7 +188,8 @@ def write_overload(folder, burst=False):
     on, off, rest = 0.2e-3, 5.2e-3, 1e-9
     loud = (time >= on) & (time < off)
     drive = np.where(loud, 0.3 * np.sin(2 * np.pi * 2e3 * (time - on)), 0.0)
-    envelope = np.where(time < on, rest, np.where(loud, 5 * rest, rest * (1 + 4 * np.exp(-(time - off) / 0.4e-3))))
+    quiet = rest * (1 - 0.5 * np.exp(-time / 1e-3))
+    envelope = np.where(loud, 5 * rest, quiet + np.where(time >= off, 4 * rest * np.exp(-(time - off) / 0.4e-3), 0.0))
     nodes = []
     for index in range(len(figures.OVERLOAD_NODES)):
         node = 0.9 + 0.1 * np.where(loud, np.sin(2 * np.pi * 2e3 * (time - on)), 0.0)
@@ -196,7 +197,12 @@ def write_overload(folder, burst=False):
             node = node + np.where((time > 3e-3) & (time < 3.5e-3), 0.05 * np.sin(2 * np.pi * 110e3 * time), 0.0)
         nodes.append(node)
     write_record(folder / "overload.dat", time, drive, envelope, *nodes)
-    return 0.4e-3 * math.log(4 / (10 ** 0.05 - 1))
+    quiet_time = time[::50]
+    write_record(folder / "overload_quiet.dat", quiet_time, quiet[::50])
+    # the excess over the quiet record falls to 10^(1/20) - 1 of it, which itself still rises
+    excess = lambda t: 4 * rest * np.exp(-t / 0.4e-3) - (10 ** 0.05 - 1) * rest * (1 - 0.5 * np.exp(-(t + off) / 1e-3))
+    grid = np.linspace(0, 5e-3, 500001)
+    return float(grid[np.nonzero(excess(grid) <= 0)[0][0]])
 
 
 @pytest.mark.parametrize("burst", [False, True])
@@ -204,12 +210,32 @@ def test_figures_of_the_overload_run(tmp_path, capsys, burst):
     recovery = write_overload(tmp_path, burst)
     assert figures.main(["overload", "--folder", str(tmp_path)]) == 0
     printed = printed_figures(capsys)
-    assert printed["recovery_ms"] == pytest.approx(1e3 * recovery, rel=0.02)
+    assert printed["recovery_ms"] == pytest.approx(1e3 * recovery, rel=0.01)
     assert printed["tone_ms"] == pytest.approx(5.0, abs=0.01)
-    assert printed["ienv_rest_na"] == pytest.approx(1.0, rel=1e-3)
+    assert printed["ienv_rest_na"] == pytest.approx(1.0, rel=0.01)
     assert printed["swing_khz"] == pytest.approx(110.0 if burst else 2.0, rel=0.1)
 
 
-def test_figures_of_the_overload_run_fail_on_a_missing_record(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["overload.dat", "overload_quiet.dat"])
+def test_figures_of_the_overload_run_fail_on_a_missing_record(tmp_path, capsys, name):
+    write_overload(tmp_path)
+    (tmp_path / name).unlink()
     assert figures.main(["overload", "--folder", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_figures_of_the_overload_run_fail_when_ienv_never_returns(tmp_path, capsys):
+    write_overload(tmp_path)
+    quiet = np.loadtxt(tmp_path / "overload_quiet.dat")
+    quiet[:, 1] *= 0.5
+    np.savetxt(tmp_path / "overload_quiet.dat", quiet)
+    assert figures.main(["overload", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_recovery_time_against_a_rising_rest():
+    time = np.linspace(0, 4e-3, 40001)
+    rest = 1e-9 * (1 + time / 4e-3)
+    value = rest * (1 + 3 * np.exp(-time / 0.5e-3))
+    expected = 0.5e-3 * math.log(3 / (10 ** 0.05 - 1))
+    assert measure.recovery_time(time, value, 0.0, rest) == pytest.approx(expected, rel=0.01)

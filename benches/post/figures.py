@@ -220,16 +220,19 @@ def loops(folder):
 
 # OVERLOAD
 OVERLOAD_NODES = ["gin_p", "gin_n", "s1_p", "s1_n", "s2_p", "s2_n", "vq1", "vq2", "e_p", "e_n"]
-OVERLOAD_REST = (150e-6, 10e-6)                # resting window of ienv, before the tone starts
+OVERLOAD_REST = 1e-3                            # end of the quiet record over which ienv rests
 
 
 def overload(folder):
     time, drive, envelope, *nodes = measure.load(os.path.join(folder, "overload.dat"), 3 + len(OVERLOAD_NODES))
+    quiet_time, quiet = measure.load(os.path.join(folder, "overload_quiet.dat"), 2)
     loud = np.nonzero(np.abs(drive) >= 0.01 * np.max(np.abs(drive)))[0]
     if len(loud) == 0 or np.max(np.abs(drive)) <= 0:
         raise measure.MeasureError("the record holds no tone")
     tone_on, tone_off = time[loud[0]], time[loud[-1]]
-    rest = measure.window_mean(time, envelope, tone_on - OVERLOAD_REST[0], tone_on - OVERLOAD_REST[1])
+    if quiet_time[0] > time[0] or quiet_time[-1] < time[-1]:
+        raise measure.MeasureError("the quiet record does not cover the record with the tone")
+    rest = np.interp(time, quiet_time, quiet)
     swings = {name: measure.fastest_swing(time, value) for name, value in zip(OVERLOAD_NODES, nodes)}
     node, fastest = largest(swings)
     print(f"overload: fastest swing on {node}, {fastest:.4g} Hz", file=sys.stderr)
@@ -237,7 +240,7 @@ def overload(folder):
         "swing_khz": 1e-3 * fastest,
         "recovery_ms": 1e3 * measure.recovery_time(time, envelope, tone_off, rest),
         "tone_ms": 1e3 * (tone_off - tone_on),
-        "ienv_rest_na": 1e9 * rest,
+        "ienv_rest_na": 1e9 * measure.window_mean(quiet_time, quiet, quiet_time[-1] - OVERLOAD_REST, quiet_time[-1]),
     }
 
 

@@ -351,21 +351,23 @@ def fastest_swing(time, value, hysteresis=10e-3, half_periods=8):
 
 
 def recovery_time(time, value, start, rest, band_db=1.0):
-    """Time from start until value stays within band_db of rest to the end of the record."""
-    if rest <= 0:
-        raise MeasureError(f"the resting value is not positive ({rest})")
+    """Time from start until value stays within band_db of rest to the end of the record; rest is
+    one value or one for each point of the record."""
+    rest = np.broadcast_to(np.asarray(rest, dtype=float), np.shape(time))
+    if np.any(rest <= 0):
+        raise MeasureError("the resting value is not positive")
     if start < time[0] or start >= time[-1]:
         raise MeasureError(f"{start} lies outside the record {time[0]}..{time[-1]}")
     low, high = rest * 10 ** (-band_db / 20), rest * 10 ** (band_db / 20)
     after = time >= start
-    t, y = time[after], value[after]
+    t, y, low, high = time[after], value[after], low[after], high[after]
     outside = (y < low) | (y > high)
     if outside[-1]:
         raise MeasureError("the value is outside the band at the end of the record")
     if not np.any(outside):
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
-    y0, y1 = y[last], y[last + 1]
-    edge = low if y0 < low else high
-    fraction = (edge - y0) / (y1 - y0)
+    edge = low if y[last] < low[last] else high
+    d0, d1 = y[last] - edge[last], y[last + 1] - edge[last + 1]
+    fraction = d0 / (d0 - d1)
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
