@@ -76,6 +76,8 @@ end
 * Each state is run twice from the same point, without and with the steps, and the post script
 * subtracts the first record from the second. Steps of at most 0.2 us, second-order Gear.
 option maxord=2
+
+* AT REST
 source at_rest.cir
 save v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.xlpf1_xplus_sg) v(xdut.xcore.xlpf1_xminus_sg) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n) v(xdut.xcore.xlpf2_xplus_sg) v(xdut.xcore.xlpf2_xminus_sg) v(xdut.xenv.e_p) v(xdut.xenv.e_n) v(xdut.xbias.top) v(xdut.vbn)
 tran 0.2u 215u 0 0.2u
@@ -86,6 +88,8 @@ save v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xc
 tran 0.2u 215u 0 0.2u
 wrdata loops_rest_steps.dat v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.xlpf1_xplus_sg) v(xdut.xcore.xlpf1_xminus_sg) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n) v(xdut.xcore.xlpf2_xplus_sg) v(xdut.xcore.xlpf2_xminus_sg) v(xdut.xenv.e_p) v(xdut.xenv.e_n) v(xdut.xbias.top) v(xdut.vbn)
 alterparam steps = 0
+
+* UNDER THE TONE
 if $inside = 1
   source under_tone.cir
   save v(xdut.gin_p) v(xdut.gin_n) v(xdut.xcore.s1_p) v(xdut.xcore.s1_n) v(xdut.xcore.xlpf1_xplus_sg) v(xdut.xcore.xlpf1_xminus_sg) v(xdut.xcore.s2_p) v(xdut.xcore.s2_n) v(xdut.xcore.xlpf2_xplus_sg) v(xdut.xcore.xlpf2_xminus_sg) v(xdut.xenv.e_p) v(xdut.xenv.e_n) v(xdut.xbias.top) v(xdut.vbn)
