@@ -46,7 +46,8 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.04 | 0.24 ms |
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.3 | 9.56 | 17.0 ms |
+| Ring ratio of each common-mode loop, at rest and under a CF tone (loops.ring_*, ten project rows) | 0.5 or less | 0 | 0 | 0 | 0.5 |
 | Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.53 | 3.19 | 3.76 | 1.24% |
 | Sequencer testbench failures (seq_tb.failures) | 0 | 0 | | | |
 | Unknown outputs after reset (seq_reset.unknown_outputs) | 0 | 0 | | | |
@@ -57,7 +58,7 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
 on signoff/core.toml and signoff/channel.toml), which ended SIGNOFF PASS for both configurations:
 the transistor rows with the core extracted, the model bench, the sequencer's testbench and reset
-test in Icarus, and its stock OpenROAD flow (65 s). The core is 0.139 mm2 drawn. The model
+test in Icarus, and its stock OpenROAD flow (65 s). The core is 0.140 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
 the transconductor and the envelope at the same corner and none from the channel's CF; it reads
 2048, 1875 and 2254 Hz against the channel's 1978, 1817 and 2172 Hz at tt, ss_cold and ff_hot. At
@@ -72,11 +73,20 @@ that of the tone bench 14.03 mV, 20 dB and 6 dB below the ss_cold compression po
 rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The stretch rows read
 57.96 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down against 2 nA.
 
-On the extracted core at ff_hot the start-up case with the p lines at vss and the n lines at vdda
-rings through LPF2's splitter for about 2 ms before it settles. The startup bench runs each case as
-an ngspice process of its own at a voltage tolerance of 10 uV. The split case then takes 11 minutes
-when it runs alone, and the whole bench took 8.5 minutes at ff_hot in CI, with its three cases side
-by side (doc/notes/core-startup-splitter-swing.md).
+The start-up and loops rows above come from `signoff sim signoff/channel.toml startup` and
+`loops` at each corner on the extracted core with LPF2's vq capacitor drawn, not from a clean-clone
+run. Without that capacitor the start-up case with the p lines at vss and the n lines at vdda swung
+through LPF2's splitter at ff_hot and ran only at a voltage tolerance of 10 uV
+(doc/notes/core-startup-splitter-swing.md). The startup bench now runs at the default tolerance and
+took 3.6, 10.3 and 2.4 minutes at tt, ss_cold and ff_hot. The loops bench steps the common-mode
+current of the transconductor's splitter, both LPF splitters, the envelope's re-split splitter and
+the bias bank's shifter by 5% each, at rest and under a 30 mV tone at CF, and took 3.6, 10.5 and
+2.5 minutes. A ring ratio of 0 means that no loop showed a second peak above 2% of its largest
+excursion. Under the tone each step stays on while the next loops step, so the later windows carry
+a drift of the tone's waveform, which the post script does not remove. `make overload` (outside CI)
+found no splitter swing under a CF tone ten times the compression point at ff_hot and ss_cold, but
+ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against 3 ms
+(doc/notes/core-overload.md).
 
 A whole clean-clone run of .ci/run took 28.6 minutes on 8 cores, with 153 minutes of bench runs in
 all (wall time of each run, 8 runs sharing the 8 cores): dr 6 to 11 minutes a corner, wake 6.5 to
@@ -112,6 +122,7 @@ not run on either configuration.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
 | `make flow` | runs the kit's stock OpenROAD flow on coch_seq under build/flow and prints the routing violations, the worst setup and hold slack of the slow and fast corners and the fast corner's leakage |
 | `make model CORNER=...` | the model bench at one corner: block runs, the model's CF in Icarus and the channel's ac |
+| `make overload` | a CF tone 20 dB above compression for 5 ms and then silence, at ff_hot and ss_cold on the extracted core, with the splitters' fastest swing and the envelope's recovery (doc/notes/core-overload.md) |
 | `make model-curves` | the model's output and supply power against input level, with transistor spot checks, and a four-channel ladder (doc/model_level.png, doc/model_ladder.png) |
 | `make datasheet` | draws the datasheet's curves into doc/ from the records of the last `make test`, with an ac run over temperature |
 
@@ -128,6 +139,7 @@ simulates the same extracted core inside the channel.
 
 - The sixteen cap_cmim units of 28.1 um form a 4 by 4 array in which every half has one unit in
   each row and column and the two halves of each LPF sit mirrored, so all four centroids coincide.
+  Nine more units, LPF2's vq decoupling, form a 3 by 3 array to its right.
 - Devices stand in rows (LPF1, the LPF1 taps, the LPF2 taps, LPF2), each row with a gate channel
   below and a drain channel above; each net has one Metal3 track in a channel and a Metal4 spine
   where its tracks are shortest in total. The halves of each LPF are drawn in mirrored order about
