@@ -185,8 +185,8 @@ signoff/pending.
        loads of the next stage; start-up adds a case with the p lines at vss and the n lines at
        vdda, each case an ngspice process of its own.
      - the benches at every corner; tests/test_measure.py has a known answer for every bench's
-       figures. On the extracted core at ff_hot the split start-up case rings through LPF2's
-       splitter for about 2 ms before it settles (doc/notes/core-startup-splitter-swing.md).
+       figures. On the extracted core at ff_hot the split start-up case swung through LPF2's
+       splitter until LPF2's vq was given its own capacitor (doc/notes/core-startup-splitter-swing.md).
    * - 19
      - ienv dipped to -0.2 nA at the bias_en edge, and coch_ctl drew 15.4 nA while active at
        ff_hot.
