@@ -80,7 +80,7 @@ through LPF2's splitter at ff_hot and ran only at a voltage tolerance of 10 uV
 (doc/notes/core-startup-splitter-swing.md). The startup bench now runs at the default tolerance and
 took 3.6, 10.3 and 2.4 minutes at tt, ss_cold and ff_hot. The loops bench steps the common-mode
 current of the transconductor's splitter, both LPF splitters, the envelope's re-split splitter and
-the bias bank's shifter by 5% each, at rest and under a 30 mV tone at CF, and took 3.6, 10.5 and
+the bias bank's shifter by 5% each, at rest and under a 30 mV tone at CF, and took 3.3, 9.9 and
 2.5 minutes. A ring ratio of 0 means that no loop showed a second peak above 2% of its largest
 excursion. Under the tone each step stays on while the next loops step, so the later windows carry
 a drift of the tone's waveform, which the post script does not remove. `make overload` (outside CI)
