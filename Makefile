@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings dead-state model model-curves clean
+.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings dead-state overload model model-curves clean
 
 all: netlists cosim layout extract ac
 
@@ -147,6 +147,12 @@ crossings: netlists cosim extract
 dead-state: netlists cosim extract
 	signoff sim benches/records.toml dead_state --corner ss_cold --out $(BUILD)/records/dead_state_ss_cold
 	signoff sim benches/records.toml dead_state --corner ff_hot --out $(BUILD)/records/dead_state_ff_hot
+
+# OVERLOAD
+# a CF tone 20 dB above compression for 5 ms, then silence, at ff_hot and ss_cold, outside CI
+# (benches/records.toml)
+overload: netlists cosim extract
+	signoff sim benches/records.toml overload --corner ff_hot,ss_cold -j 2 --out $(BUILD)/records/overload
 
 # CHANNEL MODEL
 # make model CORNER=ss_cold runs the model bench at one corner; model-curves runs it at tt and draws

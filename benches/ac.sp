@@ -16,6 +16,8 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 set num_threads=1
 set wr_singlescale
 option noinit
+set live_name = live
+set live_params = ""
 .include $ROOT/benches/lib/live_point.spice
 wrdata op.dat i(vload_p) i(vload_n) v(kelvin)
 

@@ -7,7 +7,7 @@ Dynamic range: output noise and compression at CF
 .include $ROOT/benches/lib/active.spice
 .param power_on = 1
 
-* The tone stays off until the compression pass, so that each settling pass ends at rest.
+* The tone stays off until the compression pass, so that each live point is at rest.
 vd vd 0 dc 0 ac 1 sin(0 0 2k)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
@@ -19,21 +19,14 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* SETTLING PASSES
-* Newton finds the active state only from a good guess, so each load set gets the state at the
-* end of its own power-on transient through precharge in the same run.
-* Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
-* the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev stage_settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py stage_loads.cir --state stage_settled.ic power_on=0 precharge=0
-shell python3 $ROOT/benches/lib/settled_deck.py noise_settling.cir noise_loads=1
-source noise_settling.cir
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev noise_settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py noise_loads.cir --state noise_settled.ic noise_loads=1 power_on=0 precharge=0
+* LIVE OPERATING POINTS
+* one for each load set, in copies of the deck named after them
+set live_name = stage_loads
+set live_params = ""
+.include $ROOT/benches/lib/live_point.spice
+set live_name = noise_loads
+set live_params = "noise_loads=1"
+.include $ROOT/benches/lib/live_point.spice
 
 * GAIN AND NOISE
 source noise_loads.cir
