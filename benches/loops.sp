@@ -28,7 +28,7 @@ ienv_p xdut.xenv.e_p 0 pwl(0 0 120u 0 120.02u {6.25p * steps})
 ienv_n xdut.xenv.e_n 0 pwl(0 0 120u 0 120.02u {6.25p * steps})
 ibias xdut.xbias.top 0 pwl(0 0 185u 0 185.02u {50p * steps})
 
-* first-order Gear in the settling and tone passes, because the second-order method stalled there
+* first-order Gear in the live point's SETTLE pass and the tone pass, because the second-order method stalled there
 * with a NaN solution; the step passes run second-order so as not to damp the ringing they measure
 .option method=gear maxord=1 reltol=1e-4
 .control
@@ -36,16 +36,12 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* SETTLING PASS
-* Newton finds the active state only from a good guess, so the guess is the state at the end of
-* a power-on transient through precharge, in steps of at most 1 us (see ac.sp).
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic power_on=0 precharge=0
+* LIVE OPERATING POINT
+set live_name = at_rest
+set live_params = ""
+.include $ROOT/benches/lib/live_point.spice
 
 * CENTRE FREQUENCY
-source at_rest.cir
 save i(vload_p) i(vload_n)
 ac dec 200 1k 4k
 let gain = mag(i(vload_p) - i(vload_n))
@@ -61,7 +57,7 @@ echo "tone at $centre Hz"
 * settle under it, and the passes under the tone are held at its end state. A peak at the edge of
 * the sweep leaves no records under the tone, and the figures then fail.
 if $inside = 1
-  shell python3 $ROOT/benches/lib/settled_deck.py toned.cir --state settled.ic power_on=0 precharge=0 tone_amp=30m tone_hz=$centre
+  shell python3 $ROOT/benches/lib/settled_deck.py toned.cir --state at_rest.ic power_on=0 precharge=0 tone_amp=30m tone_hz=$centre
   source toned.cir
   save v(vdda)
   tran 2.5u 2m 0 2.5u

@@ -25,22 +25,21 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* SETTLING PASS
+* LIVE OPERATING POINT
 * The start-up cases begin from an operating point with the capacitors held at the rails, and
-* Newton reaches it only from a good guess for the rest of the channel, so the guess is the state
-* at the end of a power-on transient through precharge, in steps of at most 1 us (see ac.sp).
+* Newton reaches it only from a good guess for the rest of the channel, which is the live point's.
 shell rm -f startup_vss.dat startup_vdda.dat startup_split.dat
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev settled.ic
+set live_name = live
+set live_params = ""
+.include $ROOT/benches/lib/live_point.spice
 
 * START-UP CASES
 * Each case runs as an ngspice process of its own, and the three run side by side, so the bench
 * takes as long as its slowest case. A case that stops leaves its record short, and the figure then
 * fails.
-shell python3 $ROOT/benches/lib/settled_deck.py case_vss.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=0 --control $ROOT/benches/lib/startup_vss.spice
-shell python3 $ROOT/benches/lib/settled_deck.py case_vdda.cir --state settled.ic power_on=0 precharge=0 start_p=1 start_n=1 --control $ROOT/benches/lib/startup_vdda.spice
-shell python3 $ROOT/benches/lib/settled_deck.py case_split.cir --state settled.ic power_on=0 precharge=0 start_p=0 start_n=1 --control $ROOT/benches/lib/startup_split.spice
+shell python3 $ROOT/benches/lib/settled_deck.py case_vss.cir --state live.ic power_on=0 precharge=0 start_p=0 start_n=0 --control $ROOT/benches/lib/startup_vss.spice
+shell python3 $ROOT/benches/lib/settled_deck.py case_vdda.cir --state live.ic power_on=0 precharge=0 start_p=1 start_n=1 --control $ROOT/benches/lib/startup_vdda.spice
+shell python3 $ROOT/benches/lib/settled_deck.py case_split.cir --state live.ic power_on=0 precharge=0 start_p=0 start_n=1 --control $ROOT/benches/lib/startup_split.spice
 shell sh $ROOT/benches/lib/side_by_side.sh case_vss.cir case_vdda.cir case_split.cir
 .endc
 .end

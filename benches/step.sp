@@ -8,7 +8,7 @@ Resonator ringing after a small input step
 .param power_on = 1
 
 * STEP
-* a 2 mV differential step at step_at, which lies beyond the settling pass
+* a 2 mV differential step at step_at, which lies beyond the live point's SETTLE pass
 .param step_at = 5m
 vd vd 0 pwl(0 0 {step_at} 0 {step_at + 20n} 2m)
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
@@ -19,18 +19,14 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* SETTLING PASS
-* The step starts from the operating point of the active channel, which Newton finds only from a
-* good guess, so the guess is the state at the end of a power-on transient through precharge.
-* Steps of at most 1 us, because longer steps stalled with a NaN solution in the supply ramp or at
-* the enable edge (ss_cold at 1.32 V, and 6 of 30 mismatch samples at tt).
-* first-order Gear in the settling pass only, because the second-order method stalled there with a
-* NaN solution, and it would damp the ringing that the step measures
+* LIVE OPERATING POINT
+* first-order Gear in the live point's SETTLE pass only, because the second-order method stalled
+* with a NaN solution in settling passes, and it would damp the ringing that the step measures
 option maxord=1
-save v(vdda)
-tran 5u 4m 0 1u
-wrnodev settled.ic
-shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state settled.ic power_on=0 precharge=0 step_at=0.5m
+set live_name = live
+set live_params = ""
+.include $ROOT/benches/lib/live_point.spice
+shell python3 $ROOT/benches/lib/settled_deck.py at_rest.cir --state live.ic power_on=0 precharge=0 step_at=0.5m
 
 * STEP RESPONSE
 source at_rest.cir
