@@ -108,17 +108,3 @@ def test_control_lines_fail_on_anything_but_one_control_block(tmp_path):
             settled_deck.control_lines(str(control))
     with pytest.raises(OSError):
         settled_deck.control_lines(str(tmp_path / "absent.control"))
-
-
-def test_start_lines_take_every_node(tmp_path):
-    state = tmp_path / "state.ic"
-    state.write_text(STATE)
-    assert settled_deck.state_lines(str(state), instance="", card=".ic") == [
-        ".ic v(vdda) = 1.2", ".ic v(xdut.vbp) = 0.969676", ".ic v(xdut.xcore.g1_p) = 0.967618", ".ic v(xdutx) = 0.5"]
-
-
-def test_start_lines_fail_on_an_empty_state(tmp_path):
-    state = tmp_path / "state.ic"
-    state.write_text("* Intermediate Transient Solution\n")
-    with pytest.raises(SystemExit):
-        settled_deck.state_lines(str(state), instance="", card=".ic")

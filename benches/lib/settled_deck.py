@@ -1,12 +1,10 @@
 """Copy the deck that ngspice is running, without its control section, for a later pass of the same run.
 
-Usage: settled_deck.py OUTPUT [--state FILE | --hold FILE | --start FILE] [--control FILE]
-[NAME=VALUE ...]. The voltages that `wrnodev` wrote to FILE become .nodeset lines (--state) or .ic
-lines (--hold) for the nodes inside xdut only, because guesses on the bench's own nodes sent Newton
-to a dead state. The .ic lines hold every channel node at its value through the operating point of
-a transient without uic, so the run starts from that state with consistent device charges. With
---start every node of the file, the bench's too, gets an .ic line, for a transient with uic that
-starts from that state and solves no operating point. The NAME=VALUE pairs become
+Usage: settled_deck.py OUTPUT [--state FILE | --hold FILE] [--control FILE] [NAME=VALUE ...]. The
+voltages that `wrnodev` wrote to FILE become .nodeset lines (--state) or .ic lines (--hold) for the
+nodes inside xdut only, because guesses on the bench's own nodes sent Newton to a dead state. The
+.ic lines hold every channel node at its value through the operating point of a transient without
+uic, so the run starts from that state with consistent device charges. The NAME=VALUE pairs become
 .param lines at the end, which override the deck's own. A --control file holds a .control block that is copied in before
 .end, so that the copy can run as an ngspice process of its own.
 """
@@ -47,12 +45,11 @@ def circuit_lines(path):
 
 
 def state_lines(path, instance="xdut", card=".nodeset"):
-    """The .ic lines of a wrnodev file for the nodes inside instance (every node if it is empty), as card lines."""
-    prefix = f".ic v({instance}." if instance else ".ic v("
+    """The .ic lines of a wrnodev file for the nodes inside instance, as card lines."""
     lines = [
         re.sub(r"^\.ic\b", card, line)
         for line in open(path).read().splitlines()
-        if line.lower().startswith(prefix)
+        if line.lower().startswith(f".ic v({instance}.")
     ]
     if not lines:
         raise SystemExit(f"settled_deck: {path} holds no node voltages")
@@ -74,7 +71,6 @@ def main(argv=None):
     states = parser.add_mutually_exclusive_group()
     states.add_argument("--state")
     states.add_argument("--hold")
-    states.add_argument("--start")
     parser.add_argument("--control")
     parser.add_argument("parameters", nargs="*")
     arguments = parser.parse_intermixed_args(argv)
@@ -83,8 +79,6 @@ def main(argv=None):
         lines += ["* SETTLED STATE"] + state_lines(arguments.state)
     if arguments.hold:
         lines += ["* HELD STATE"] + state_lines(arguments.hold, card=".ic")
-    if arguments.start:
-        lines += ["* STARTING STATE"] + state_lines(arguments.start, instance="", card=".ic")
     for pair in arguments.parameters:
         name, _, value = pair.partition("=")
         if not name or not value:
