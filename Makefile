@@ -124,9 +124,10 @@ block: netlists $(if $(filter extracted,$(CORE)),$(EXTRACTED))
 
 # CROSSINGS
 # each block's shortest bench at the corners that the supply, temperature and capacitor ranges
-# cross, the core's bench again on its extraction, then the channel's ac off the supply corners;
+# cross, the core's bench again on its extraction, then the channel's ac at the six crossings;
 # a failed run is reported, not fatal
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_cold_cap_bcs ff_hot_cap_wcs ss_cold
+CHANNEL_CROSSINGS := ss_0c_1v32 ff_70c_1v08 ss_0c_cap_bcs ss_70c_cap_bcs ff_0c_cap_wcs ff_70c_cap_wcs
 CROSSING_BENCHES := bias gm lpf_step core_ac env ctl
 
 crossings: netlists cosim extract
@@ -138,8 +139,10 @@ crossings: netlists cosim extract
 	  echo "== core_ac $$corner extracted"; \
 	  $(MAKE) --no-print-directory block BENCH=core_ac CORNER=$$corner CORE=extracted || echo "FAILED core_ac $$corner extracted"; \
 	done
-	@echo "== ac ss_cold vdd=1.32"; signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32 || echo "FAILED ac ss_cold vdd=1.32"
-	@echo "== ac ff_hot vdd=1.08"; signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08 || echo "FAILED ac ff_hot vdd=1.08"
+	@for corner in $(CHANNEL_CROSSINGS); do \
+	  echo "== ac $$corner"; \
+	  signoff sim benches/records.toml ac --corner $$corner --out $(BUILD)/records/ac_$$corner || echo "FAILED ac $$corner"; \
+	done
 
 # DEAD STATE
 # 30 ms of the channel from every node at 0 V with precharge skipped, at the two extreme corners,

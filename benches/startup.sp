@@ -18,8 +18,10 @@ xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
 * First-order Gear (backward Euler), because the second-order method stalled with a NaN solution
 * at 0.885 ms at tt in the split case, when the two outputs cross and the envelope rectifier hands
-* over from one half to the other.
-.option method=gear maxord=1 reltol=1e-4
+* over from one half to the other. The voltage tolerance is 10 uV instead of 1 uV, because at ff_hot
+* on the extracted core the split case stopped at 3.5 ms with a timestep too small on inp while
+* LPF2's vq swings (see the design note on the splitter swing).
+.option method=gear maxord=1 reltol=1e-4 vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,8 +36,9 @@ set live_params = ""
 .include $ROOT/benches/lib/live_point.spice
 
 * START-UP CASES
-* Each case runs as an ngspice process of its own, and the three run side by side, so the bench
-* takes as long as its slowest case. A case that stops leaves its record short, and the figure then
+* Each case runs as an ngspice process of its own, and the three run side by side, because on the
+* extracted core at ff_hot the split case swings through LPF2's splitter for about 2 ms at 25 ns
+* steps and takes 11 minutes alone. A case that stops leaves its record short, and the figure then
 * fails.
 shell python3 $ROOT/benches/lib/settled_deck.py case_vss.cir --state live.ic power_on=0 precharge=0 start_p=0 start_n=0 --control $ROOT/benches/lib/startup_vss.spice
 shell python3 $ROOT/benches/lib/settled_deck.py case_vdda.cir --state live.ic power_on=0 precharge=0 start_p=1 start_n=1 --control $ROOT/benches/lib/startup_vdda.spice

@@ -185,8 +185,8 @@ signoff/pending.
        loads of the next stage; start-up adds a case with the p lines at vss and the n lines at
        vdda, each case an ngspice process of its own.
      - the benches at every corner; tests/test_measure.py has a known answer for every bench's
-       figures. On the extracted core at ff_hot the split start-up case swung through LPF2's
-       splitter until LPF2's vq was given its own capacitor (doc/notes/core-startup-splitter-swing.md).
+       figures. On the extracted core at ff_hot the split start-up case swings through LPF2's
+       splitter for about 2 ms before it settles (doc/notes/core-startup-splitter-swing.md).
    * - 19
      - ienv dipped to -0.2 nA at the bias_en edge, and coch_ctl drew 15.4 nA while active at
        ff_hot.
@@ -195,3 +195,90 @@ signoff/pending.
        current was gate current of the act-driven footers, not driver leakage, so the footers are
        0.15 um wide.
      - wake bench waveform; ``make block BENCH=ctl CORNER=ff_hot`` (active_na 0.93 nA, was 15.4).
+
+Review of the release candidate
+-------------------------------
+
+The channel was reviewed again before any release, by reading the circuits, the layout script, the
+extraction, the benches, the measurement code, the model, the sequencer and the documents, and by
+running benches off the three corners. The findings below are those that the operating point, the
+loops and the cost of CI answer; the others wait for the layout, envelope and document work and are
+not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - In the split start-up at ff_hot on the extracted core, LPF2's splitter nodes and vq swung at
+       about 107 kHz for 1.7 ms and the run got through only at vntol = 10 uV; no run showed the
+       common-mode loops stable.
+     - serious
+     - The swing is a relaxation of LPF2's vq: with the b taps at 30 to 50 times Iq2 the k
+       cascode on vq drives the k taps into triode, and the pair's gates couple s2 back into vq,
+       which only the reference diode holds. Nine cap_cmim units (10.7 pF) from vq to vdda removed
+       it, but were withdrawn because vq then recovered from power-down so slowly that the wake's
+       envelope settled in 4.27 ms at ss_cold; the swing stays in signoff/pending.
+     - startup bench (still at vntol = 10 uV) at every corner; the loops bench (5% common-mode
+       steps of the transconductor's, LPF1's, LPF2's and the envelope's splitters and of the bias
+       bank's shifter, at rest and under a 30 mV tone at CF, steps of 0.2 us or less, ten ring-ratio
+       rows of 0.5 or less) at every corner; ``make overload`` (with the capacitor in place, no
+       splitter swing at ten times the compression point, and the envelope's recovery of 3.45 and
+       3.89 ms against 3 ms is listed in signoff/pending).
+   * - 22
+     - Every bench ran an 8 ms power-on transient before its analysis, Newton still needed gmin
+       stepping off the corners, and the state with no current in the core that it landed in was
+       never shown to be one the circuit rests in.
+     - serious
+     - That state is ngspice's transient fallback with the supplies at 0 V: from every node at
+       0 V the channel reaches its live state within 2.71 ms at ss_cold and 2.02 ms at ff_hot, and
+       no loop of the core has a solution without current, so no start-up aid was added. Newton
+       fails on the envelope and the bias lines rather than landing anywhere, and reaches the
+       PRECHARGE state; every channel bench takes its live point from that operating point, 1.5 ms
+       of SETTLE and the operating point from there. The offset samples read the end of 4 ms from
+       0 V, and the core alone takes its point from ``op``.
+     - ``make dead-state``; the ac bench at the three corners and the six crossings
+       (doc/crossings.md); the ac and offset figures fail off the live state
+       (tests/test_measure.py, tests/test_offset.py); doc/notes/channel-dead-state.md.
+   * - 24
+     - The wake, power and power-down tone was 2.80 mV at every corner, taken once from an ss_cold
+       run, 21.9 dB below compression at tt.
+     - minor
+     - Each of these benches finds the 1 dB compression point in its own deck (a short bracketing
+       search at CF with the next-stage loads) and sets its tone 20 dB below it.
+     - wake, power and pd benches, which print compression_mv and tone_mv and fail when the tone is
+       more than 0.2 dB off; unit tests of the search's figures.
+
+Review of the plan for the release
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Taking every bench's point from ``op`` fails if the state without current is merely
+       unstable, because Newton lands on an unstable equilibrium as readily as on a stable one.
+     - serious
+     - No such state exists in the powered channel, but Newton does land elsewhere: from a guess,
+       5 of 30 offset samples reached states with 140 to 310 times the design Iq. Every operating
+       point is checked against the design Iq, and the offset samples take the end of a transient,
+       a state that the circuit rests in.
+     - the ac and offset figures' live-state check; the dead-state run.
+   * - 32
+     - Dropping the settling passes alone does not bring CI's simulations to 90 run-minutes.
+     - serious
+     - The live point replaces the power-on transients, the offset samples run 4 ms in steps of
+       up to 5 us, the compression search takes a reference and two or three tones, the clock stops
+       once the sequencer rests, and the wake and step records are shorter.
+     - the run folders of the clean-clone CI run, in the README.

@@ -284,10 +284,9 @@ class Core(Drawing):
         else:
             self.box(layer, min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
 
-    def capacitors(self, pattern, x0, y0, gap=6.0, drop=2.0):
+    def capacitors(self, pattern, x0, y0, gap=6.0):
         """cap_cmim units in rows of the pattern, bottom plates on vdda, top plates dropped into the
-        column gap to their right and collected drop and more below the array; returns the top of
-        the array."""
+        column gap to their right; returns the top of the array."""
         unit = self.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
         pitch = UNIT + gap
         nets = sorted({net for line in pattern for net in line})
@@ -313,7 +312,7 @@ class Core(Drawing):
 
         # collectors under the array
         for index, net in enumerate(nets + ["vdda"]):
-            y_wire = y0 - drop - index * PITCH * 1.25
+            y_wire = y0 - 2.0 - index * PITCH * 1.25
             if net == "vdda":
                 x_end = x0 - 1.6
                 for cut, layer in (("Via4", "Metal4"), ):
@@ -421,9 +420,6 @@ ARRAY = [
     ["g2_n", "g1_n", "g1_p", "g2_p"],
     ["g1_n", "g2_n", "g2_p", "g1_p"],
 ]
-
-# LPF2's vq decoupling, in the free corner right of the filter array
-VQ_ARRAY = [["lpf2.vq"] * 3] * 3
 
 
 
@@ -581,8 +577,6 @@ PORTS = ["vdda", "vss", "vbp", "act", "act_b", "pre", "pre_b", "gin_p", "gin_n",
 if __name__ == "__main__":
     core = Core("coch_core", PORTS)
     array_top = core.capacitors(ARRAY, 3.0, 0.0)
-    # its collectors pass below the five of the filter array
-    core.capacitors(VQ_ARRAY, 150.0, 0.0, drop=2.0 + 5 * PITCH * 1.25)
     lpf(core, "lpf1", ("g1_p", "g1_n"), ("s1_p", "s1_n"), ("k1_p", "k1_n"))
     taps(core)
     lpf(core, "lpf2", ("g2_p", "g2_n"), ("s2_p", "s2_n"), ("k2_p", "k2_n"), downwards=True)

@@ -71,36 +71,6 @@ C {devices/lab_pin.sym} -80 200 0 0 {name=l34 lab=vsn}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l35 lab=qc}
 C {devices/lab_pin.sym} -40 200 0 0 {name=l36 lab=vss}
 T {lower cascode, holds qc at the line's lc} -10 155 0 0 0.2 0.2 {}
-T {VQ DECOUPLING} 300 -560 0 0 0.3 0.3 {}
-T {holds vq against the pair's gate charge when a half carries many Iq,} 300 -530 0 0 0.2 0.2 {}
-T {9 MIM units of 28.1 um, 10.7 pF, because a MOS gate of this size leaks nanoamps into vq} 300 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -400 0 0 {name=CQ1 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -430 0 0 {name=lcq1 lab=vq}
-C {devices/lab_pin.sym} 340 -370 0 0 {name=lcq2 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 -300 0 0 {name=CQ2 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -330 0 0 {name=lcq3 lab=vq}
-C {devices/lab_pin.sym} 340 -270 0 0 {name=lcq4 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 -200 0 0 {name=CQ3 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -230 0 0 {name=lcq5 lab=vq}
-C {devices/lab_pin.sym} 340 -170 0 0 {name=lcq6 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=CQ4 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -130 0 0 {name=lcq7 lab=vq}
-C {devices/lab_pin.sym} 340 -70 0 0 {name=lcq8 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=CQ5 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -30 0 0 {name=lcq9 lab=vq}
-C {devices/lab_pin.sym} 340 30 0 0 {name=lcq10 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 100 0 0 {name=CQ6 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 70 0 0 {name=lcq11 lab=vq}
-C {devices/lab_pin.sym} 340 130 0 0 {name=lcq12 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 200 0 0 {name=CQ7 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 170 0 0 {name=lcq13 lab=vq}
-C {devices/lab_pin.sym} 340 230 0 0 {name=lcq14 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=CQ8 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 270 0 0 {name=lcq15 lab=vq}
-C {devices/lab_pin.sym} 340 330 0 0 {name=lcq16 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 400 0 0 {name=CQ9 model=cap_cmim w=28.1e-6 l=28.1e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 370 0 0 {name=lcq17 lab=vq}
-C {devices/lab_pin.sym} 340 430 0 0 {name=lcq18 lab=vdda}
 T {IQ SINK} 700 -560 0 0 0.3 0.3 {}
 T {8 big nU on the local line} 700 -530 0 0 0.2 0.2 {}
 T {16 x 9.6u/0.13u in series, W/L of 8 nU} 700 -510 0 0 0.2 0.2 {}

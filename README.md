@@ -139,7 +139,6 @@ simulates the same extracted core inside the channel.
 
 - The sixteen cap_cmim units of 28.1 um form a 4 by 4 array in which every half has one unit in
   each row and column and the two halves of each LPF sit mirrored, so all four centroids coincide.
-  Nine more units, LPF2's vq decoupling, form a 3 by 3 array to its right.
 - Devices stand in rows (LPF1, the LPF1 taps, the LPF2 taps, LPF2), each row with a gate channel
   below and a drain channel above; each net has one Metal3 track in a channel and a Metal4 spine
   where its tracks are shortest in total. The halves of each LPF are drawn in mirrored order about

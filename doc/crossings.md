@@ -6,7 +6,7 @@ capacitors, and ff transistors at 70 C and 1.32 V with wcs capacitors. The ss_co
 1.08 V, wcs capacitors), which every CI run covers, is run beside them for reference. Each figure
 below comes from `make block BENCH=... CORNER=...` on the schematic, and the core's bench is run a
 second time on the extracted core with `CORE=extracted`. `make crossings` runs them all one after the
-other and then the channel's ac off the supply corners.
+other and then the channel's ac at the six crossings.
 
 The block runs are from `make crossings` at the commit that re-sized the envelope's maximum cell,
 with a 4 ms settling pass in the core's bench. On the extracted core at ss, 0 C, 1.32 V that pass
@@ -36,9 +36,12 @@ ss with bcs capacitors too (2203 Hz, 8.93 dB).
 | env: power-down current | 0.085 nA | 0.213 nA | 0.062 nA | 0.320 nA | 0.062 nA |
 | ctl: active and power-down current | 0.072, 0.008 nA | 0.458, 0.109 nA | 0.028, 0.004 nA | 0.926, 0.160 nA | 0.028, 0.004 nA |
 
-The core's bench takes its operating point from a settling transient through precharge in the same
-run, with the mirror bank inside the guessed instance, and prints nothing when the operating point
-leaves the settled state. In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C.
+The core's bench took its operating point from a settling transient through precharge in the same
+run for these figures. It now takes it from `op` alone, with ngspice's transient fallback cut, and
+prints nothing when the outputs sit more than a factor of 4 from the design Iq. Rerun that way on the
+extracted core, it read 3.507 nA at the outputs and 25.7 UT of splitter headroom at ss, 0 C with bcs
+capacitors (`make block BENCH=core_ac CORNER=ss_cold_cap_bcs CORE=extracted`), and found no
+operating point at ss, 0 C, 1.32 V (below). In the live state the splitter nodes sit about 26 UT below vdda at ss, 0 C.
 The env rows are from `make block BENCH=env CORNER=...` with a twelve-high maximum cell that was
 later withdrawn, and the other rows from `make crossings` as above. With the four-high cell that the
 channel keeps, the env bench at ff_hot reads 2.97 UT on the maximum cell's gate, a pedestal of
@@ -48,24 +51,30 @@ channel keeps, the env bench at ff_hot reads 2.97 UT on the maximum cell's gate,
 The schematic core at ss with bcs capacitors peaks 20.1% above 2 kHz. The CF row of the
 specification is judged on the extraction, which peaks at 2203 Hz there.
 
-## Channel ac off the supply corners
+## Channel ac at the corners and the crossings
 
-The channel simulates the extracted core, with the other blocks on schematic. The ff run is from
-`make crossings`. The ss run, from the same command, first peaked at the edge of the sweep (the state
-with no current in the core) after the ac bench's 4 ms settling pass; the figure below is from a
-single run after the pass was lengthened to 8 ms and the core's splitter wiring was redrawn.
+The channel simulates the extracted core (with LPF2's vq capacitor), with the other blocks on
+schematic, and takes its live point from the PRECHARGE operating point, 1.5 ms of SETTLE and the
+operating point from there (see the design note on the channel's operating point). Each row is one
+`signoff sim benches/records.toml ac --corner X`; benches/records.toml adds the crossings as
+corners of a configuration on top of the channel's. Every point reached the live state, with the
+outputs at 0.96 to 1.07 of the design Iq.
 
-| Run | CF | Peak gain |
-|---|---|---|
-| `signoff sim signoff/channel.toml ac --corner ss_cold --at vdd=1.32 --at vddd=1.32` | 1840 Hz | 7.87 dB |
-| `signoff sim signoff/channel.toml ac --corner ff_hot --at vdd=1.08 --at vddd=1.08` | 2164 Hz | 7.88 dB |
+| Corner | Process | Supply | Temperature | Capacitors | CF | Peak gain |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical | 1977.9 Hz | 7.80 dB |
+| ss_cold | ss | 1.08 V | 0 C | wcs | 1816.8 Hz | 8.37 dB |
+| ff_hot | ff | 1.32 V | 70 C | bcs | 2172.4 Hz | 7.65 dB |
+| ss_0c_1v32 | ss | 1.32 V | 0 C | wcs | 1839.8 Hz | 7.86 dB |
+| ff_70c_1v08 | ff | 1.08 V | 70 C | bcs | 2153.8 Hz | 7.60 dB |
+| ss_0c_cap_bcs | ss | 1.08 V | 0 C | bcs | 2154.1 Hz | 8.55 dB |
+| ss_70c_cap_bcs | ss | 1.08 V | 70 C | bcs | 2135.1 Hz | 7.89 dB |
+| ff_0c_cap_wcs | ff | 1.32 V | 0 C | wcs | 1836.1 Hz | 7.76 dB |
+| ff_70c_cap_wcs | ff | 1.32 V | 70 C | wcs | 1835.3 Hz | 7.63 dB |
 
-At tt the same bench swept the supply (`signoff sim signoff/channel.toml ac --corner tt --at
-vdd=1.08,1.14,1.26,1.32`, vddd at 1.2 V) and converged at every point: CF 1975.6, 1976.8, 1979.0 and
-1980.0 Hz, peak gain 7.81, 7.80, 7.80 and 7.81 dB, against 1977.9 Hz and 7.80 dB at 1.2 V.
-
-The block benches' extracted core figures above predate the redrawn splitter wiring, which moved
-the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/channel.toml ac`).
+At ff, 70 C, 1.08 V the last operating point needed true gmin stepping and the run took 7.5 minutes;
+elsewhere it took 0.7 to 2.5 minutes on a shared machine. The resonator core alone (the core's
+configuration, bench taps, no guess) converged by Newton and read 1839.2 Hz at ss, 0 C, 1.32 V.
 
 ## Misses
 
@@ -76,7 +85,12 @@ the channel's CF by less than 1% at tt (1985 to 1978 Hz, `signoff sim signoff/ch
   fallback started from powered supplies, so the four-high cell stays after three attempts
   (doc/notes/env-max-cell-gate.md).
 
-The other misses are mended. The channel's ac at ss, 0 C, 1.32 V needed an 8 ms settling pass on the
-extracted core, the core's bench the same, the env bench runs through its power-down edge at ss,
+- The core's block bench, with the bias bank inside, finds no operating point by `op` at ss, 0 C,
+  1.32 V. The core alone with a bench bias line converges there (1839.2 Hz), and so does the core
+  with the bias bank when the bank's series switch MCLOSE is replaced by 1 Ohm (see the design note
+  on the channel's operating point). The channel's ac converges there through its live point.
+
+The other misses are mended. The channel's ac reaches its live point at every crossing above, the
+core's block bench takes its point from `op` alone, the env bench runs through its power-down edge at ss,
 0 C, 1.32 V with first-order Gear, and the schematic core's splitter headroom at ss with bcs
 capacitors reads 25.7 UT in the live state.

@@ -75,13 +75,13 @@ equal:
   finger, fed by as many pU as the sink has fingers (one in LPF1, eight in LPF2), because a
   one-finger line in LPF2 set most of the spread of Iq under mismatch (doc/notes/core-iq-spread.md).
 
-LPF2's vq is held by nine cap_cmim units of 28.1 um (10.7 pF) to vdda. vq is a class A node that
-only the reference diode restores, and the pair's gates couple the splitter nodes into it. When the
-b taps carry tens of Iq2, as in a start-up from split rails, k2 runs so close to vdda that the k
-taps go into triode, and vq then sets the k mirror's current through the cascode on vq. Without
-the capacitor that loop swung at about 100 kHz (doc/notes/core-startup-splitter-swing.md). A MOS
-gate of that size would leak nanoamps into vq, so the capacitor is MIM. Differential signals leave
-vq still, so the capacitor does not move CF or peak gain.
+LPF2's vq is a class A node that only the reference diode restores, and the pair's gates couple
+the splitter nodes into it. When the b taps carry tens of Iq2, as in a start-up from split rails, k2
+runs so close to vdda that the k taps go into triode, and vq then sets the k mirror's current
+through the cascode on vq. That loop swings at about 100 kHz in the split start-up at ff_hot on the
+extracted core. A 10.7 pF capacitor from vq to vdda removed the swing but was withdrawn, because vq
+then took milliseconds to reach its resting value after power-down and the wake's envelope settled
+too late at ss_cold (doc/notes/core-startup-splitter-swing.md).
 
 ## Precharge and capacitors
 

@@ -53,30 +53,45 @@ whole deck rather than on one loop.
 
 Newton does reach the PRECHARGE state from no guess (dynamic gmin stepping at tt, ss_cold, ff_hot,
 ss, 0 C, 1.32 V and ss with bcs capacitors at 70 C), because there every filter and smoother
-capacitor is tied to a replica of its resting voltage. The ac bench therefore takes the operating
-point with precharge on, holds every channel node at it through 1.5 ms of SETTLE with precharge
-released (steps of up to 20 us), and gives that end state to the operating point as its guess, as
-the sequencer itself releases precharge. This replaces the 8 ms power-on transient through
-precharge in steps of 1 us. Both operating points run with the transient fallback cut to 2 ps, and
-the ac figures fail when the outputs sit more than a factor of 4 from the design Iq.
+capacitor is tied to a replica of its resting voltage. Every channel bench that needs the live
+state (ac, dr, step, startup, loops, and the CF pass of tone, power, pd and wake) therefore runs the
+control lines of benches/lib/live_point.spice:
+
+1. the operating point with precharge on,
+2. 1.5 ms of SETTLE with precharge released, every channel node held at that point through the
+   transient's own operating point (steps of up to 20 us, the first ones short),
+3. the operating point with precharge off, with the end of SETTLE as its guess.
+
+This is the sequence of the sequencer itself, and it replaces the 4 to 8 ms power-on transients
+through precharge in steps of 1 us. Both operating points run with the transient fallback cut to
+2 ps, and the ac figures fail when the outputs sit more than a factor of 4 from the design Iq. In
+the decks with the sequencer's buffers the held operating point of step 2 took up to 5000 Newton
+iterations (about 3 minutes) before it converged, so it gets 100 and then gmin stepping (20 s).
+
+The ac bench reached the live state this way at the three corners and the six crossings
+(`signoff sim benches/records.toml ac --corner X`, table in the crossings document).
 
 The offset samples take no operating point. Their figure is the mean of the last millisecond of
 4 ms of the channel from every node at 0 V with precharge skipped, in steps of up to 5 us: 30 of 30
 samples at ss_cold gave an offset sigma of 9.39% and an Iq spread of 0.103, as the earlier runs from
 a precharged start did (9.40% and 0.103), in 17.5 CPU-minutes against 36 to 49.
 
-Routes tried and not kept:
+## Routes tried and not kept
 
 - The operating point with precharge off, with the PRECHARGE state as its guess, failed Newton and
   gmin stepping at tt, ss_cold and ss, 0 C, 1.32 V.
 - The state after 3 ms from every node at 0 V with precharge skipped, as the guess of the
   operating point, gave the ac figures at the three corners and at five of the six crossings, but
   its operating point failed at ss with bcs capacitors at 70 C.
-- In the 30 offset samples at ss_cold, operating points from a guess failed in 2 of 18 samples
-  from the 3 ms start, and from the released PRECHARGE state landed in 5 of 30 samples in states
-  with 140 to 310 times the design Iq at the outputs. In one sample the PRECHARGE operating point
-  itself came out with the capacitor lines at 1.07 V instead of 0.78 V, and one released transient
-  stopped with a timestep too small on the input node inp with steps of up to 20 us.
+- The SETTLE pass as a transient whose own operating point is the PRECHARGE state (precharge on in
+  its dc values) failed that operating point at tt and ss_cold, and started from every node of the
+  PRECHARGE state with uic it stopped at its first step on inp at ss_cold.
+- A differential dc input of 100 uV during SETTLE did not shorten the slow held operating point.
+- In the 30 offset samples at ss_cold, operating points from a guess failed in 2 of 18 samples from
+  the 3 ms start, and from the live point above landed in 5 of 30 samples in states with 140 to 310
+  times the design Iq at the outputs. In one sample the PRECHARGE operating point itself came out
+  with the capacitor lines at 1.07 V instead of 0.78 V, and one SETTLE pass stopped with a timestep
+  too small on inp with steps of up to 20 us.
 
 The resonator core alone (core_ac, in the core's configuration and as a block bench) converges by
 Newton from no guess at tt, ss_cold, ff_hot and ss, 0 C, 1.32 V, and takes its point from `op`

@@ -45,9 +45,9 @@ tolerance carried the solver through it.
 The earlier runs with 0.5 pF from vq to vss, 0.5 pF on each s2 node or twice the follower feed
 left the swing in place, since none of them takes vq out of the loop.
 
-## Fix
+## Fix, withdrawn
 
-LPF2's splitter holds vq with nine cap_cmim units of 28.1 um (CQ1 to CQ9, 10.7 pF) from vq to
+LPF2's splitter held vq with nine cap_cmim units of 28.1 um (CQ1 to CQ9, 10.7 pF) from vq to
 vdda, drawn as a 3 by 3 array in the free corner right of the filter capacitors. Two smaller
 steps came first:
 
@@ -74,3 +74,20 @@ The figures come from `signoff sim signoff/channel.toml startup --corner C` on t
 At ff_hot the bench took 12 minutes before, of which the split case took 11. At ss_cold the case
 from vdda is now the slowest (8.8 minutes, against 3.8 from vss), on a machine shared with other
 runs.
+
+## Why the capacitor was withdrawn
+
+In the first clean-clone run of CI with the capacitor, the wake bench at ss_cold read t_env of
+4.27 ms against 3 ms (2.51 ms at tt and 2.26 ms at ff_hot, against 2.27 and 2.04 ms before), and
+the power bench at tt read 168.5 nW with the supply current still rising 2 ms after ready. vq is
+not precharged, so after power-down the capacitor leaves it far from its resting value, and the
+Iq2 line moves 10.7 pF by hundreds of millivolts in milliseconds. In the same run the dr bench's
+live point at ss_cold ended its 1.5 ms SETTLE pass with the g2 lines at 1.079 V, near vdda,
+with vq at 0.657 V.
+
+The capacitor, its drawing and the default tolerance were therefore taken back out: the split
+start-up at ff_hot swings again and runs at vntol = 10 uV. The cause above stands. A fix must keep
+vq where it is after power-down, for example a smaller capacitor (1.5 pF already removed the swing,
+about a seventh of the charge) or a capacitor that precharge ties to a replica of vq, and must then
+be checked on the wake and the live point at ss_cold as well as on the split start-up. The swing
+stays in signoff/pending.
