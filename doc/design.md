@@ -155,6 +155,13 @@ guesses. The env_op block bench (bias bank and envelope together) checks that at
 and the crossings ss, 0 C, 1.32 V and ff, 70 C, 1.08 V, and compares the point with a transient
 started from it.
 
+The core has no such state either, because each splitter draws Iq^2 / x from its node while the Iq
+line runs from vbp. From every node at 0 V, with precharge skipped, the whole channel reaches its
+live state within 2.71 ms at ss_cold and 2.02 ms at ff_hot (`make dead-state`), so no start-up aid
+is drawn. Newton alone does not find that state for the whole channel at tt and ss_cold, although it
+finds the PRECHARGE state, so the benches reach the live state as the sequencer does, from
+PRECHARGE through a short SETTLE (doc/notes/channel-dead-state.md).
+
 While active, act holds the gates of every power-down footer at the full supply. Their gate current
 passes through the driver MAP and is the control block's largest draw at ff_hot.
 

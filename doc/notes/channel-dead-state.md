@@ -54,7 +54,7 @@ whole deck rather than on one loop.
 Newton does reach the PRECHARGE state from no guess (dynamic gmin stepping at tt, ss_cold, ff_hot,
 ss, 0 C, 1.32 V and ss with bcs capacitors at 70 C), because there every filter and smoother
 capacitor is tied to a replica of its resting voltage. Every channel bench that needs the live
-state (ac, dr, step, startup, loops, and the CF pass of tone, power, pd and wake) therefore runs the
+state (ac, dr, step, loops, and the CF pass of tone, power, pd and wake) therefore runs the
 control lines of benches/lib/live_point.spice:
 
 1. the operating point with precharge on,
@@ -70,6 +70,11 @@ iterations (about 3 minutes) before it converged, so it gets 100 and then gmin s
 
 The ac bench reached the live state this way at the three corners and the six crossings
 (`signoff sim benches/records.toml ac --corner X`, table in the crossings document).
+
+The startup bench keeps its 4 ms power-on transient as the guess of its cases. With the live point
+as that guess, its split case at ff_hot stopped at 3.56 ms in the swing of LPF2's vq, even at its
+voltage tolerance of 10 uV (see the note on the splitter swing), while the transient's guess lets it
+run through.
 
 The offset samples take no operating point. Their figure is the mean of the last millisecond of
 4 ms of the channel from every node at 0 V with precharge skipped, in steps of up to 5 us: 30 of 30
