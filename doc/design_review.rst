@@ -239,9 +239,11 @@ not listed here yet.
        0 V the channel reaches its live state within 2.71 ms at ss_cold and 2.02 ms at ff_hot, and
        no loop of the core has a solution without current, so no start-up aid was added. Newton
        fails on the envelope and the bias lines rather than landing anywhere, and reaches the
-       PRECHARGE state; every channel bench takes its live point from that operating point, 1.5 ms
-       of SETTLE and the operating point from there. The offset samples read the end of 4 ms from
-       0 V, and the core alone takes its point from ``op``.
+       PRECHARGE state; the ac, dr, step and loops benches and the CF pass of tone, power, pd and
+       wake take their live point from that operating point, 1.5 ms of SETTLE and the operating
+       point from there. The offset samples read the end of 4 ms from 0 V, the core alone takes
+       its point from ``op``, and the startup bench keeps its power-on transient, because its
+       split case at ff_hot stopped in LPF2's swing from the live point's guess.
      - ``make dead-state``; the ac bench at the three corners and the six crossings
        (doc/crossings.md); the ac and offset figures fail off the live state
        (tests/test_measure.py, tests/test_offset.py); doc/notes/channel-dead-state.md.
