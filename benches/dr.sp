@@ -9,6 +9,7 @@ Dynamic range: output noise and compression at CF
 
 * The tone stays off until the compression pass, so that each live point is at rest.
 vd vd 0 dc 0 ac 1 sin(0 0 2k)
+bkelvin kelvin 0 v = temper + 273.15
 xdut vdda 0 iref inp inn bias_en pre_en iout_p iout_n ienv coch_channel
 
 * first-order Gear, because the second-order method stalled with a NaN solution at the edges of
@@ -24,9 +25,11 @@ option noinit
 set live_name = stage_loads
 set live_params = ""
 .include $ROOT/benches/lib/live_point.spice
+wrdata stage_op.dat i(vload_p) i(vload_n) v(kelvin)
 set live_name = noise_loads
 set live_params = "noise_loads=1"
 .include $ROOT/benches/lib/live_point.spice
+wrdata noise_op.dat i(vload_p) i(vload_n) v(kelvin)
 
 * GAIN AND NOISE
 source noise_loads.cir

@@ -357,6 +357,8 @@ DR_AMPLITUDES = (2e-3, 8e-3, 16e-3, 24e-3, 32e-3, 40e-3, 48e-3, 56e-3, 64e-3, 80
 
 
 def write_dynamic_range(folder):
+    for name in ("stage_op.dat", "noise_op.dat"):
+        np.savetxt(folder / name, [[1.0, 4e-9, 4e-9, 300.15]])
     frequency = np.geomspace(10, 20e3, 161)
     write_record(folder / "gain.dat", frequency, 2 * resonator(frequency))
     noise_frequency = np.geomspace(50, 20e3, 105)
@@ -400,7 +402,7 @@ WRITERS = {
     "power": (write_power, ["power.dat", "drive.dat", "tone1.dat"]),
     "tone": (write_tone, ["tone.dat"]),
     "startup": (lambda folder: write_startup(folder, "split"), [f"startup_{rail}.dat" for rail in STARTUP_RAILS]),
-    "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat"]),
+    "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat", "stage_op.dat", "noise_op.dat"]),
 }
 CASES = [(bench, name) for bench, (_, names) in WRITERS.items() for name in names]
 
@@ -451,3 +453,10 @@ def test_the_dead_state_figure_fails_on_an_output_that_stays_at_zero(tmp_path):
     time = np.linspace(0, 30e-3, 3001)
     write_record(tmp_path / "dead_state.dat", time, np.full_like(time, 8e-12), np.full_like(time, 3.5e-9), np.zeros_like(time))
     assert figures.main(["dead_state", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["stage_op.dat", "noise_op.dat"])
+def test_figures_of_the_dynamic_range_bench_fail_off_the_live_state(tmp_path, name):
+    write_dynamic_range(tmp_path)
+    np.savetxt(tmp_path / name, [[1.0, 8e-12, 8e-12, 300.15]])
+    assert figures.main(["dr", "--folder", str(tmp_path)]) == 1

@@ -4,7 +4,8 @@
 * tone and its figures fail. tone_select lies 6 dB below the smallest compression point of the
 * three corners, 27.99 mV at ss_cold, which the dr bench read with the next-stage loads on the
 * extracted core over the last four periods of each tone (one run a corner after the splitter
-* wiring was shortened).
+* wiring was shortened). Read over the last two periods, where the tone has settled, the same bench
+* now finds 24.97 mV at ss_cold, so the selectivity tone lies 5.0 dB below it there.
 .param tone_wake = 0
 .param tone_select = 14.03m
 * Benches with a CF pass replace this by the CF of their own ac analysis.

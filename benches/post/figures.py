@@ -219,6 +219,8 @@ def compression(folder):
 
 
 def dynamic_range(folder):
+    for name in ("stage_op.dat", "noise_op.dat"):
+        live_ratio(os.path.join(folder, name))
     frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
     gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
     cf, _ = measure.centre_frequency(gain_frequency, gain)

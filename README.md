@@ -37,17 +37,17 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | 1962 | 1818 | 2124 | 218 Hz |
 | CF (ac.cf_hz) | 1600 to 2400 Hz | 1978 | 1817 | 2172 | 217 Hz |
 | Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.80 | 8.37 | 7.65 | 1.65 dB |
-| Dynamic range (dr.dr_db) | 55 dB or more | 57.96 | 56.73 | 56.55 | 1.55 dB |
-| Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.40 | | 10.6% |
+| Dynamic range (dr.dr_db) | 55 dB or more | 57.67 | 55.74 | 56.27 | 0.74 dB |
+| Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.39 | | 10.6% |
 | Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.103 | | 0.047 |
-| Active power with tone (power.p_active_nw) | 300 nW or less | 221 | | | 79 nW |
+| Active power with tone (power.p_active_nw) | 300 nW or less | 226 | | | 74 nW |
 | Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.92 | 5.08 nA |
 | Enable to ready (wake.t_ready_us) | 300 us or less | 227 | 227 | 227 | 73 us |
-| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.04 | 0.24 ms |
-| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.3 | 46.0 | 39.7 | 19.7 dB |
-| Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.285 | 0.252 | 0.215 |
-| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.3 | 9.56 | 17.0 ms |
-| Ring ratio of each common-mode loop, at rest and under a CF tone (loops.ring_*, ten project rows) | 0.5 or less | 0 | 0 | 0 | 0.5 |
+| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.05 | 0.24 ms |
+| Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.4 | 46.0 | 39.8 | 19.8 dB |
+| Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.286 | 0.252 | 0.214 |
+| Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
+| Largest ring ratio of the common-mode loops, at rest and under a CF tone (loops.ring_*, ten project rows) | 0.5 or less | 0.145 | 0 | 0.146 | 0.354 |
 | Model CF against the transistors (model.cf_err_pct) | 5% or less | 3.53 | 3.19 | 3.76 | 1.24% |
 | Sequencer testbench failures (seq_tb.failures) | 0 | 0 | | | |
 | Unknown outputs after reset (seq_reset.unknown_outputs) | 0 | 0 | | | |
@@ -58,7 +58,7 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
 on signoff/core.toml and signoff/channel.toml), which ended SIGNOFF PASS for both configurations:
 the transistor rows with the core extracted, the model bench, the sequencer's testbench and reset
-test in Icarus, and its stock OpenROAD flow (65 s). The core is 0.140 mm2 drawn. The model
+test in Icarus, and its stock OpenROAD flow. The core is 0.139 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
 the transconductor and the envelope at the same corner and none from the channel's CF; it reads
 2048, 1875 and 2254 Hz against the channel's 1978, 1817 and 2172 Hz at tt, ss_cold and ff_hot. At
@@ -66,33 +66,51 @@ tt and ff_hot most of the gap comes from the extraction's coupling of LPF1's out
 capacitor nodes outside the b taps, which the open-loop block runs cannot carry
 (doc/notes/model-cf-open-loop.md); at ss_cold it was not traced.
 
-The dr bench found its 1 dB compression point at 34.9 mV (tt), 28.0 mV (ss_cold) and 32.0 mV
-(ff_hot) peak differential with the next-stage loads, and an input-referred noise of 31.3, 28.8 and
-33.7 uV rms from 100 Hz to 10 kHz. The test tone of the wake, power and pd benches is 2.80 mV and
-that of the tone bench 14.03 mV, 20 dB and 6 dB below the ss_cold compression point. The envelope's
-rise at the test tone is 2.24, 2.71 and 1.78 times its no-tone pedestal. The stretch rows read
-57.96 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down against 2 nA.
+The dr bench finds its 1 dB compression point with a short search of two or three tones at CF
+against a reference tone, with the next-stage loads: 33.8 mV (tt), 25.0 mV (ss_cold) and 31.0 mV
+(ff_hot) peak differential, read over the last two periods of each tone, where it has settled. The
+earlier figures (34.9, 28.0 and 32.0 mV) were read over four periods and came out high, so the
+dynamic range now reads 0.3 to 1.0 dB lower (doc/notes/bench-compression-tones.md). The
+input-referred noise is 31.3, 28.8 and 33.7 uV rms from 100 Hz to 10 kHz. The wake, power and pd
+benches each find the compression at their own corner in the same way and set their test tone
+20 dB below it: 3.41, 2.53 and 3.10 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone
+bench stays at 14.03 mV, 6 dB below the earlier ss_cold figure and 5.0 dB below the present one.
+The envelope's rise at the test tone is 2.84, 2.38 and 2.01 times its no-tone pedestal. The
+stretch rows read 57.67 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down
+against 2 nA.
 
-The start-up and loops rows above come from `signoff sim signoff/channel.toml startup` and
-`loops` at each corner on the extracted core with LPF2's vq capacitor drawn, not from a clean-clone
-run. Without that capacitor the start-up case with the p lines at vss and the n lines at vdda swung
-through LPF2's splitter at ff_hot and ran only at a voltage tolerance of 10 uV
-(doc/notes/core-startup-splitter-swing.md). The startup bench now runs at the default tolerance and
-took 3.6, 10.3 and 2.4 minutes at tt, ss_cold and ff_hot. The loops bench steps the common-mode
-current of the transconductor's splitter, both LPF splitters, the envelope's re-split splitter and
-the bias bank's shifter by 5% each, at rest and under a 30 mV tone at CF, and took 3.3, 9.9 and
-2.5 minutes. A ring ratio of 0 means that no loop showed a second peak above 2% of its largest
-excursion. Under the tone each step stays on while the next loops step, so the later windows carry
-a drift of the tone's waveform, which the post script does not remove. `make overload` (outside CI)
-found no splitter swing under a CF tone ten times the compression point at ff_hot and ss_cold, but
-ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against 3 ms
-(doc/notes/core-overload.md).
+The channel has no resting state without current: from every node at 0 V it reaches its live
+state within 2.71 ms at ss_cold and 2.02 ms at ff_hot (`make dead-state`). Newton alone does not
+find that state for the whole channel at tt and ss_cold, but it finds the PRECHARGE state, so the
+ac, dr, step and loops benches and the CF pass of tone, power, pd and wake take the PRECHARGE
+operating point, 1.5 ms of SETTLE from it and the operating point from there, instead of an 8 ms
+power-on transient. Every such point is checked against the design Iq. The offset samples read the
+end of 4 ms from 0 V, the core alone takes its point from `op`, and the startup bench keeps its
+power-on transient (doc/notes/channel-dead-state.md). The ac bench reaches the live state this way
+at the three corners and the six crossings of the specification's ranges (doc/crossings.md).
 
-A whole clean-clone run of .ci/run took 28.6 minutes on 8 cores, with 153 minutes of bench runs in
-all (wall time of each run, 8 runs sharing the 8 cores): dr 6 to 11 minutes a corner, wake 6.5 to
-8.5, tone 6 to 7, startup 3.5 to 8.5, model 3.5 to 5.5, power and pd 3 to 4, ac and step 1 to 2.5,
-the 30 offset samples 36 in all, the flow 1, and the three planted faults of the channel 4.4
-minutes of signoff's own time.
+The loops bench steps the common-mode current of the transconductor's splitter, both LPF
+splitters, the envelope's re-split splitter and the bias bank's shifter by 5% each, at rest and
+under a 30 mV tone at CF, in steps of 0.2 us or less. A ring ratio of 0 means that no loop showed a
+second peak above 2% of its largest excursion; LPF2's splitter reads 0.145 at rest at tt and
+ff_hot. Under the tone each step stays on while the next loops step, so the later windows carry a
+drift of the tone's waveform, which the post script does not remove.
+
+The split start-up case at ff_hot still swings through LPF2's vq, and the startup bench runs at a
+voltage tolerance of 10 uV. The swing is a relaxation through the k cascode on vq. A 10.7 pF
+capacitor from vq to vdda removed it, but vq then came back from power-down so slowly that the
+wake's envelope settled in 4.27 ms at ss_cold, so it was withdrawn
+(doc/notes/core-startup-splitter-swing.md). `make overload` (outside CI, run with that capacitor
+in place) found no splitter swing under a CF tone ten times the compression point at ff_hot and
+ss_cold, but ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against
+3 ms (doc/notes/core-overload.md). Both stay in signoff/pending.
+
+A whole clean-clone run of .ci/run took 15.7 minutes on 8 cores, with 88.4 minutes of simulation
+runs in all (the wall time of each run folder under build/signoff, from its run.sp or
+command.log.cmd to its last file, faults included): the 30 offset samples 14.1, wake 12.3, startup
+11.6, dr 10.3, model 9.9, loops 7.5, tone 5.3, power 3.3, ac 2.4, pd 2.4, step 1.8, the flow 1.2,
+the core's bench 1.0, and the planted faults of the channel 5.3. The release candidate's run took
+about 153 run-minutes; the same work on a slower host has taken 25% longer.
 
 Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
 to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
@@ -103,11 +121,12 @@ datasheet.
 
 ## Release
 
-No release is cut. signoff/pending still holds one item after three recorded attempts: the
-envelope's maximum cell keeps 2.9 UT of gate at ff, 70 C, below the 4 UT that the design keeps for
-translinear devices (doc/notes/env-max-cell-gate.md, doc/crossings.md). No row of the specification
-fails with it, but the release waits until that item is mended, so `signoff run ... --release` was
-not run on either configuration.
+No release is cut. signoff/pending holds three items: the envelope's maximum cell keeps 2.9 UT of
+gate at ff, 70 C, below the 4 UT that the design keeps for translinear devices, after three recorded
+attempts (doc/notes/env-max-cell-gate.md, doc/crossings.md); the splitter swing in the split
+start-up at ff_hot; and the envelope's recovery after an overload tone. No row of the
+specification fails with them, but the release waits until they are mended, so `signoff run ...
+--release` was not run on either configuration.
 
 ## Use
 
@@ -119,9 +138,10 @@ not run on either configuration.
 | `make extract` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/extracted/coch_core.merged.spice, the netlist that both configurations simulate |
 | `make plots` | makes doc/core_layout.png from the drawn core |
 | `make block BENCH=... CORNER=...` | one block bench (benches/blocks) at one corner of benches/corners, outside CI |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac off the supply corners, outside CI (doc/crossings.md) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the channel's ac at the six crossings, outside CI (doc/crossings.md) |
 | `make flow` | runs the kit's stock OpenROAD flow on coch_seq under build/flow and prints the routing violations, the worst setup and hold slack of the slow and fast corners and the fast corner's leakage |
 | `make model CORNER=...` | the model bench at one corner: block runs, the model's CF in Icarus and the channel's ac |
+| `make dead-state` | 30 ms of the channel from every node at 0 V with precharge skipped, at ss_cold and ff_hot, outside CI (doc/notes/channel-dead-state.md) |
 | `make overload` | a CF tone 20 dB above compression for 5 ms and then silence, at ff_hot and ss_cold on the extracted core, with the splitters' fastest swing and the envelope's recovery (doc/notes/core-overload.md) |
 | `make model-curves` | the model's output and supply power against input level, with transistor spot checks, and a four-channel ladder (doc/model_level.png, doc/model_ladder.png) |
 | `make datasheet` | draws the datasheet's curves into doc/ from the records of the last `make test`, with an ac run over temperature |

@@ -53,11 +53,11 @@ specification is judged on the extraction, which peaks at 2203 Hz there.
 
 ## Channel ac at the corners and the crossings
 
-The channel simulates the extracted core (with LPF2's vq capacitor), with the other blocks on
-schematic, and takes its live point from the PRECHARGE operating point, 1.5 ms of SETTLE and the
-operating point from there (see the design note on the channel's operating point). Each row is one
-`signoff sim benches/records.toml ac --corner X`; benches/records.toml adds the crossings as
-corners of a configuration on top of the channel's. Every point reached the live state, with the
+The channel simulates the extracted core, with the other blocks on schematic, and takes its live
+point from the PRECHARGE operating point, 1.5 ms of SETTLE and the operating point from there (see
+the design note on the channel's operating point). Each row is one `signoff sim
+benches/records.toml ac --corner X`, and benches/records.toml adds the crossings as corners of a
+configuration on top of the channel's. Every point reached the live state, with the
 outputs at 0.96 to 1.07 of the design Iq.
 
 | Corner | Process | Supply | Temperature | Capacitors | CF | Peak gain |

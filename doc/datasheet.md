@@ -84,19 +84,19 @@ estimated wire loads. The model's come from `signoff sim signoff/channel.toml mo
 | Centre frequency over 0 to 70 C at tt | 1960 | 1978 | 1988 | Hz | extracted core, `signoff sim ... ac --corner tt --at temp=0,27,70` |
 | Centre frequency over 1.08 to 1.32 V at tt | 1975.6 | 1977.9 | 1980.0 | Hz | extracted core, doc/crossings.md |
 | Peak gain over DC | 7.65 | 7.80 | 8.37 | dB | extracted core |
-| Selectivity, envelope rise at CF over 4 CF, 6 dB below compression | 39.7 | 45.3 | 46.0 | dB | extracted core |
-| Ringing, second peak over first after a small step | 0.252 | 0.258 | 0.285 | | extracted core |
-| 1 dB compression at CF, differential peak | 28.0 | 35.0 | 35.0 | mV | extracted core |
+| Selectivity, envelope rise at CF over 4 CF, 14.03 mV tone | 39.8 | 45.4 | 46.0 | dB | extracted core |
+| Ringing, second peak over first after a small step | 0.252 | 0.258 | 0.286 | | extracted core |
+| 1 dB compression at CF, differential peak | 25.0 | 33.8 | 33.8 | mV | extracted core |
 | Input noise, 100 Hz to 10 kHz | 28.8 | 31.3 | 33.7 | uV rms | extracted core, from .noise |
-| Dynamic range | 56.56 | 57.96 | 57.96 | dB | extracted core |
-| Quiescent differential output, sigma over Iq (ss_cold, 30 samples) | | 9.40 | | % | extracted core, schematic mismatch of the other blocks |
+| Dynamic range | 55.74 | 57.67 | 57.67 | dB | extracted core |
+| Quiescent differential output, sigma over Iq (ss_cold, 30 samples) | | 9.39 | | % | extracted core, schematic mismatch of the other blocks |
 | Spread of the quiescent output current, sigma of ln(Iq / design Iq) | | 0.103 | | | same run |
-| Active power with the test tone, 1.2 V | | 221 | | nW | extracted core |
+| Active power with the test tone, 1.2 V | | 226 | | nW | extracted core |
 | Power-down current of vdda, reference off, ff_hot | | | 4.92 | nA | extracted core |
 | Enable to ready | 227 | 227 | 227 | us | extracted core and sequencer in d_cosim |
-| Envelope within 1 dB of its final value after enable | 2.04 | 2.27 | 2.76 | ms | extracted core |
+| Envelope within 1 dB of its final value after enable | 2.05 | 2.27 | 2.76 | ms | extracted core |
 | Envelope pedestal, no tone | 0.19 | 0.25 | 0.34 | nA | extracted core |
-| Envelope rise at the test tone (2.80 mV at CF) | 0.52 | 0.56 | 0.60 | nA | extracted core |
+| Envelope rise at the test tone (20 dB below compression at CF) | 0.45 | 0.71 | 0.71 | nA | extracted core |
 | Start-up with precharge skipped, capacitors at the rails | 9.54 | 13.0 | 13.0 | ms | extracted core |
 | Model CF against the transistors | 3.19 | 3.53 | 3.76 | % | model and extracted core |
 | Supply current in PRECHARGE, SETTLE and READY, no tone, tt | | 391, 156, 175 | | nA | block runs of the model bench |
@@ -104,8 +104,11 @@ estimated wire loads. The model's come from `signoff sim signoff/channel.toml mo
 | Sequencer leakage, fast Liberty corner (-40 C) | | 27.6 | | nW | OpenROAD flow, not counted |
 | Core area | | 0.139 | | mm2 | drawn core |
 
-The test tone of the wake, power and power-down runs is 2.80 mV at the CF found by an ac analysis in
-the same run, 20 dB below the smallest compression point of the three corners (ss_cold). In
+The test tone of the wake, power and power-down runs sits at the CF found by an ac analysis in the
+same run, 20 dB below the 1 dB compression point that the same run finds at its corner: 3.41, 2.53
+and 3.10 mV at tt, ss_cold and ff_hot. The curves below were drawn from the records of the earlier
+clean-clone run, with its fixed 2.80 mV tone and compression read over four periods of each tone,
+and were not redrawn. In
 power-down at ff_hot the kit's buffer cells between the sequencer and the channel draw a further
 10.8 nA from vddd, which the specification does not count.
 
