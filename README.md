@@ -105,12 +105,13 @@ in place) found no splitter swing under a CF tone ten times the compression poin
 ss_cold, but ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against
 3 ms (doc/notes/core-overload.md). Both stay in signoff/pending.
 
-A whole clean-clone run of .ci/run took 15.7 minutes on 8 cores, with 88.4 minutes of simulation
-runs in all (the wall time of each run folder under build/signoff, from its run.sp or
-command.log.cmd to its last file, faults included): the 30 offset samples 14.1, wake 12.3, startup
-11.6, dr 10.3, model 9.9, loops 7.5, tone 5.3, power 3.3, ac 2.4, pd 2.4, step 1.8, the flow 1.2,
-the core's bench 1.0, and the planted faults of the channel 5.3. The release candidate's run took
-about 153 run-minutes; the same work on a slower host has taken 25% longer.
+Two clean-clone runs of .ci/run on this machine gave the same figures and took 15.7 and 11.9
+minutes on 8 cores, with 88.4 and 66.5 minutes of simulation runs in all (the wall time of each run
+folder under build/signoff, from its run.sp or command.log.cmd to its last file, faults included).
+In the second run: wake 10.1, the 30 offset samples 9.4, startup 8.9, model 7.4, dr 7.1, loops 4.7,
+tone 4.4, power 2.7, pd 1.8, step 1.7, ac 1.7, the flow 0.8, the core's bench 0.6, and the planted
+faults of the channel 5.1. The release candidate's run took about 153 run-minutes, and runs of the
+same work have differed by 25% from one host state to another.
 
 Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
 to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
