@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 CORNER ?= tt
 BENCH ?= lpf_step
 
-.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings dead-state overload model model-curves clean
+.PHONY: all netlists cosim layout extract plots datasheet ac flow unit signoff pending test block crossings dead-state dr-step overload model model-curves clean
 
 all: netlists cosim layout extract ac
 
@@ -150,6 +150,17 @@ crossings: netlists cosim extract
 dead-state: netlists cosim extract
 	signoff sim benches/records.toml dead_state --corner ss_cold --out $(BUILD)/records/dead_state_ss_cold
 	signoff sim benches/records.toml dead_state --corner ff_hot --out $(BUILD)/records/dead_state_ff_hot
+
+# COMPRESSION STEP
+# the dr bench and a copy whose compression tones run at half the step, at one corner, outside CI
+# (benches/records.toml)
+dr-step: netlists cosim extract
+	@mkdir -p $(BUILD)/records
+	sed 's/^set tone_step = 1u$$/set tone_step = 0.5u/' benches/lib/compression.spice >$(BUILD)/records/compression_half_step.spice
+	grep -q '^set tone_step = 0.5u$$' $(BUILD)/records/compression_half_step.spice
+	sed 's|^.include $$ROOT/benches/lib/compression.spice$$|.include $$ROOT/$(BUILD)/records/compression_half_step.spice|' benches/dr.sp >$(BUILD)/records/dr_half_step.sp
+	grep -q 'compression_half_step.spice' $(BUILD)/records/dr_half_step.sp
+	signoff sim benches/records.toml dr dr_half_step --corner $(CORNER) -j 2 --out $(BUILD)/records/dr_step_$(CORNER)
 
 # OVERLOAD
 # a CF tone 20 dB above compression for 5 ms, then silence, at ff_hot and ss_cold, outside CI

@@ -47,7 +47,9 @@ source stage_loads.cir
 ac dec 400 500 8k
 let gain = mag(i(vload_p) - i(vload_n))
 let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
+let peak = vecmax(gain)
 set centre = "$&centre"
+set reference = "$&peak"
 echo "centre frequency of the tones: $centre Hz"
 * a peak at the edge of the sweep leaves no tone records, so the figures fail
 let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))

@@ -155,34 +155,57 @@ def test_compression_point_of_a_tanh_in_either_order(reverse):
     outputs = [scale * math.tanh(a / scale) for a in amplitudes]
     if reverse:
         amplitudes, outputs = amplitudes[::-1], outputs[::-1]
-    point = measure.compression_point(amplitudes, outputs)
+    point = measure.compression_point(amplitudes, outputs, 1.0)
     assert point == pytest.approx(scale * tanh_compression_point(), rel=0.01)
 
 
-def test_compression_point_fails_when_the_sweep_never_compresses():
+def test_compression_point_takes_the_loss_against_the_small_signal_gain():
+    # the same tones against a gain twice as high are all more than 1 dB down
+    scale = 42e-3
+    amplitudes = list(np.geomspace(1e-3, 80e-3, 25))
+    outputs = [scale * math.tanh(a / scale) for a in amplitudes]
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(amplitudes, outputs, 2.0)
+    half = measure.compression_point(amplitudes, [0.5 * y for y in outputs], 0.5)
+    assert half == pytest.approx(scale * tanh_compression_point(), rel=0.01)
+
+
+def test_compression_point_fails_when_the_tones_never_compress():
     amplitudes = [1e-3, 2e-3, 4e-3]
     with pytest.raises(measure.MeasureError):
-        measure.compression_point(amplitudes, amplitudes)
+        measure.compression_point(amplitudes, amplitudes, 1.0)
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0])
+def test_compression_point_fails_without_a_positive_small_signal_gain(gain):
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([20e-3, 30e-3], [19e-3, 26e-3], gain)
 
 
 def square_law_outputs(amplitudes, point=30e-3):
-    # gain exactly 1 at the reference and (A / point)^2 dB down at every other tone
-    return [a if a == min(amplitudes) else a * 10 ** (-((a / point) ** 2) / 20) for a in amplitudes]
+    # (A / point)^2 dB below a small-signal gain of 1
+    return [a * 10 ** (-((a / point) ** 2) / 20) for a in amplitudes]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_compression_point_follows_a_power_law_across_a_wide_bracket(reverse):
-    amplitudes = [2e-3, 20e-3, 45e-3]
+def test_compression_point_follows_a_power_law_across_the_bracket(reverse):
+    amplitudes = [8e-3, 25e-3, 36e-3]
     outputs = square_law_outputs(amplitudes)
     if reverse:
         amplitudes, outputs = amplitudes[::-1], outputs[::-1]
-    assert measure.compression_point(amplitudes, outputs) == pytest.approx(30e-3, rel=1e-6)
+    assert measure.compression_point(amplitudes, outputs, 1.0) == pytest.approx(30e-3, rel=1e-6)
 
 
-def test_compression_point_fails_when_only_the_reference_lies_below_the_point():
-    amplitudes = [2e-3, 40e-3, 50e-3]
+def test_compression_point_fails_when_no_tone_lies_below_the_point():
+    amplitudes = [35e-3, 40e-3, 50e-3]
     with pytest.raises(measure.MeasureError):
-        measure.compression_point(amplitudes, square_law_outputs(amplitudes))
+        measure.compression_point(amplitudes, square_law_outputs(amplitudes), 1.0)
+
+
+def test_compression_point_fails_on_a_coarse_bracket():
+    amplitudes = [20e-3, 45e-3]
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point(amplitudes, square_law_outputs(amplitudes), 1.0)
 
 
 def test_integrated_noise_of_a_flat_density():
@@ -368,6 +391,7 @@ def write_dynamic_range(folder):
         phase = 2 * np.pi * 2e3 * time
         output = 1e-7 * DR_SCALE * math.tanh(amplitude / DR_SCALE) * np.sin(phase - 0.7)
         write_record(folder / f"tone{index}.dat", time, amplitude * np.sin(phase), output)
+    (folder / "reference.dat").write_text(f"2000 {1e-7:.6e}\n")
 
 
 def test_figures_of_the_dynamic_range_bench(tmp_path, capsys):
@@ -389,9 +413,15 @@ def test_figures_of_the_dynamic_range_bench_fail_on_a_gap_in_the_tones(tmp_path)
     assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
 
 
-def test_figures_of_the_dynamic_range_bench_need_three_tones(tmp_path):
+def test_figures_of_the_dynamic_range_bench_fail_on_tones_off_the_reference_frequency(tmp_path):
     write_dynamic_range(tmp_path)
-    for index in range(2, len(DR_AMPLITUDES)):
+    (tmp_path / "reference.dat").write_text(f"2100 {1e-7:.6e}\n")
+    assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
+
+
+def test_figures_of_the_dynamic_range_bench_need_two_tones(tmp_path):
+    write_dynamic_range(tmp_path)
+    for index in range(1, len(DR_AMPLITUDES)):
         (tmp_path / f"tone{index}.dat").unlink()
     assert figures.main(["dr", "--folder", str(tmp_path)]) == 1
 
@@ -402,7 +432,7 @@ WRITERS = {
     "power": (write_power, ["power.dat", "drive.dat", "tone1.dat"]),
     "tone": (write_tone, ["tone.dat"]),
     "startup": (lambda folder: write_startup(folder, "split"), [f"startup_{rail}.dat" for rail in STARTUP_RAILS]),
-    "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat", "stage_op.dat", "noise_op.dat"]),
+    "dr": (write_dynamic_range, ["gain.dat", "noise.dat", "tone0.dat", "reference.dat", "stage_op.dat", "noise_op.dat"]),
 }
 CASES = [(bench, name) for bench, (_, names) in WRITERS.items() for name in names]
 

@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-# compression tones of a tanh channel, as the search of a bench leaves them: the reference, one
-# tone below the 1 dB point and one above it
+# compression tones of a tanh channel, as the search of a bench leaves them, with its small-signal
+# gain at CF: one tone well below the 1 dB point, one just below it and one above it
 SCALE = 42e-3
 TONE_HZ = 1.9e3
 
@@ -28,6 +28,7 @@ def write_compression(folder, amplitudes=(2e-3, 24e-3, 28e-3), frequencies=None)
         phase = 2 * np.pi * (frequencies[index] if frequencies else TONE_HZ) * time
         output = 1e-7 * SCALE * math.tanh(amplitude / SCALE) * np.sin(phase - 0.7)
         np.savetxt(folder / f"tone{index}.dat", np.column_stack([time, amplitude * np.sin(phase), output]))
+    (folder / "reference.dat").write_text(f"{TONE_HZ} {1e-7:.6e}\n")
 
 
 def write_drive(folder, amplitude, stop=6e-3, start=0.0):

@@ -12,5 +12,7 @@ ac dec 400 500 8k
 let gain = mag(i(vload_p) - i(vload_n))
 let centre = vecmax(real(frequency) * (gain ge vecmax(gain)))
 let inside = (centre gt real(frequency[0])) * (centre lt real(frequency[length(frequency) - 1]))
+let peak = vecmax(gain)
 set centre = "$&centre"
+set reference = "$&peak"
 echo "tone at $centre Hz"

@@ -194,12 +194,24 @@ def dead_state(folder):
 COMPRESSION_PERIODS = 2
 
 
+def reference_gain(path):
+    """Frequency and small-signal gain at CF, the one row of a reference.dat."""
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if row.shape != (1, 2) or not np.all(np.isfinite(row)) or np.any(row <= 0):
+        raise measure.MeasureError(f"{path}: expected one row of a frequency and a gain, both positive")
+    return float(row[0, 0]), float(row[0, 1])
+
+
 def compression(folder):
     """1 dB compression point of the tone records tone0.dat, tone1.dat, ... and their frequency.
 
-    Each gain is taken over the last COMPRESSION_PERIODS periods of its record, which is where the
-    reference tone has settled.
+    Each gain is taken over the last COMPRESSION_PERIODS periods of its record and compared with
+    the small-signal gain at CF in reference.dat (frequency, then gain).
     """
+    centre, small_signal_gain = reference_gain(os.path.join(folder, "reference.dat"))
     amplitudes, outputs, frequencies = [], [], []
     index = 0
     while os.path.exists(os.path.join(folder, f"tone{index}.dat")):
@@ -209,13 +221,15 @@ def compression(folder):
         outputs.append(measure.tone_amplitude(time, output, tone_hz, COMPRESSION_PERIODS))
         frequencies.append(tone_hz)
         index += 1
-    if index < 3:
-        raise measure.MeasureError(f"found {index} tone records, need 3 or more")
+    if index < 2:
+        raise measure.MeasureError(f"found {index} tone records, need 2 or more")
     if len(glob.glob(os.path.join(folder, "tone[0-9]*.dat"))) != index:
         raise measure.MeasureError(f"the tone records after tone{index}.dat are not numbered in sequence")
     if np.ptp(frequencies) > 1e-3 * np.mean(frequencies):
         raise measure.MeasureError("the tone records are not all at one frequency")
-    return measure.compression_point(amplitudes, outputs), float(np.mean(frequencies))
+    if abs(np.mean(frequencies) - centre) > 1e-3 * centre:
+        raise measure.MeasureError("the tones are not at the frequency of the small-signal gain")
+    return measure.compression_point(amplitudes, outputs, small_signal_gain), float(np.mean(frequencies))
 
 
 def dynamic_range(folder):

@@ -193,29 +193,29 @@ def tone_amplitude(time, value, frequency, periods=4):
 
 # DYNAMIC RANGE
 
-def compression_point(amplitudes, outputs, drop_db=1.0):
-    """Input amplitude at which the gain falls drop_db below the gain of the smallest input.
+def compression_point(amplitudes, outputs, small_signal_gain, drop_db=1.0, widest_bracket=1.5):
+    """Input amplitude at which the gain falls drop_db below the small-signal gain.
 
     The point is interpolated between the two tones that bracket it, as a power law of the loss
     where the lower tone is compressed at all and linearly in log amplitude otherwise. A bracket
-    that reaches down to the smallest input, the reference, is too coarse and fails.
+    wider than widest_bracket in amplitude is too coarse and fails.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
     order = np.argsort(amplitudes)
     amplitudes, outputs = amplitudes[order], outputs[order]
-    if np.any(amplitudes <= 0) or np.any(outputs <= 0):
-        raise MeasureError("amplitudes and outputs must be positive")
-    gain_db = 20 * np.log10(outputs / amplitudes)
-    loss = gain_db[0] - gain_db
+    if np.any(amplitudes <= 0) or np.any(outputs <= 0) or small_signal_gain <= 0:
+        raise MeasureError("amplitudes, outputs and the small-signal gain must be positive")
+    loss = 20 * np.log10(small_signal_gain * amplitudes / outputs)
     beyond = np.nonzero(loss >= drop_db)[0]
     if len(beyond) == 0:
-        raise MeasureError(f"the gain never falls {drop_db} dB within the sweep")
+        raise MeasureError(f"the gain never falls {drop_db} dB within the tones")
     upper = int(beyond[0])
     if upper == 0:
-        raise MeasureError("the smallest input is already compressed")
-    if upper == 1:
-        raise MeasureError(f"no tone between the smallest input and the {drop_db} dB point")
+        raise MeasureError(f"no tone lies less than {drop_db} dB below the small-signal gain")
+    if amplitudes[upper] / amplitudes[upper - 1] > widest_bracket:
+        raise MeasureError(f"the tones bracket the {drop_db} dB point only within a ratio of "
+                           f"{amplitudes[upper] / amplitudes[upper - 1]:.2f}")
     x0, x1 = np.log10(amplitudes[upper - 1]), np.log10(amplitudes[upper])
     low, high = loss[upper - 1], loss[upper]
     if low > 0:
