@@ -95,8 +95,9 @@ def level(spec, corner):
     gain_at_cf = float(np.interp(np.log(cf), np.log(gain_frequency), gain))
     noise_in = measure.integrated_noise(frequency, density, 100.0, 10e3) / gain_at_cf
     records = sorted(glob.glob(os.path.join(folder, "tone*.dat")), key=lambda name: int(name[len(folder) + 5:-4]))
-    if len(records) < 3:
-        raise measure.MeasureError(f"{folder}: fewer than 3 tone records")
+    if len(records) < 2:
+        raise measure.MeasureError(f"{folder}: fewer than 2 tone records")
+    _, small_signal_gain = figures.reference_gain(os.path.join(folder, "reference.dat"))
     amplitudes, outputs = [], []
     for record in records:
         time, drive, output = measure.load(record, 3)
@@ -104,15 +105,16 @@ def level(spec, corner):
         amplitudes.append(measure.tone_amplitude(time, drive, tone_hz, figures.COMPRESSION_PERIODS))
         outputs.append(measure.tone_amplitude(time, output, tone_hz, figures.COMPRESSION_PERIODS))
     order = np.argsort(amplitudes)
-    return np.array(amplitudes)[order], np.array(outputs)[order], noise_in
+    return np.array(amplitudes)[order], np.array(outputs)[order], small_signal_gain, noise_in
 
 
 def draw_level(plt, spec, path):
     figure, axes = plt.subplots(figsize=(4.6, 3.0))
     for corner in CORNERS:
-        amplitudes, outputs, noise_in = level(spec, corner)
-        gain = outputs[0] / amplitudes[0]
-        axes.loglog(1e3 * amplitudes / np.sqrt(2), 1e9 * outputs / np.sqrt(2), "o-", markersize=3,
+        amplitudes, outputs, gain, noise_in = level(spec, corner)
+        line = np.array([noise_in, np.max(amplitudes) / np.sqrt(2)])
+        axes.loglog(1e3 * line, 1e9 * gain * line, ":", linewidth=0.8, color=COLOURS[corner])
+        axes.loglog(1e3 * amplitudes / np.sqrt(2), 1e9 * outputs / np.sqrt(2), "o", markersize=3,
                     color=COLOURS[corner], label=f"{corner}, output at CF")
         axes.loglog(1e3 * noise_in, 1e9 * gain * noise_in, "x", color=COLOURS[corner], markersize=6,
                     label=f"{corner}, noise referred to the input")
