@@ -53,7 +53,7 @@ echo "tone at $centre Hz"
 
 * TONE PASS
 * A CF tone of 30 mV peak differential, near the 1 dB compression point that the dr bench finds
-* (28 to 35 mV), runs for 2 ms from the resting point, so that the resonator and the splitters
+* (21 to 31 mV), runs for 2 ms from the resting point, so that the resonator and the splitters
 * settle under it, and the passes under the tone are held at its end state. A peak at the edge of
 * the sweep leaves no records under the tone, and the figures then fail.
 if $inside = 1

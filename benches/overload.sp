@@ -8,7 +8,7 @@ Overload: a CF tone 20 dB above compression for 5 ms, then silence
 .param power_on = 1
 
 * TONE
-* 300 mV peak differential, ten times the compression point that the dr bench finds (28 to 35 mV),
+* 300 mV peak differential, 10 to 14 times the compression point that the dr bench finds (21 to 31 mV),
 * in whole periods from tone_on, so that it stops at a zero crossing
 .param tone_amp = 300m tone_hz = 2k tone_on = 0.2m tone_periods = 10
 bvd tone 0 v = {tone_amp} * (time >= {tone_on} && time < {tone_on + tone_periods / tone_hz} ? sin(2*pi*{tone_hz}*(time - {tone_on})) : 0)

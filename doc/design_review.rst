@@ -255,6 +255,12 @@ not listed here yet.
        search at CF with the next-stage loads) and sets its tone 20 dB below it.
      - wake, power and pd benches, which print compression_mv and tone_mv and fail when the tone is
        more than 0.2 dB off; unit tests of the search's figures.
+   * - -
+     - Compression was read in first-order Gear against a compressed 2 mV tone, about 14% high.
+     - minor
+     - Second-order Gear at 1 us steps against the ac gain at CF; the row fails at ss_cold and
+       ff_hot, pending.
+     - dr bench; ``make dr-step``.
 
 Review of the plan for the release
 ----------------------------------

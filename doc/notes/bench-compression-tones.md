@@ -31,17 +31,18 @@ approaches its value at 3 ms:
 
 ## Fix
 
-Each gain is read over the last two periods. The reference runs 4 ms, so that it has settled at
-ss_cold too, and every later tone 3 ms. Instead of a fixed ladder of eight levels, the search in
+Each gain is read over the last two periods. The reference ran 4 ms, so that it had settled at
+ss_cold too, and every later tone 3 ms (both since replaced, see below). Instead of a fixed ladder of eight levels, the search in
 benches/lib/compression.spice places each tone from the loss of the one before until two of them
 bracket the 1 dB point, and the figure interpolates between those two as a power law of the loss.
 A bracket that reaches down to the reference fails, because it is too coarse.
 
 ## Integration method
 
-The tone runs keep the deck's first-order Gear with steps of 2 us. In a run at tt with the dr
+The tone runs first kept the deck's first-order Gear with steps of 2 us. In a run at tt with the dr
 bench's settled state, that method read the 2 mV tone's gain 0.51 dB below the ac gain at the same
-frequency, and second-order Gear 0.07 dB below it (at 2 us and at 4 us steps alike). The
-first-order method's damping cancels in the ratio of the gains. Second-order Gear is not used,
-because at 32 mV it stopped with a timestep too small (at node reference_gate with 2 us steps, at
-node inp with 4 us).
+frequency, and second-order Gear 0.07 dB below it. That damping was taken to cancel in the ratio of
+the gains, but it does not: it lowers the swing inside the resonator, which sets the compression,
+and the 2 mV reference was itself compressed at ss_cold. The tones now run 4.5 ms each in
+second-order Gear at 1 us steps, and the loss is taken against the ac gain at CF instead of a
+reference tone (see the note on the channel's dynamic range).

@@ -2,9 +2,9 @@
 
 ## Run
 
-`make overload` drives the channel with a tone at its CF, 300 mV peak differential (ten times the
-1 dB compression point of 28 to 35 mV), for the whole number of periods nearest to 5 ms, then
-leaves it silent for another 5.3 ms. The core is extracted, with the 10.7 pF capacitor on LPF2's vq
+`make overload` drives the channel with a tone at its CF, 300 mV peak differential (10 to 14 times
+the 1 dB compression point of 21 to 31 mV that the dr bench reads), for the whole number of periods
+nearest to 5 ms, then leaves it silent for another 5.3 ms. The core is extracted, with the 10.7 pF capacitor on LPF2's vq
 that was later withdrawn (see the note on the splitter swing), so the figures below must be taken
 again on the core as drawn now. The splitter nodes of the transconductor, both LPFs and the
 envelope are saved with LPF1's and LPF2's vq at steps of at most 0.5 us. A second pass of the same deck without the tone gives the resting ienv at every time.
