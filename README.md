@@ -37,13 +37,13 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | CF of the core alone (core_ac.cf_hz) | 1600 to 2400 Hz | 1962 | 1818 | 2124 | 218 Hz |
 | CF (ac.cf_hz) | 1600 to 2400 Hz | 1978 | 1817 | 2172 | 217 Hz |
 | Peak gain over DC (ac.peak_gain_db) | 6 dB or more | 7.80 | 8.37 | 7.65 | 1.65 dB |
-| Dynamic range (dr.dr_db) | 55 dB or more | 57.67 | 55.74 | 56.27 | 0.74 dB |
+| Dynamic range (dr.dr_db), not met, in signoff/pending | 55 dB or more | 56.91 | 54.29 | 54.97 | -0.71 dB |
 | Offset sigma over the design Iq (offset.offset_pct), 30 samples | 20% or less | | 9.39 | | 10.6% |
 | Sigma of ln(Iq / design Iq) (offset.iq_log, project row), 30 samples | 0.15 or less | | 0.103 | | 0.047 |
-| Active power with tone (power.p_active_nw) | 300 nW or less | 226 | | | 74 nW |
+| Active power with tone (power.p_active_nw) | 300 nW or less | 223 | | | 77 nW |
 | Power-down current (pd.i_pd_na) | 10 nA or less | | | 4.92 | 5.08 nA |
 | Enable to ready (wake.t_ready_us) | 300 us or less | 227 | 227 | 227 | 73 us |
-| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.76 | 2.05 | 0.24 ms |
+| Envelope rise within 1 dB (wake.t_env_ms) | 3 ms or less | 2.27 | 2.77 | 2.05 | 0.23 ms |
 | Selectivity, CF over 4 CF (tone.sel_db) | 20 dB or more | 45.4 | 46.0 | 39.8 | 19.8 dB |
 | Ringing (step.ring_ratio) | 0.5 or less | 0.258 | 0.286 | 0.252 | 0.214 |
 | Start-up from either rail (startup.t_start_ms) | 30 ms or less | 13.0 | 12.2 | 9.54 | 17.0 ms |
@@ -56,7 +56,8 @@ capacitors) and ff_hot (1.32 V, 70 C, fast capacitors).
 | Sequencer leakage at the fast corner (stretch, not counted) | | 27.6 nW | | | |
 
 Every figure comes from a clean-clone run of .ci/run on this machine (`make test`: `signoff run`
-on signoff/core.toml and signoff/channel.toml), which ended SIGNOFF PASS for both configurations:
+on signoff/core.toml and signoff/channel.toml), which ended SIGNOFF PASS for the core and SIGNOFF
+OPEN for the channel, whose one failing row, the dynamic range, stands in signoff/pending. It ran
 the transistor rows with the core extracted, the model bench, the sequencer's testbench and reset
 test in Icarus, and its stock OpenROAD flow. The core is 0.139 mm2 drawn. The model
 (model/coch_channel.sv, doc/model.md) takes every parameter from block runs on the extracted core,
@@ -66,18 +67,24 @@ tt and ff_hot most of the gap comes from the extraction's coupling of LPF1's out
 capacitor nodes outside the b taps, which the open-loop block runs cannot carry
 (doc/notes/model-cf-open-loop.md); at ss_cold it was not traced.
 
-The dr bench finds its 1 dB compression point with a short search of two or three tones at CF
-against a reference tone, with the next-stage loads: 33.8 mV (tt), 25.0 mV (ss_cold) and 31.0 mV
-(ff_hot) peak differential, read over the last two periods of each tone, where it has settled. The
-earlier figures (34.9, 28.0 and 32.0 mV) were read over four periods and came out high, so the
-dynamic range now reads 0.3 to 1.0 dB lower (doc/notes/bench-compression-tones.md). The
-input-referred noise is 31.3, 28.8 and 33.7 uV rms from 100 Hz to 10 kHz. The wake, power and pd
-benches each find the compression at their own corner in the same way and set their test tone
-20 dB below it: 3.41, 2.53 and 3.10 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone
-bench stays at 14.03 mV, 6 dB below the earlier ss_cold figure and 5.0 dB below the present one.
-The envelope's rise at the test tone is 2.84, 2.38 and 2.01 times its no-tone pedestal. The
-stretch rows read 57.67 dB of dynamic range at best against 65 dB, and 4.92 nA in power-down
-against 2 nA.
+The dr bench finds its 1 dB compression point with a short search of two or three tones at CF,
+with the next-stage loads, each 4.5 ms from rest in second-order Gear at 1 us steps and read over
+its last two periods, against the ac gain at CF of the same deck: 31.0 mV (tt), 21.1 mV (ss_cold)
+and 26.7 mV (ff_hot) peak differential. Halving the step moves the ss_cold point by 0.04% (`make
+dr-step`). With first-order Gear against a 2 mV reference tone the bench had read 33.8, 25.0 and
+31.0 mV. The input-referred noise is 31.3, 28.8 and 33.7 uV rms from 100 Hz to 10 kHz, so the
+dynamic range misses 55 dB at ss_cold and ff_hot. An input pair built as a multi-tanh doublet read
+58.37 dB at ss_cold, but every drawing of it stopped another bench's transient with a timestep too
+small, and the circuit as it stands stops the same benches with 1 fF added on a tail node, so the
+doublet is not in the circuit (doc/notes/channel-dynamic-range.md). The wake, power and pd benches
+each find the compression at their own corner in the same way and set their test tone 20 dB below
+it: 3.10, 2.11 and 2.67 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone bench stays
+at 14.03 mV, 3.5 dB below the ss_cold compression point. The envelope's rise at the test tone is
+2.54, 1.90 and 1.69 times its no-tone pedestal. The stretch rows read 56.91 dB of dynamic range at
+best against 65 dB, and 4.92 nA in power-down against 2 nA. In the dr bench at ss_cold the
+PRECHARGE operating point of the noise deck converged only through ngspice's transient fallback,
+which signoff notes; its live point then comes from 1.5 ms of SETTLE and an operating point that
+is checked against the design Iq.
 
 The channel has no resting state without current: from every node at 0 V it reaches its live
 state within 2.71 ms at ss_cold and 2.02 ms at ff_hot (`make dead-state`). Newton alone does not
@@ -105,13 +112,13 @@ in place) found no splitter swing under a CF tone ten times the compression poin
 ss_cold, but ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against
 3 ms (doc/notes/core-overload.md). Both stay in signoff/pending.
 
-Two clean-clone runs of .ci/run on this machine gave the same figures and took 15.7 and 11.9
-minutes on 8 cores, with 88.4 and 66.5 minutes of simulation runs in all (the wall time of each run
-folder under build/signoff, from its run.sp or command.log.cmd to its last file, faults included).
-In the second run: wake 10.1, the 30 offset samples 9.4, startup 8.9, model 7.4, dr 7.1, loops 4.7,
-tone 4.4, power 2.7, pd 1.8, step 1.7, ac 1.7, the flow 0.8, the core's bench 0.6, and the planted
-faults of the channel 5.1. The release candidate's run took about 153 run-minutes, and runs of the
-same work have differed by 25% from one host state to another.
+The last clean-clone run of .ci/run on this machine took 13.7 minutes on 8 cores, with 76.4
+minutes of simulation runs in all (the wall time of each run folder under build/signoff, from its
+run.sp or command.log.cmd to its last file, faults included): wake 12.2, startup 10.2, the 30
+offset samples 9.9, dr 8.8, model 8.2, loops 5.8, tone 5.1, power 3.0, pd 2.8, step 1.9, ac 1.5,
+the flow 1.2, the core's bench 0.6, and the planted faults of the channel 5.3. The release
+candidate's run took about 153 run-minutes, and runs of the same work have differed by 25% from
+one host state to another.
 
 Four planted faults are patches that signoff applies to a copy: a capacitor unit of the core wired
 to the wrong half (caught by LVS in signoff/core.toml), the bias bank's reference diode at half its
@@ -122,12 +129,14 @@ datasheet.
 
 ## Release
 
-No release is cut. signoff/pending holds three items: the envelope's maximum cell keeps 2.9 UT of
-gate at ff, 70 C, below the 4 UT that the design keeps for translinear devices, after three recorded
-attempts (doc/notes/env-max-cell-gate.md, doc/crossings.md); the splitter swing in the split
-start-up at ff_hot; and the envelope's recovery after an overload tone. No row of the
-specification fails with them, but the release waits until they are mended, so `signoff run ...
---release` was not run on either configuration.
+No release is cut. signoff/pending holds five items: the dynamic range, which misses 55 dB at
+ss_cold and ff_hot after three recorded attempts (doc/notes/channel-dynamic-range.md); the
+transient stalls that held back its fix, which the circuit as it stands also meets with 1 fF added
+on a tail node; the envelope's maximum cell, which keeps 2.9 UT of gate at ff, 70 C, below the 4 UT
+that the design keeps for translinear devices, after three recorded attempts
+(doc/notes/env-max-cell-gate.md, doc/crossings.md); the splitter swing in the split start-up at
+ff_hot; and the envelope's recovery after an overload tone. The release waits until they are
+mended, so `signoff run ... --release` was not run on either configuration.
 
 ## Use
 
@@ -143,6 +152,7 @@ specification fails with them, but the release waits until they are mended, so `
 | `make flow` | runs the kit's stock OpenROAD flow on coch_seq under build/flow and prints the routing violations, the worst setup and hold slack of the slow and fast corners and the fast corner's leakage |
 | `make model CORNER=...` | the model bench at one corner: block runs, the model's CF in Icarus and the channel's ac |
 | `make dead-state` | 30 ms of the channel from every node at 0 V with precharge skipped, at ss_cold and ff_hot, outside CI (doc/notes/channel-dead-state.md) |
+| `make dr-step CORNER=...` | the dr bench beside a copy whose compression tones take half the step, at one corner, outside CI |
 | `make overload` | a CF tone 20 dB above compression for 5 ms and then silence, at ff_hot and ss_cold on the extracted core, with the splitters' fastest swing and the envelope's recovery (doc/notes/core-overload.md) |
 | `make model-curves` | the model's output and supply power against input level, with transistor spot checks, and a four-channel ladder (doc/model_level.png, doc/model_ladder.png) |
 | `make datasheet` | draws the datasheet's curves into doc/ from the records of the last `make test`, with an ac run over temperature |

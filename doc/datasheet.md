@@ -73,10 +73,10 @@ en rises: the envelope is then within 1 dB of its final value within 3 ms of ena
 ## Characteristics
 
 Min and max are over the three corners, and typ is tt. The transistor figures come from the
-clean-clone run of .ci/run that signed off the circuits as they stand (`signoff run
-signoff/channel.toml`), with the resonator core simulated from its extracted layout (Magic, every
-wiring capacitor, parallel fingers merged) and the other blocks from their schematics with
-estimated wire loads. The model's come from `signoff sim signoff/channel.toml model --corner C`.
+clean-clone run of .ci/run on the circuits as they stand (`signoff run signoff/channel.toml`, which
+ended SIGNOFF OPEN with the dynamic range in signoff/pending), with the resonator core simulated
+from its extracted layout (Magic, every wiring capacitor, parallel fingers merged) and the other
+blocks from their schematics with estimated wire loads. The model's come from `signoff sim signoff/channel.toml model --corner C`.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
@@ -86,17 +86,17 @@ estimated wire loads. The model's come from `signoff sim signoff/channel.toml mo
 | Peak gain over DC | 7.65 | 7.80 | 8.37 | dB | extracted core |
 | Selectivity, envelope rise at CF over 4 CF, 14.03 mV tone | 39.8 | 45.4 | 46.0 | dB | extracted core |
 | Ringing, second peak over first after a small step | 0.252 | 0.258 | 0.286 | | extracted core |
-| 1 dB compression at CF, differential peak | 25.0 | 33.8 | 33.8 | mV | extracted core |
+| 1 dB compression at CF, differential peak | 21.1 | 31.0 | 31.0 | mV | extracted core |
 | Input noise, 100 Hz to 10 kHz | 28.8 | 31.3 | 33.7 | uV rms | extracted core, from .noise |
-| Dynamic range | 55.74 | 57.67 | 57.67 | dB | extracted core |
+| Dynamic range (55 dB required; not met at ss_cold and ff_hot) | 54.29 | 56.91 | 56.91 | dB | extracted core |
 | Quiescent differential output, sigma over Iq (ss_cold, 30 samples) | | 9.39 | | % | extracted core, schematic mismatch of the other blocks |
 | Spread of the quiescent output current, sigma of ln(Iq / design Iq) | | 0.103 | | | same run |
-| Active power with the test tone, 1.2 V | | 226 | | nW | extracted core |
+| Active power with the test tone, 1.2 V | | 223 | | nW | extracted core |
 | Power-down current of vdda, reference off, ff_hot | | | 4.92 | nA | extracted core |
 | Enable to ready | 227 | 227 | 227 | us | extracted core and sequencer in d_cosim |
-| Envelope within 1 dB of its final value after enable | 2.05 | 2.27 | 2.76 | ms | extracted core |
+| Envelope within 1 dB of its final value after enable | 2.05 | 2.27 | 2.77 | ms | extracted core |
 | Envelope pedestal, no tone | 0.19 | 0.25 | 0.34 | nA | extracted core |
-| Envelope rise at the test tone (20 dB below compression at CF) | 0.45 | 0.71 | 0.71 | nA | extracted core |
+| Envelope rise at the test tone (20 dB below compression at CF) | 0.36 | 0.64 | 0.64 | nA | extracted core |
 | Start-up with precharge skipped, capacitors at the rails | 9.54 | 13.0 | 13.0 | ms | extracted core |
 | Model CF against the transistors | 3.19 | 3.53 | 3.76 | % | model and extracted core |
 | Supply current in PRECHARGE, SETTLE and READY, no tone, tt | | 391, 156, 175 | | nA | block runs of the model bench |
@@ -105,12 +105,13 @@ estimated wire loads. The model's come from `signoff sim signoff/channel.toml mo
 | Core area | | 0.139 | | mm2 | drawn core |
 
 The test tone of the wake, power and power-down runs sits at the CF found by an ac analysis in the
-same run, 20 dB below the 1 dB compression point that the same run finds at its corner: 3.41, 2.53
-and 3.10 mV at tt, ss_cold and ff_hot. The curves below were drawn from the records of the earlier
-clean-clone run, with its fixed 2.80 mV tone and compression read over four periods of each tone,
-and were not redrawn. In
-power-down at ff_hot the kit's buffer cells between the sequencer and the channel draw a further
-10.8 nA from vddd, which the specification does not count.
+same run, 20 dB below the 1 dB compression point that the same run finds at its corner: 3.10, 2.11
+and 2.67 mV at tt, ss_cold and ff_hot. The compression search runs its tones in second-order Gear
+at 1 us steps and compares them with the ac gain at CF of the same deck; halving the step moves the
+ss_cold point by 0.04% (`make dr-step`). The selectivity tone, 14.03 mV, lies 3.5 dB below the
+ss_cold compression point. The curves below were drawn from the records of the same clean-clone
+run. In power-down at ff_hot the kit's buffer cells between the sequencer and the channel draw a
+further 10.8 nA from vddd, which the specification does not count.
 
 ## Curves
 
@@ -127,8 +128,9 @@ model's open-loop block runs cannot carry (doc/notes/model-cf-open-loop.md).
 
 ![Output and noise against level](datasheet_level.png)
 
-The output at CF against the CF input, from the dr bench's tone runs, and the input-referred noise
-(crosses) at each corner. The dynamic range runs from the noise to the 1 dB compression point.
+The output at CF against the CF input, from the dr bench's tone runs, with the ac gain at CF
+(dotted) and the input-referred noise (crosses) at each corner. The dynamic range runs from the
+noise to the 1 dB compression point.
 
 ![Output, envelope and supply power against level, model](model_level.png)
 
@@ -156,7 +158,13 @@ The drawn resonator core, 0.139 mm2, with the 4 by 4 common-centroid capacitor a
 
 ## Not met or not measured
 
-- The stretch rows are missed: the dynamic range reaches 57.96 dB at best against 65 dB, and the
+- The dynamic range misses 55 dB at ss_cold (54.29 dB) and ff_hot (54.97 dB). The core loses its
+  resting peaking by about 0.8 dB as soon as LPF1 runs class AB, and the input pair's tanh takes
+  the rest. An input pair built as a multi-tanh doublet read 58.37 dB at ss_cold, but it is not in
+  the circuit, because every drawing of it stopped another bench's transient with a timestep too
+  small, as the circuit as it stands does with 1 fF added on a tail node
+  (doc/notes/channel-dynamic-range.md).
+- The stretch rows are missed: the dynamic range reaches 56.91 dB at best against 65 dB, and the
   power-down current reads 4.92 nA against 2 nA.
 - The envelope's maximum cell keeps 2.9 UT of gate at ff, 70 C, below the 4 UT kept for
   translinear devices. No row fails with it (doc/crossings.md).
@@ -165,7 +173,7 @@ The drawn resonator core, 0.139 mm2, with the 4 by 4 common-centroid capacitor a
 - ngspice's devices are silent in a transient, so the noise figure comes from .noise on the settled
   channel, and the envelope's ripple with noise was not simulated.
 - Mismatch was run only at ss_cold (30 samples), and the temperature sweep only at tt. Levels above
-  56 mV and the response of a bank come from the model alone.
+  36 mV and the response of a bank come from the model alone.
 
 ## Tiling a bank
 

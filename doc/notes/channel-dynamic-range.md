@@ -8,7 +8,7 @@ range at 55.74 dB at ss_cold. First-order Gear damps the resonator by about omeg
 with 2 us steps, against the resonator's own 0.22), so it lowers the swing inside the filter, which
 sets the compression, and the reference tone was itself compressed. With the tones in second-order
 Gear at 1 us steps and the loss taken against the ac gain at CF of the same deck, the bench reads
-21.1, 31.0 and 26.7 mV, and 54.29, 56.91 and 54.98 dB (dr bench, one run a corner, extracted core),
+21.1, 31.0 and 26.7 mV, and 54.29, 56.91 and 54.97 dB (dr bench, one run a corner, extracted core),
 so the row fails at ss_cold and ff_hot. Halving the step to 0.5 us moves the 1 dB point at ss_cold
 from 21.14 to 21.13 mV (`make dr-step CORNER=ss_cold`).
 
