@@ -40,18 +40,19 @@ pair's tanh then takes the last 0.25 dB near 22 mV. The noise at ss_cold is abou
 ## Attempts
 
 1. Iq1 at 1.5, 2 and 4 times its value (LPF1's Iq line, scratch runs at ss_cold): loss at 22 mV
-   0.93, 0.88 and 0.83 dB, for about 22, 43 and 130 nW more at tt, because the b taps carry 20 Iq1
-   each. Not kept.
+   0.93, 0.88 and 0.83 dB, for an estimated 22, 43 and 130 nW more at tt (the b taps carry 20 Iq1
+   each, not simulated at tt). Not kept.
 2. Less capacitance on s1: the wiring alone is worth 0.14 dB, and it is already short. Not kept.
 3. The input pair as a multi-tanh doublet: the two copies offset in opposite senses by a 1:4 width
    ratio (one 2 um by 5 um finger against four), so that the core sees the same current at 1.55
-   times the input and the pair itself stays within 0.1 dB of linear to about twice the input. The
-   gm block bench read gm 109, 115 and 121 nS and a 1 dB point of 79.6, 86.8 and 99.2 mV at
-   ss_cold, tt and ff_hot (37.2 mV for the plain pair at ss_cold), and 0.81 uV/rtHz at 2 kHz.
-   Whole channel runs (`signoff run signoff/channel.toml`, extracted core) read 60.98, 58.37 and
-   59.18 dB at tt, ss_cold and ff_hot (compression 77.4, 53.0 and 67.6 mV, noise 48.9, 45.2 and
-   52.5 uV), with CF, peak gain, power (242 nW at tt), wake, selectivity, ringing, loops and model
-   rows met. `make dr-step` moved the ss_cold point from 52.97 to 52.93 mV, and `make overload`
+   times the input, and the pair's own 1 dB point moves out by 2.1 times. The gm block bench read
+   gm 109, 115 and 121 nS and a 1 dB point of 79.6, 86.8 and 99.2 mV at ss_cold, tt and ff_hot
+   (37.2 mV for the plain pair at ss_cold), and 0.81 uV/rtHz at 2 kHz at ss_cold (0.51 before).
+   The whole channel run of the second drawing below (`signoff run signoff/channel.toml`,
+   extracted core) read 60.98, 58.37 and 59.18 dB at tt, ss_cold and ff_hot (compression 77.4,
+   53.0 and 67.6 mV, noise 48.9, 45.2 and 52.5 uV), with CF, peak gain, power (242 nW at tt), wake,
+   selectivity, ringing, loops and model rows met, and that of the first drawing read within 0.01
+   dB of it. `make dr-step` moved the ss_cold point from 52.97 to 52.93 mV, and `make overload`
    read a recovery of 3.43 ms (ff_hot) and 3.96 ms (ss_cold), against 3.45 and 3.88 ms for the
    plain pair. But no drawing passed every run:
 
@@ -73,7 +74,7 @@ pair's tanh then takes the last 0.25 dB near 22 mV. The noise at ss_cold is abou
 
 The channel as signed off, with 1 fF added from the transconductor's tail1 to vss, stopped the
 same three benches: the start-up split case at ff_hot at 3.53 ms, the dr bench at ss_cold at the
-first step of its first tone, and offset sample 18 at 11.2 us. With 1 fF on the transconductor's vq
+first step of the noise deck's SETTLE transient, and offset sample 18 at 11.2 us. With 1 fF on the transconductor's vq
 instead, all three passed, and 1 fF on either that node or the envelope's c removed the stop of an
 offset sample of the second drawing. The one stop traced, the first tone of the fourth drawing,
 stays at 0.4077 ms with abstol at 1e-13 or reltol at 1.01e-4, and it comes as the envelope's
