@@ -74,9 +74,9 @@ and 26.7 mV (ff_hot) peak differential. Halving the step moves the ss_cold point
 dr-step`). With first-order Gear against a 2 mV reference tone the bench had read 33.8, 25.0 and
 31.0 mV. The input-referred noise is 31.3, 28.8 and 33.7 uV rms from 100 Hz to 10 kHz, so the
 dynamic range misses 55 dB at ss_cold and ff_hot. An input pair built as a multi-tanh doublet read
-58.37 dB at ss_cold, but every drawing of it stopped another bench's transient with a timestep too
-small, and the circuit as it stands stops the same benches with 1 fF added on a tail node, so the
-doublet is not in the circuit (doc/notes/channel-dynamic-range.md). The wake, power and pd benches
+58.37 dB at ss_cold, but every drawing of it stopped another bench's run (a timestep too small, or
+an operating point off the live state), and the circuit as it stands stops the same benches with 1
+fF added on a tail node, so the doublet is not in the circuit (doc/notes/channel-dynamic-range.md). The wake, power and pd benches
 each find the compression at their own corner in the same way and set their test tone 20 dB below
 it: 3.10, 2.11 and 2.67 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone bench stays
 at 14.03 mV, 3.5 dB below the ss_cold compression point. The envelope's rise at the test tone is
