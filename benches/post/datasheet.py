@@ -87,25 +87,12 @@ def draw_response(plt, spec, model_folder, path, model_corners=CORNERS):
 # LEVEL
 
 def level(spec, corner):
-    """CF input amplitude against output amplitude, and the input-referred noise, at one corner."""
+    """CF tone amplitudes in and out, the ac gain at CF, and the input-referred noise, at one corner."""
     folder = os.path.join(spec, "dr", corner)
-    frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
-    gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
-    cf, _ = measure.centre_frequency(gain_frequency, gain)
-    gain_at_cf = float(np.interp(np.log(cf), np.log(gain_frequency), gain))
-    noise_in = measure.integrated_noise(frequency, density, 100.0, 10e3) / gain_at_cf
-    records = sorted(glob.glob(os.path.join(folder, "tone*.dat")), key=lambda name: int(name[len(folder) + 5:-4]))
-    if len(records) < 2:
-        raise measure.MeasureError(f"{folder}: fewer than 2 tone records")
-    _, small_signal_gain = figures.reference_gain(os.path.join(folder, "reference.dat"))
-    amplitudes, outputs = [], []
-    for record in records:
-        time, drive, output = measure.load(record, 3)
-        tone_hz = measure.tone_frequency(time, drive)
-        amplitudes.append(measure.tone_amplitude(time, drive, tone_hz, figures.COMPRESSION_PERIODS))
-        outputs.append(measure.tone_amplitude(time, output, tone_hz, figures.COMPRESSION_PERIODS))
+    noise, gain_at_cf = figures.output_noise(folder)
+    amplitudes, outputs, _, small_signal_gain = figures.tone_records(folder)
     order = np.argsort(amplitudes)
-    return np.array(amplitudes)[order], np.array(outputs)[order], small_signal_gain, noise_in
+    return amplitudes[order], outputs[order], small_signal_gain, noise / gain_at_cf
 
 
 def draw_level(plt, spec, path):

@@ -205,11 +205,11 @@ def reference_gain(path):
     return float(row[0, 0]), float(row[0, 1])
 
 
-def compression(folder):
-    """1 dB compression point of the tone records tone0.dat, tone1.dat, ... and their frequency.
+def tone_records(folder):
+    """Drive and output amplitudes of the tone records tone0.dat, tone1.dat, ... at CF.
 
-    Each gain is taken over the last COMPRESSION_PERIODS periods of its record and compared with
-    the small-signal gain at CF in reference.dat (frequency, then gain).
+    Each amplitude is taken over the last COMPRESSION_PERIODS periods of its record. Returns the
+    amplitudes, the outputs, and the frequency and small-signal gain of reference.dat.
     """
     centre, small_signal_gain = reference_gain(os.path.join(folder, "reference.dat"))
     amplitudes, outputs, frequencies = [], [], []
@@ -229,17 +229,28 @@ def compression(folder):
         raise measure.MeasureError("the tone records are not all at one frequency")
     if abs(np.mean(frequencies) - centre) > 1e-3 * centre:
         raise measure.MeasureError("the tones are not at the frequency of the small-signal gain")
-    return measure.compression_point(amplitudes, outputs, small_signal_gain), float(np.mean(frequencies))
+    return np.array(amplitudes), np.array(outputs), centre, small_signal_gain
+
+
+def compression(folder):
+    """1 dB compression point of the tone records against the small-signal gain, and their frequency."""
+    amplitudes, outputs, centre, small_signal_gain = tone_records(folder)
+    return measure.compression_point(amplitudes, outputs, small_signal_gain), centre
+
+
+def output_noise(folder):
+    """Output noise from 100 Hz to 10 kHz (noise.dat) and the ac gain at CF (gain.dat)."""
+    frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
+    gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
+    cf, _ = measure.centre_frequency(gain_frequency, gain)
+    gain_at_cf = float(np.interp(np.log(cf), np.log(gain_frequency), gain))
+    return measure.integrated_noise(frequency, density, 100.0, 10e3), gain_at_cf
 
 
 def dynamic_range(folder):
     for name in ("stage_op.dat", "noise_op.dat"):
         live_ratio(os.path.join(folder, name))
-    frequency, density = measure.load(os.path.join(folder, "noise.dat"), 2)
-    gain_frequency, gain = measure.load(os.path.join(folder, "gain.dat"), 2)
-    cf, _ = measure.centre_frequency(gain_frequency, gain)
-    gain_at_cf = float(np.interp(np.log(cf), np.log(gain_frequency), gain))
-    noise = measure.integrated_noise(frequency, density, 100.0, 10e3)
+    noise, gain_at_cf = output_noise(folder)
     peak, _ = compression(folder)
     return {
         "dr_db": measure.dynamic_range_db(peak, noise, gain_at_cf),
