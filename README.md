@@ -129,9 +129,9 @@ datasheet.
 
 ## Release
 
-No release is cut. signoff/pending holds five items: the dynamic range, which misses 55 dB at
-ss_cold and ff_hot after three recorded attempts (doc/notes/channel-dynamic-range.md); the
-transient stalls that held back its fix, which the circuit as it stands also meets with 1 fF added
+No release is cut. signoff/pending holds six items: the whole channel drawn as one macro, which is
+not built yet; the dynamic range, which misses 55 dB at ss_cold and ff_hot after three recorded
+attempts (doc/notes/channel-dynamic-range.md); the transient stalls that held back its fix, which the circuit as it stands also meets with 1 fF added
 on a tail node; the envelope's maximum cell, which keeps 2.9 UT of gate at ff, 70 C, below the 4 UT
 that the design keeps for translinear devices, after three recorded attempts
 (doc/notes/env-max-cell-gate.md, doc/crossings.md); the splitter swing in the split start-up at
