@@ -67,24 +67,24 @@ tt and ff_hot most of the gap comes from the extraction's coupling of LPF1's out
 capacitor nodes outside the b taps, which the open-loop block runs cannot carry
 (doc/notes/model-cf-open-loop.md); at ss_cold it was not traced.
 
-The dr bench finds its 1 dB compression point with a short search of two or three tones at CF,
-with the next-stage loads, each 4.5 ms from rest in second-order Gear at 1 us steps and read over
-its last two periods, against the ac gain at CF of the same deck: 31.0 mV (tt), 21.1 mV (ss_cold)
-and 26.7 mV (ff_hot) peak differential. Halving the step moves the ss_cold point by 0.04% (`make
+The dr bench finds its 1 dB compression point with a short search of two or three tones at CF, with
+the next-stage loads, each 4.5 ms from rest in second-order Gear at 1 us steps and read over its
+last two periods, against the ac gain at CF of the same deck: 31.0 mV (tt), 21.1 mV (ss_cold) and
+26.7 mV (ff_hot) peak differential. Halving the step moves the ss_cold point by 0.04% (`make
 dr-step`). With first-order Gear against a 2 mV reference tone the bench had read 33.8, 25.0 and
 31.0 mV. The input-referred noise is 31.3, 28.8 and 33.7 uV rms from 100 Hz to 10 kHz, so the
 dynamic range misses 55 dB at ss_cold and ff_hot. An input pair built as a multi-tanh doublet read
-58.37 dB at ss_cold, but every drawing of it stopped another bench's run (a timestep too small, or
-an operating point off the live state), and the circuit as it stands stops the same benches with 1
-fF added on a tail node, so the doublet is not in the circuit (doc/notes/channel-dynamic-range.md). The wake, power and pd benches
-each find the compression at their own corner in the same way and set their test tone 20 dB below
-it: 3.10, 2.11 and 2.67 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone bench stays
-at 14.03 mV, 3.5 dB below the ss_cold compression point. The envelope's rise at the test tone is
-2.54, 1.90 and 1.69 times its no-tone pedestal. The stretch rows read 56.91 dB of dynamic range at
-best against 65 dB, and 4.92 nA in power-down against 2 nA. In the dr bench at ss_cold the
-PRECHARGE operating point of the noise deck converged only through ngspice's transient fallback,
-which signoff notes; its live point then comes from 1.5 ms of SETTLE and an operating point that
-is checked against the design Iq.
+58.37 dB at ss_cold in a whole channel run on the extracted core, but every drawing of it stopped
+another bench's run (a timestep too small, or an operating point off the live state), and the
+circuit as it stands stops the same benches with 1 fF added on a tail node, so the doublet is not in
+the circuit (doc/notes/channel-dynamic-range.md). The wake, power and pd benches each find the
+compression at their own corner in the same way and set their test tone 20 dB below it: 3.10, 2.11
+and 2.67 mV at tt, ss_cold and ff_hot. The selectivity tone of the tone bench stays at 14.03 mV, 3.5
+dB below the ss_cold compression point. The envelope's rise at the test tone is 2.54, 1.90 and 1.69
+times its no-tone pedestal. The stretch rows read 56.91 dB of dynamic range at best against 65 dB,
+and 4.92 nA in power-down against 2 nA. In the dr bench at ss_cold the PRECHARGE operating point of
+the noise deck converged only through ngspice's transient fallback, which signoff notes; its live
+point then comes from 1.5 ms of SETTLE and an operating point that is checked against the design Iq.
 
 The channel has no resting state without current: from every node at 0 V it reaches its live
 state within 2.71 ms at ss_cold and 2.02 ms at ff_hot (`make dead-state`). Newton alone does not

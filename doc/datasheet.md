@@ -159,11 +159,11 @@ The drawn resonator core, 0.139 mm2, with the 4 by 4 common-centroid capacitor a
 ## Not met or not measured
 
 - The dynamic range misses 55 dB at ss_cold (54.29 dB) and ff_hot (54.97 dB). The core loses its
-  resting peaking by about 0.8 dB as soon as LPF1 runs class AB, and the input pair's tanh takes
-  the rest. An input pair built as a multi-tanh doublet read 58.37 dB at ss_cold, but it is not in
-  the circuit, because every drawing of it stopped another bench's run (a timestep too small, or an
-  operating point off the live state), and the circuit as it stands stops three benches with 1 fF
-  added on a tail node (doc/notes/channel-dynamic-range.md).
+  resting peaking by about 0.8 dB as soon as LPF1 runs class AB, and the input pair's tanh takes the
+  rest. An input pair built as a multi-tanh doublet read 58.37 dB at ss_cold in a whole channel run
+  on the extracted core, but it is not in the circuit, because every drawing of it stopped another
+  bench's run (a timestep too small, or an operating point off the live state), and the circuit as
+  it stands stops three benches with 1 fF added on a tail node (doc/notes/channel-dynamic-range.md).
 - The stretch rows are missed: the dynamic range reaches 56.91 dB at best against 65 dB, and the
   power-down current reads 4.92 nA against 2 nA.
 - The envelope's maximum cell keeps 2.9 UT of gate at ff, 70 C, below the 4 UT kept for
