@@ -112,11 +112,12 @@ in place) found no splitter swing under a CF tone ten times the compression poin
 ss_cold, but ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against
 3 ms (doc/notes/core-overload.md). Both stay in signoff/pending.
 
-The last clean-clone run of .ci/run on this machine took 13.7 minutes on 8 cores, with 76.4
+The last clean-clone run of .ci/run on this machine took 14.7 minutes on 8 cores, with 82.7
 minutes of simulation runs in all (the wall time of each run folder under build/signoff, from its
-run.sp or command.log.cmd to its last file, faults included): wake 12.2, startup 10.2, the 30
-offset samples 9.9, dr 8.8, model 8.2, loops 5.8, tone 5.1, power 3.0, pd 2.8, step 1.9, ac 1.5,
-the flow 1.2, the core's bench 0.6, and the planted faults of the channel 5.3. The release
+run.sp or command.log.cmd to its last file, faults included): the 30 offset samples 13.5, wake
+12.2, dr 10.9, startup 10.6, model 8.6, loops 6.0, tone 4.6, power 2.9, pd 2.7, ac 2.0, step 1.8,
+the core's bench 1.0, the flow 1.0, and the planted faults of the channel 5.0. A run before it on
+the same commit's circuits gave the same figures in 13.7 minutes and 76.4 run-minutes. The release
 candidate's run took about 153 run-minutes, and runs of the same work have differed by 25% from
 one host state to another.
 
