@@ -32,7 +32,7 @@ power-down state of a few nanoamps, precharges its filter capacitors and raises 
 | bias_en | channel | input | from coch_seq, high turns the bias on and releases the clamps |
 | pre_en | channel | input | from coch_seq, high ties every filter capacitor to its replica voltage |
 | iout_p, iout_n | channel | output | copies of the resonator's output pair Io+ and Io-, sourced into the next stage |
-| ienv | channel | output | envelope current, sourced into the next stage |
+| ienv | channel | output | envelope current, sourced into the next stage, valid while ready is high |
 | clk | coch_seq | input | 32.768 kHz clock |
 | rst_n | coch_seq | input | reset, asynchronous assertion and synchronous release |
 | en | coch_seq | input | wake request from the microcontroller, asynchronous |
@@ -60,7 +60,7 @@ transistors, wcs capacitors) and ff_hot (1.32 V, 70 C, fast transistors, bcs cap
 | State | bias_en | pre_en | ready | Channel |
 |---|---|---|---|---|
 | OFF | 0 | 0 | 0 | bias off, every filter and smoother capacitor clamped to vdda, outputs cut off |
-| PRECHARGE | 1 | 1 | 0 | bias on, every capacitor tied to a replica of its resting voltage, ienv held at zero |
+| PRECHARGE | 1 | 1 | 0 | bias on, every capacitor tied to a replica of its resting voltage, ienv held off between the edges below |
 | SETTLE | 1 | 0 | 0 | replicas off, the filters run from the precharged state |
 | READY | 1 | 0 | 1 | running |
 
@@ -69,6 +69,17 @@ The sequencer passes en through two flip-flops, holds PRECHARGE for 4 clock peri
 ready falls with the synchronised enable and the bias turns off one period later, within 3 periods
 of the fall of en. rst_n low forces OFF at once, with no clock. The test tone may be present before
 en rises: the envelope is then within 1 dB of its final value within 3 ms of enable.
+
+ienv is valid once ready is high. Both edges of PRECHARGE reach it. As bias_en and pre_en rise
+together, ienv swings by +5.7 and -7.9 nA at most for about 30 ns. As pre_en falls, one clock period
+before ready rises, ienv carries a spike that peaks at 226 nA at tt, 6.5 nA at ss_cold and 266 nA at
+ff_hot. The spike is 6 to 17 ns wide at half its height, stays above 2 nA for 76 ns at most and
+carries at most 2.7 fC in its first microsecond. At most 0.46 us after its peak, ienv is within 0.1
+nA of its value when ready rises. For comparison, ienv ends the same run at 0.90, 0.54 and 0.92 nA
+with the test tone. The run without the tone shows the same two edges. A wake comparator that
+watches ienv must therefore be gated by ready. These figures were read from the wake records
+(wake.dat and wake_quiet.dat) of the clean-clone run behind the characteristics below: extracted
+core, sequencer in d_cosim, loads as above.
 
 ## Characteristics
 
@@ -141,8 +152,9 @@ currents follow the signal in LPF1.
 ![Wake](datasheet_wake.png)
 
 en, ready and ienv at tt with the test tone applied before enable, against the same run without the
-tone. ienv is held at zero through precharge, and its rise over the no-tone run is within 1 dB of
-its final value 2.27 ms after enable.
+tone. The two lines at 0.27 and 0.40 ms are the edges of PRECHARGE (see Power states), clipped by
+the scale. Inside PRECHARGE, away from its edges, ienv stays below 0.004 nA. Its rise over the
+no-tone run is within 1 dB of its final value 2.27 ms after enable.
 
 ![CF over temperature](datasheet_temperature.png)
 

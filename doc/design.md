@@ -137,8 +137,13 @@ ff_hot, schematic), which must be at least 1 at every corner.
 - The k and e mirrors are twelve 1.2 um / 0.13 um devices in series under 0.15 um / 10 um cascodes.
   Narrower stacks sit at a higher Vgs, so their drains keep 4 UT at ff_hot and the mirror gain stays
   within 1% of unity. Any gain error appears as a common mode of both halves and raises the pedestal.
-- The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv is
-  therefore zero during PRECHARGE and the steps of the smoother node never reach it.
+- The output copy MOUT reaches ienv through MOE, a pMOS switch that is off while pre is high. ienv
+  therefore stays off inside PRECHARGE, and the steps of the smoother node do not reach it there. The
+  edges of the state do reach it: a swing of a few nA for about 30 ns as PRECHARGE begins, and a
+  spike as pre falls, one clock period before ready (226 nA peak and 2.3 fC at tt, from the
+  clean-clone wake records). The spike is the charge that MOUT leaves on MOE's source node while MOE
+  is off, which enters the load as MOE turns on (note "Envelope output pulled negative at the bias_en
+  edge", Results). The datasheet gives the figures at each corner. ienv is valid once ready is high.
 - In power-down MFU ties the foot of the splitter and its mirrors to vdda, so that every node there
   rests at vdda instead of floating on femtoamps. The maximum cell's 1 nU stacks run near 3 UT of
   gate at ff_hot, which only shifts com, because M3 copies them at the same gate

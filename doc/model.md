@@ -51,6 +51,8 @@ keeps the loop's delay at one step: a step of 0.5 us moves CF by 0.1% against 0.
 
 A rise of pre_en returns to PRECHARGE from SETTLE or READY. Outputs follow a change of state at
 once, not at the next step. An unknown bias_en counts as low, so the state is never unknown.
+The model's ienv has no counterpart of the circuit's spike as pre_en falls (datasheet, Power
+states); both are valid once ready is high.
 
 ## Parameters and the block runs
 
