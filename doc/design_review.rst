@@ -290,3 +290,13 @@ Review of the plan for the release
        up to 5 us, the compression search takes a reference and two or three tones, the clock stops
        once the sequencer rests, and the wake and step records are shorter.
      - the run folders of the clean-clone CI run, in the README.
+   * - 34
+     - ienv carries a spike as PRECHARGE ends, one clock period before ready (226 nA at tt,
+       266 nA at ff_hot), and a few nanoamps as bias_en rises, while the datasheet said that ienv
+       is held at zero through precharge.
+     - minor
+     - The datasheet states that ienv is valid once ready is high and gives both edges at each
+       corner; the circuit is unchanged.
+     - wake bench at every corner (ienv_before_ready_max_na, ienv_before_ready_min_na and
+       ienv_max_lead_us); tests/test_wake.py (known spike, the larger of two in either order, a
+       spike after ready ignored, windows it cannot read).

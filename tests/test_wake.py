@@ -30,8 +30,10 @@ def records(stop=6.8e-3, ripple=0.02):
     return time, tone, quiet
 
 
-def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD), op_names=None):
+def write_wake(folder, quiet=True, op_values=(0.0, 0.4, VDD), op_names=None, spikes=()):
     time, tone, silent = records()
+    for at, height in spikes:
+        tone = tone + height * (np.abs(time - at) < 0.1e-6)
     enable = np.where(time >= ENABLE, VDD, 0.0)
     ready = np.where(time >= ENABLE + 227e-6, VDD, 0.0)
     supply = np.full_like(time, VDD)
@@ -118,6 +120,59 @@ def test_wake_figures_of_known_records(tmp_path, capsys):
     assert result["pd_node_max_v"] == VDD
     assert result["compression_mv"] == pytest.approx(1e3 * COMPRESSION, rel=0.01)
     assert result["tone_mv"] == pytest.approx(1e3 * COMPRESSION / 10, rel=1e-3)
+    # no spike: the largest ienv before ready is the record's own rise just before ready
+    assert 0 < result["ienv_before_ready_max_na"] < 1e9 * (PEDESTAL + RISE)
+    assert result["ienv_before_ready_min_na"] == pytest.approx(0, abs=0.01)
+
+
+# IENV BETWEEN ENABLE AND READY
+
+def spiky(heights_at):
+    time = np.linspace(0, 1e-3, 10001)
+    value = np.full_like(time, 0.2e-9)
+    for at, height in heights_at:
+        value[np.argmin(np.abs(time - at))] = height
+    return time, value
+
+
+def test_window_extremes_of_a_known_record():
+    time, value = spiky([(0.3e-3, -8e-9), (0.5e-3, 226e-9)])
+    low, high, at = measure.window_extremes(time, value, 0.2e-3, 0.6e-3)
+    assert low == pytest.approx(-8e-9)
+    assert high == pytest.approx(226e-9)
+    assert at == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("first, second", [(226e-9, 6.5e-9), (6.5e-9, 226e-9)])
+def test_window_extremes_picks_the_larger_spike_in_either_order(first, second):
+    time, value = spiky([(0.3e-3, first), (0.5e-3, second)])
+    _, high, at = measure.window_extremes(time, value, 0.2e-3, 0.6e-3)
+    assert high == pytest.approx(226e-9)
+    assert at == pytest.approx(0.3e-3 if first > second else 0.5e-3)
+
+
+def test_window_extremes_ignores_a_spike_outside_the_window():
+    time, value = spiky([(0.1e-3, 226e-9), (0.6e-3, 266e-9), (0.4e-3, 5e-9)])
+    low, high, at = measure.window_extremes(time, value, 0.2e-3, 0.6e-3)
+    assert (low, high, at) == (pytest.approx(0.2e-9), pytest.approx(5e-9), pytest.approx(0.4e-3))
+
+
+@pytest.mark.parametrize("start, stop", [(0.6e-3, 0.2e-3), (0.5e-3, 0.5e-3), (-1e-6, 0.5e-3), (0.5e-3, 2e-3),
+                                         (0.5e-3, 0.50005e-3)])
+def test_window_extremes_fails_on_a_window_it_cannot_read(start, stop):
+    time, value = spiky([(0.5e-3, 226e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.window_extremes(time, value, start, stop)
+
+
+def test_wake_prints_the_spike_before_ready_and_not_after(tmp_path, capsys):
+    # ready rises 227 us after enable; a spike one clock period before it counts, one after it does not
+    write_wake(tmp_path, spikes=[(ENABLE + 75e-6, -7.9e-9), (ENABLE + 196.5e-6, 226e-9), (ENABLE + 300e-6, 500e-9)])
+    assert figures.main(["wake", "--folder", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert result["ienv_before_ready_max_na"] == pytest.approx(226, abs=1)
+    assert result["ienv_before_ready_min_na"] == pytest.approx(-7.9, abs=0.5)
+    assert result["ienv_max_lead_us"] == pytest.approx(30.5, abs=0.3)
 
 
 # TEST TONE AGAINST THE RUN'S OWN COMPRESSION

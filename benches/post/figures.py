@@ -32,6 +32,8 @@ def wake(folder):
     enable_time = measure.crossing_time(time, enable, 0.5 * rail, time[0] - 1)
     ready_time = measure.crossing_time(time, ready, 0.5 * rail, enable_time)
     settle, rise, pedestal = measure.envelope_rise(time, envelope, quiet_time, quiet, enable_time)
+    # Both edges of PRECHARGE reach ienv; it is valid once ready is high (datasheet, Power states).
+    edge_low, edge_high, edge_time = measure.window_extremes(time, envelope, enable_time, ready_time)
     state = powerdown_state(os.path.join(folder, "wake_state.ic"), rail)
     for side in ("lowest", "highest"):
         name, value = state[side]
@@ -44,6 +46,9 @@ def wake(folder):
         "env_rise_ratio": rise / pedestal,
         "env_rise_na": 1e9 * rise,
         "env_pedestal_na": 1e9 * pedestal,
+        "ienv_before_ready_max_na": 1e9 * edge_high,
+        "ienv_before_ready_min_na": 1e9 * edge_low,
+        "ienv_max_lead_us": 1e6 * (ready_time - edge_time),
         "i_pd_ref_on_na": -1e9 * measure.window_mean(time, current, enable_time - 100e-6, enable_time - 10e-6),
         "iref_off_v": measure.window_mean(time, reference, enable_time - 100e-6, enable_time - 10e-6),
         **tone_against_compression(folder, WAKE_TONE_DB),

@@ -45,6 +45,24 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def window_extremes(time, value, start, stop):
+    """Lowest and highest value in [start, stop), and the time of the highest.
+
+    Read from the record's own points, not an interpolated grid, so that a spike of a few
+    nanoseconds keeps its height.
+    """
+    time = np.asarray(time)
+    value = np.asarray(value)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start}..{stop} lies outside the record {time[0]}..{time[-1]}")
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start}..{stop} holds fewer than two points of the record")
+    index = np.flatnonzero(inside)
+    highest = index[np.argmax(value[index])]
+    return float(np.min(value[index])), float(value[highest]), float(time[highest])
+
+
 # AC
 
 def centre_frequency(frequency, magnitude):

@@ -77,9 +77,11 @@ ff_hot. The spike is 6 to 17 ns wide at half its height, stays above 2 nA for 76
 carries at most 2.7 fC in its first microsecond. At most 0.46 us after its peak, ienv is within 0.1
 nA of its value when ready rises. For comparison, ienv ends the same run at 0.90, 0.54 and 0.92 nA
 with the test tone. The run without the tone shows the same two edges. A wake comparator that
-watches ienv must therefore be gated by ready. These figures were read from the wake records
-(wake.dat and wake_quiet.dat) of the clean-clone run behind the characteristics below: extracted
-core, sequencer in d_cosim, loads as above.
+watches ienv must therefore be gated by ready. The wake bench prints the largest and the lowest ienv
+between enable and ready and the lead of the largest on ready (ienv_before_ready_max_na,
+ienv_before_ready_min_na, ienv_max_lead_us). The widths, charges and settling above were read from
+its records (wake.dat and wake_quiet.dat). All of these come from the clean-clone run behind the
+characteristics below: extracted core, sequencer in d_cosim, loads as above.
 
 ## Characteristics
 
@@ -108,6 +110,7 @@ blocks from their schematics with estimated wire loads. The model's come from `s
 | Envelope within 1 dB of its final value after enable | 2.05 | 2.27 | 2.77 | ms | extracted core |
 | Envelope pedestal, no tone | 0.19 | 0.25 | 0.34 | nA | extracted core |
 | Envelope rise at the test tone (20 dB below compression at CF) | 0.36 | 0.64 | 0.64 | nA | extracted core |
+| Largest ienv between enable and ready (spike as pre_en falls, one clock period before ready) | 6.5 | 226 | 266 | nA | extracted core |
 | Start-up with precharge skipped, capacitors at the rails | 9.54 | 13.0 | 13.0 | ms | extracted core |
 | Model CF against the transistors | 3.19 | 3.53 | 3.76 | % | model and extracted core |
 | Supply current in PRECHARGE, SETTLE and READY, no tone, tt | | 391, 156, 175 | | nA | block runs of the model bench |
