@@ -37,10 +37,15 @@ def load_point(path, values):
     return [float(value) for value in data[0, 1:]]
 
 
-def window_mean(time, value, start, stop):
-    """Time-weighted mean of value over [start, stop]."""
+def check_window(time, start, stop):
+    """Fail unless [start, stop] is a window of positive length inside the record."""
     if stop <= start or start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start}..{stop} lies outside the record {time[0]}..{time[-1]}")
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value over [start, stop]."""
+    check_window(time, start, stop)
     grid = np.linspace(start, stop, 2001)
     return float(np.mean(np.interp(grid, time, value)))
 
@@ -53,8 +58,7 @@ def window_extremes(time, value, start, stop):
     """
     time = np.asarray(time)
     value = np.asarray(value)
-    if stop <= start or start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start}..{stop} lies outside the record {time[0]}..{time[-1]}")
+    check_window(time, start, stop)
     inside = (time >= start) & (time < stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"window {start}..{stop} holds fewer than two points of the record")
