@@ -112,12 +112,13 @@ in place) found no splitter swing under a CF tone ten times the compression poin
 ss_cold, but ienv came back within 1 dB of its rest only 3.45 and 3.89 ms after the tone, against
 3 ms (doc/notes/core-overload.md). Both stay in signoff/pending.
 
-The last clean-clone run of .ci/run on this machine took 14.7 minutes on 8 cores, with 82.7
+A clean-clone run of .ci/run on this machine took 14.7 minutes on 8 cores, with 82.7
 minutes of simulation runs in all (the wall time of each run folder under build/signoff, from its
 run.sp or command.log.cmd to its last file, faults included): the 30 offset samples 13.5, wake
 12.2, dr 10.9, startup 10.6, model 8.6, loops 6.0, tone 4.6, power 2.9, pd 2.7, ac 2.0, step 1.8,
 the core's bench 1.0, the flow 1.0, and the planted faults of the channel 5.0. An earlier run on
-the same circuits gave the same figures in 13.7 minutes and 76.4 run-minutes. The release
+the same circuits gave the same figures in 13.7 minutes and 76.4 run-minutes, and the latest, with
+the wake bench's ienv figures added, in 13.5 minutes and 76.7 run-minutes. The release
 candidate's run took about 153 run-minutes, and runs of the same work have differed by 25% from
 one host state to another.
 
